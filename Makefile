@@ -1,0 +1,33 @@
+# lodegrid-sizer: views, tests and sign-off of track_hold
+
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+# the working tree wins over the installed package, also in a patched copy
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+DESIGN ?= designs/track_hold
+
+.PHONY: venv build netlist layout test signoff clean
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet ".[test]"
+	touch $@
+
+build: netlist layout
+
+netlist: venv
+	$(RUN) -m lodegrid_sizer.cli netlist $(DESIGN) --out cells
+
+layout: venv
+	$(RUN) -m lodegrid_sizer.cli layout $(DESIGN) --out build/gds
+
+test: venv
+	$(RUN) -m pytest -q
+
+signoff: build
+	signoff run signoff/track_hold.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+"""lodegrid-sizer command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design as design_mod
+from . import grid
+
+
+def _netlist(args):
+    from . import netlist
+    for path in netlist.write_all(args.design, args.out, args.sizing):
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from .layout import cells
+    for path in cells.write_all(args.design, args.out, args.sizing, args.cell or None):
+        print(f"wrote {path}")
+
+
+def _genes(args):
+    design, genes, sizes = design_mod.load(args.design, args.sizing)
+    for name, device in design.devices.items():
+        values = " ".join(f"{g}={genes[name][g]}" for g in device.gene_names)
+        print(f"{name:12s} {device.kind:16s} {values:24s} {device.role}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lodegrid-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("netlist", help="write the schematic netlists of a design")
+    sub.add_argument("design", nargs="?", default="designs/track_hold")
+    sub.add_argument("--sizing", help="sizing file (default: DESIGN/sizing.toml)")
+    sub.add_argument("--out", default="cells")
+    sub.set_defaults(run=_netlist)
+
+    sub = commands.add_parser("layout", help="write the GDS of each cell of a design")
+    sub.add_argument("design", nargs="?", default="designs/track_hold")
+    sub.add_argument("--sizing", help="sizing file (default: DESIGN/sizing.toml)")
+    sub.add_argument("--out", default="build/gds")
+    sub.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    sub.set_defaults(run=_layout)
+
+    sub = commands.add_parser("genes", help="list the genes of a design with their values")
+    sub.add_argument("design", nargs="?", default="designs/track_hold")
+    sub.add_argument("--sizing")
+    sub.set_defaults(run=_genes)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (design_mod.DesignError, grid.SizeError) as error:
+        print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,207 @@
+"""Design files and sizings.
+
+A design file names each device, its kind, nets, well and cell. A sizing gives
+each device its genes: finger width, length and finger count of a transistor,
+or the side of a square MIM capacitor, all as integer counts of the placement
+grid. Decoding multiplies by the pitch and nothing else.
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+import tomllib
+
+from . import grid
+
+MOS_TERMINALS = ("d", "g", "s", "b")
+MIM_TERMINALS = ("top", "bottom")
+MOS_GENES = ("w", "l", "nf")
+MIM_GENES = ("side",)
+
+
+class DesignError(ValueError):
+    """A design file or sizing that cannot be used."""
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    nets: dict
+    cell: str
+    role: str
+    well: str = ""
+
+    @property
+    def is_mos(self):
+        return self.kind in grid.MOS_DEVICES
+
+    @property
+    def gene_names(self):
+        return MOS_GENES if self.is_mos else MIM_GENES
+
+
+@dataclass
+class Design:
+    path: Path
+    kit: str
+    block: str
+    ports: list
+    cells: dict
+    devices: dict = field(default_factory=dict)
+
+    def cell_devices(self, cell):
+        return [d for d in self.devices.values() if d.cell == cell]
+
+    def genes(self):
+        """(device, gene, role) for every gene of the design."""
+        return [(d.name, g, d.role) for d in self.devices.values() for g in d.gene_names]
+
+
+@dataclass(frozen=True)
+class MosSize:
+    finger_width: float
+    length: float
+    fingers: int
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+
+@dataclass(frozen=True)
+class MimSize:
+    side: float
+
+    @property
+    def area(self):
+        return self.side * self.side
+
+
+def _read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{what} {path} does not exist")
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def load_design(directory):
+    """Read designs/NAME/design.toml."""
+    directory = Path(directory)
+    path = directory / "design.toml" if directory.is_dir() else directory
+    data = _read_toml(path, "design file")
+    for key in ("kit", "block", "ports", "device"):
+        if key not in data:
+            raise DesignError(f"design file {path} has no '{key}'")
+    try:
+        grid.check_kit(data["kit"])
+    except grid.SizeError as error:
+        raise DesignError(f"design file {path}: {error}") from None
+
+    block = data["block"]
+    cells = {block: {"ports": list(data["ports"]), "about": "the whole block"}}
+    for name, cell in data.get("cell", {}).items():
+        if "ports" not in cell:
+            raise DesignError(f"design file {path}: cell {name} has no ports")
+        cells[name] = {"ports": list(cell["ports"]), "about": cell.get("about", "")}
+
+    design = Design(path=path, kit=data["kit"], block=block, ports=list(data["ports"]),
+                    cells=cells)
+    for name, entry in data["device"].items():
+        for key in ("kind", "nets", "cell", "role"):
+            if key not in entry:
+                raise DesignError(f"design file {path}: device {name} has no '{key}'")
+        kind = entry["kind"]
+        if kind in grid.MOS_DEVICES:
+            terminals = MOS_TERMINALS
+            well = entry.get("well", "")
+            if not (well == "sub" or well.startswith("nwell:") or well.startswith("iso:")):
+                raise DesignError(f"design file {path}: device {name} needs a well of "
+                                  f"'sub', 'nwell:NET' or 'iso:NET', not {well!r}")
+            if kind.startswith("pfet") != well.startswith("nwell:"):
+                raise DesignError(f"design file {path}: device {name} ({kind}) cannot sit in {well}")
+        elif kind in grid.MIM_DEVICES:
+            terminals = MIM_TERMINALS
+            well = ""
+        else:
+            raise DesignError(f"design file {path}: device {name} has unknown kind {kind!r}")
+        nets = entry["nets"]
+        if sorted(nets) != sorted(terminals):
+            raise DesignError(f"design file {path}: device {name} needs nets {list(terminals)}, "
+                              f"has {sorted(nets)}")
+        if entry["cell"] not in cells:
+            raise DesignError(f"design file {path}: device {name} is in unknown cell {entry['cell']!r}")
+        design.devices[name] = Device(name=name, kind=kind, nets=dict(nets), cell=entry["cell"],
+                                      role=entry["role"], well=well)
+    return design
+
+
+def load_sizing(path, design):
+    """Read a sizing file and return its genes, {device: {gene: count}}.
+
+    Every device of the design must have exactly its genes, each an integer.
+    """
+    data = _read_toml(path, "sizing file")
+    genes = data.get("genes")
+    if not isinstance(genes, dict):
+        raise DesignError(f"sizing file {path} has no [genes] table")
+    missing = sorted(set(design.devices) - set(genes))
+    extra = sorted(set(genes) - set(design.devices))
+    if missing:
+        raise DesignError(f"sizing file {path} has no genes for {', '.join(missing)}")
+    if extra:
+        raise DesignError(f"sizing file {path} names devices the design lacks: {', '.join(extra)}")
+    result = {}
+    for name, device in design.devices.items():
+        entry = genes[name]
+        if not isinstance(entry, dict) or sorted(entry) != sorted(device.gene_names):
+            raise DesignError(f"sizing file {path}: {name} needs genes {list(device.gene_names)}")
+        for gene, value in entry.items():
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise DesignError(f"sizing file {path}: {name}.{gene} = {value!r} is not an "
+                                  "integer grid count")
+        result[name] = dict(entry)
+    return result
+
+
+def decode(design, genes):
+    """Genes to sizes in um, {device: MosSize | MimSize}, checked against the bins."""
+    sizes = {}
+    for name, device in design.devices.items():
+        entry = genes[name]
+        try:
+            if device.is_mos:
+                size = MosSize(finger_width=grid.to_um(entry["w"]), length=grid.to_um(entry["l"]),
+                               fingers=entry["nf"])
+                grid.check_mos(device.kind, size.finger_width, size.length, size.fingers)
+            else:
+                size = MimSize(side=grid.to_um(entry["side"]))
+                grid.check_mim(size.side, name)
+        except grid.SizeError as error:
+            raise DesignError(f"{name}: {error}") from None
+        sizes[name] = size
+    return sizes
+
+
+def encode(design, sizes):
+    """Sizes in um back to genes; the inverse of decode."""
+    genes = {}
+    for name, device in design.devices.items():
+        size = sizes[name]
+        if device.is_mos:
+            genes[name] = {"w": grid.to_count(size.finger_width), "l": grid.to_count(size.length),
+                           "nf": size.fingers}
+        else:
+            genes[name] = {"side": grid.to_count(size.side)}
+    return genes
+
+
+def load(directory, sizing=None):
+    """Design, genes and decoded sizes of designs/NAME (sizing.toml by default)."""
+    design = load_design(directory)
+    sizing_path = Path(sizing) if sizing else design.path.parent / "sizing.toml"
+    genes = load_sizing(sizing_path, design)
+    return design, genes, decode(design, genes)

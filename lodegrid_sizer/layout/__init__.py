@@ -1,0 +1,1 @@
+"""laygo2 technology, templates and cell generators for SKY130."""

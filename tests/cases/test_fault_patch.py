@@ -1,0 +1,44 @@
+from pathlib import Path
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+PATCH = Path("tests/faults/quarter_boost_cap.patch")
+
+
+def clean_copy(root, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "lodegrid_sizer", copy / "lodegrid_sizer",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(root / "designs", copy / "designs")
+    return copy
+
+
+def test_patch_says_it_is_a_test_bug(root):
+    head = (root / PATCH).read_text().splitlines()[0].lower()
+    assert "deliberate test bug" in head
+
+
+def test_patch_applies_to_clean_copy(root, tmp_path):
+    copy = clean_copy(root, tmp_path)
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(root / PATCH)], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "sizing.toml" not in result.stdout
+
+
+def test_patch_quarters_boost_cap_in_decode(root, tmp_path):
+    copy = clean_copy(root, tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(root / PATCH)], cwd=copy, check=True,
+                   capture_output=True)
+    script = ("from lodegrid_sizer import design\n"
+              "d, g, s = design.load('designs/track_hold')\n"
+              "print(s['cboost'].area, s['chold'].area)\n")
+    out = subprocess.run([sys.executable, "-c", script], cwd=copy, check=True, capture_output=True,
+                         text=True, env={"PYTHONPATH": str(copy)}).stdout.split()
+    from lodegrid_sizer import design
+    _, _, sizes = design.load(root / "designs" / "track_hold")
+    assert float(out[0]) == pytest.approx(sizes["cboost"].area / 4)
+    assert float(out[1]) == pytest.approx(sizes["chold"].area)

@@ -1,0 +1,53 @@
+# lodegrid-sizer
+
+lodegrid-sizer sizes analog blocks on SKY130. It characterises the 5 V devices
+(nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_05v0_nvt) into gm/ID tables, derives
+feasible W and L ranges from them, searches those ranges for the smallest layout
+that meets the specification, and draws the result with its own laygo2 templates.
+Every width, length, finger count and MIM side is an integer count of the 50 nm
+placement grid, so the layout is drawn exactly as it was simulated. The first
+block is a 3.3 V bootstrapped track-and-hold at 10 MS/s (designs/track_hold,
+doc/track_hold.md).
+
+## Tools the project needs
+
+- `signoff`, the machine's sign-off command. It runs DRC, LVS, extraction and
+  the benches of the specification, and it is the project's sign-off. Only a
+  run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+  that every failing item is still listed in signoff/pending.
+- ngspice, Magic, netgen and KLayout, which signoff drives, and the sky130A
+  kit under `$PDK_ROOT`.
+- Python 3.11 or newer with venv, GNU make and patch.
+
+## Set-up
+
+```sh
+make venv        # .venv with the package and its test extra
+make test        # the test command: pytest over tests/cases
+make build       # cells/*.spice and build/gds/*.gds from designs/track_hold
+make signoff     # build, then signoff run signoff/track_hold.toml
+```
+
+`bash .ci/run` does all of this from a fresh clone, as CI does, and prints the
+open items of signoff/pending at the end.
+
+laygo2 0.6.9 imports PyYAML and matplotlib without declaring them, so
+pyproject.toml lists both beside it.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout |
+| designs/track_hold/ | design file (devices, nets, wells, roles) and the chosen sizing |
+| cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| tests/cases/ | pytest tests |
+| tests/faults/ | deliberate test bugs that signoff plants in a copy |
+| doc/ | design notes |
+
+The files signoff/track_hold.limits.toml and the first signoff/pending are
+copies of the locked specification, made with
+`rsync -rl --exclude pending ../shared/lock/ .` and a copy of the locked
+pending list. Only the project's copy of the pending list changes, as its
+items are met.
