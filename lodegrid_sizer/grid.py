@@ -54,7 +54,7 @@ WIDTH_EDGES = {
 
 DISCRETE_TOLERANCE_UM = 0.005
 
-# cap_mim_m3_1 side, from the kit's MIM rules and model range
+# cap_mim_m3_1 side, within the bounds of the kit's Magic device parameters
 MIM_MIN_SIDE_UM = 2.0
 MIM_MAX_SIDE_UM = 30.0
 

@@ -37,7 +37,7 @@ def test_missing_sizing_refused(tmp_path, design_dir):
 def test_garbled_sizing_refused(tmp_path, design_dir):
     d = design.load_design(design_dir)
     path = tmp_path / "sizing.toml"
-    path.write_text("[genes]\nmsw = { w = 40, l = \n")
+    path.write_text("[genes]\nmsw = { w = 50, l = \n")
     with pytest.raises(design.DesignError, match="not valid TOML"):
         design.load_sizing(path, d)
 
@@ -54,7 +54,7 @@ def test_sizing_without_a_device_refused(tmp_path, design_dir):
 def test_fractional_gene_refused(tmp_path, design_dir):
     target = copy_design(tmp_path, design_dir)
     text = (target / "sizing.toml").read_text()
-    (target / "sizing.toml").write_text(text.replace("msw = { w = 40,", "msw = { w = 40.5,"))
+    (target / "sizing.toml").write_text(text.replace("msw = { w = 50,", "msw = { w = 40.5,"))
     with pytest.raises(design.DesignError, match="msw.w = 40.5 is not an integer"):
         design.load(target)
 
