@@ -2,8 +2,8 @@
 
 # Source and drain diffusion lengths along the channel, in um. An inner region
 # lies between two gates and is shared; an outer one ends a finger row.
-SD_INNER_UM = 0.30
-SD_OUTER_UM = 0.30
+SD_INNER_UM = 0.28
+SD_OUTER_UM = 0.285
 
 
 def mos_diffusion(finger_width, fingers):
@@ -20,7 +20,7 @@ def mos_diffusion(finger_width, fingers):
     for i, length in enumerate(lengths):
         side = "s" if i % 2 == 0 else "d"
         area[side] += length * finger_width
-        outer = i in (0, regions - 1)
-        # an outer region has three sides off the gate, an inner one two
-        perimeter[side] += (2 * length + finger_width) if outer else 2 * length
+        # The kit's models set perMod = 1, so a perimeter includes its gate edges, as
+        # Magic extracts it; the model takes the gate edges off again.
+        perimeter[side] += 2 * length + 2 * finger_width
     return area["d"], area["s"], perimeter["d"], perimeter["s"]

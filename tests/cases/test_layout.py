@@ -1,0 +1,146 @@
+"""Layout generator: GDS written, ports labelled on metal, grid, sizes and floorplan area."""
+
+import klayout.db
+import pytest
+
+from lodegrid_sizer import design, grid
+from lodegrid_sizer.layout import cells, layers, tech, templates
+
+CELLS = ("switch_core", "hold_cap")
+METALS = ("met1", "met2", "met3", "met4")
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[2]
+    out = tmp_path_factory.mktemp("gds")
+    paths = cells.write_all(root / "designs" / "track_hold", out)
+    result = {}
+    for path in paths:
+        layout = klayout.db.Layout()
+        layout.read(str(path))
+        result[path.stem] = layout
+    return result
+
+
+def _region(layout, top, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return klayout.db.Region()
+    return klayout.db.Region(top.begin_shapes_rec(index))
+
+
+def test_both_cells_written_as_one_flat_top(written):
+    assert sorted(written) == sorted(CELLS)
+    for name, layout in written.items():
+        tops = list(layout.each_top_cell())
+        assert len(tops) == 1
+        top = layout.cell(tops[0])
+        assert top.name == name
+        assert top.child_cells() == 0
+
+
+def test_every_port_is_labelled_on_its_metal_in_the_top_cell(written, design_dir):
+    d = design.load_design(design_dir)
+    for name, layout in written.items():
+        top = layout.top_cell()
+        found = {}
+        for metal in METALS:
+            index = layout.find_layer(*layers.LABELS[metal])
+            if index is None:
+                continue
+            drawn = _region(layout, top, layers.LAYERS[metal])
+            for shape in top.shapes(index).each():
+                text = shape.text
+                point = klayout.db.Point(text.x, text.y)
+                # the label sits on drawn metal of its own layer
+                assert drawn.interacting(klayout.db.Region(klayout.db.Box(point, point).enlarged(1))).count() > 0, \
+                    f"{name}: label {text.string} is not on {metal}"
+                found.setdefault(text.string, []).append(metal)
+        assert sorted(found) == sorted(d.cells[name]["ports"]), name
+
+
+def test_instances_sit_on_the_placement_grid(design_dir):
+    d, _, sizes = design.load(design_dir)
+    for name in CELLS:
+        built = cells.build(d, sizes, name)
+        assert built.virtual_instances, name
+        for instance in built.virtual_instances.values():
+            assert all(int(v) % grid.PITCH_NM == 0 for v in instance.xy), (name, instance.name, instance.xy)
+
+
+def test_an_origin_off_the_grid_is_refused():
+    cell = cells.Cell("probe")
+    with pytest.raises(ValueError, match="off the placement grid"):
+        cell.place("ptap", {"length": 2000, "net": "vss"}, (25, 0), "tap")
+
+
+def test_floorplan_area_equals_the_gds_bounding_box(written, design_dir):
+    for name, layout in written.items():
+        box = layout.top_cell().bbox()
+        gds_area = box.width() * box.height() * layout.dbu ** 2
+        assert cells.area_um2(design_dir, name) == pytest.approx(gds_area, rel=1e-9), name
+
+
+def test_mim_plate_matches_the_sizing(written, design_dir):
+    _, _, sizes = design.load(design_dir)
+    layout = written["hold_cap"]
+    capm = _region(layout, layout.top_cell(), layers.LAYERS["capm"]).merged()
+    assert capm.count() == 1
+    box = capm.bbox()
+    side_nm = round(sizes["chold"].side * 1000)
+    assert (box.width(), box.height()) == (side_nm, side_nm)
+
+
+def test_gates_of_the_switch_core_match_the_sizing(written, design_dir):
+    """Each poly over diffusion is one finger: count, length and width of every finger."""
+    d, _, sizes = design.load(design_dir)
+    layout = written["switch_core"]
+    top = layout.top_cell()
+    gates = _region(layout, top, layers.LAYERS["poly"]) & _region(layout, top, layers.LAYERS["diff"])
+    found = sorted((b.width(), b.height()) for b in (p.bbox() for p in gates.each()))
+    expected = []
+    for device in d.cell_devices("switch_core"):
+        size = sizes[device.name]
+        expected += [(round(size.length * 1000), round(size.finger_width * 1000))] * size.fingers
+    assert found == sorted(expected)
+
+
+def test_diffusion_lengths_agree_with_the_netlister():
+    """The template's source and drain lengths are the ones the netlister uses for AD and AS."""
+    row = templates.mos_row("nfet", 1000, 500, 3, {"s": "s", "d": "d", "g": "g"})
+    diff = [box for layer, box, _ in row.rects if layer == "diff"]
+    poly = sorted(box for layer, box, _ in row.rects if layer == "poly")
+    assert len(diff) == 1 and len(poly) == 3
+    x0, x1 = diff[0][0], diff[0][2]
+    edges = [x0] + [v for box in poly for v in (box[0], box[2])] + [x1]
+    regions = [edges[i + 1] - edges[i] for i in range(0, len(edges), 2)]
+    assert regions == [templates.SD_OUTER, templates.SD_INNER, templates.SD_INNER, templates.SD_OUTER]
+
+
+def test_an_unknown_cell_is_refused(design_dir, tmp_path):
+    with pytest.raises(design.DesignError, match="unknown cells: nocell"):
+        cells.write_all(design_dir, tmp_path, cells=["nocell"])
+
+
+def test_the_whole_block_has_no_cell_generator_yet(design_dir):
+    d, _, sizes = design.load(design_dir)
+    with pytest.raises(design.DesignError, match="no layout generator"):
+        cells.build(d, sizes, "track_hold")
+
+
+def test_the_marker_covers_every_device(written):
+    """Thick-oxide devices only: every gate lies inside the hvi marker."""
+    layout = written["switch_core"]
+    top = layout.top_cell()
+    gates = _region(layout, top, layers.LAYERS["poly"]) & _region(layout, top, layers.LAYERS["diff"])
+    hvi = _region(layout, top, layers.LAYERS["hvi"])
+    assert gates.count() > 0
+    assert (gates - hvi).is_empty()
+
+
+def test_rule_values_sit_on_the_manufacturing_grid():
+    for name, value in vars(tech.Rules).items():
+        if name.isupper() and not name.endswith("AREA"):
+            assert value % tech.MANUFACTURING == 0, name
