@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
-.PHONY: venv build netlist layout test signoff clean
+.PHONY: venv build netlist layout pictures test signoff clean
 
 venv: $(VENV)/installed
 
@@ -22,6 +22,9 @@ netlist: venv
 
 layout: venv
 	$(RUN) -m lodegrid_sizer.cli layout $(DESIGN) --out build/gds
+
+pictures: layout
+	$(RUN) -m lodegrid_sizer.cli picture build/gds/*.gds --out build/pictures
 
 test: venv
 	$(RUN) -m pytest -q

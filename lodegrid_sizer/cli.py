@@ -20,6 +20,13 @@ def _layout(args):
         print(f"wrote {path}")
 
 
+def _picture(args):
+    from .layout import plot
+    for gds in args.gds:
+        png = Path(args.out) / (Path(gds).stem + ".png")
+        print(f"wrote {plot.write_png(gds, png)}")
+
+
 def _genes(args):
     design, genes, sizes = design_mod.load(args.design, args.sizing)
     for name, device in design.devices.items():
@@ -43,6 +50,11 @@ def main(argv=None):
     sub.add_argument("--out", default="build/gds")
     sub.add_argument("--cell", action="append", help="only this cell (repeatable)")
     sub.set_defaults(run=_layout)
+
+    sub = commands.add_parser("picture", help="draw GDS cells into PNG pictures")
+    sub.add_argument("gds", nargs="+", help="GDS files")
+    sub.add_argument("--out", default="build/pictures")
+    sub.set_defaults(run=_picture)
 
     sub = commands.add_parser("genes", help="list the genes of a design with their values")
     sub.add_argument("design", nargs="?", default="designs/track_hold")

@@ -144,3 +144,13 @@ def test_rule_values_sit_on_the_manufacturing_grid():
     for name, value in vars(tech.Rules).items():
         if name.isupper() and not name.endswith("AREA"):
             assert value % tech.MANUFACTURING == 0, name
+
+
+def test_a_picture_is_drawn_and_a_missing_gds_refused(written, tmp_path):
+    from lodegrid_sizer.layout import plot
+    gds = tmp_path / "hold_cap.gds"
+    written["hold_cap"].write(str(gds))
+    png = plot.write_png(gds, tmp_path / "hold_cap.png", 200, 120)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(design.DesignError, match="no such GDS file"):
+        plot.write_png(tmp_path / "nocell.gds", tmp_path / "nocell.png")

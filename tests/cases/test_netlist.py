@@ -56,3 +56,19 @@ def test_diffusion_areas_follow_fingers():
     assert as_ == pytest.approx(2 * geometry.SD_OUTER_UM * 2.0)
     ad1, as1, pd1, ps1 = geometry.mos_diffusion(2.0, 1)
     assert ad1 == pytest.approx(as1) and pd1 == pytest.approx(ps1)
+
+
+def test_diffusion_of_the_main_switch_by_hand():
+    """msw, two fingers of 2.5 um: outer regions 0.285 um, the shared one 0.28 um.
+
+    By hand: AD = 0.28 * 2.5 = 0.7, AS = 2 * 0.285 * 2.5 = 1.425,
+    PD = 2 * 0.28 + 2 * 2.5 = 5.56, PS = 2 * (2 * 0.285 + 2 * 2.5) = 11.14.
+    Magic's extraction of switch_core in `signoff run signoff/track_hold.toml`
+    at commit 3a15288 splits the same totals over its two finger devices
+    (0.35 + 0.35 and 0.7125 + 0.7125 um2, 2.78 + 2.78 and 5.57 + 5.57 um).
+    """
+    from lodegrid_sizer.layout import geometry
+    ad, as_, pd, ps = geometry.mos_diffusion(2.5, 2)
+    assert (ad, as_, pd, ps) == pytest.approx((0.7, 1.425, 5.56, 11.14), abs=1e-9)
+    # a lone finger has equal sides: 0.285 * 0.45 and 2 * 0.285 + 2 * 0.45
+    assert geometry.mos_diffusion(0.45, 1) == pytest.approx((0.12825, 0.12825, 1.47, 1.47), abs=1e-9)

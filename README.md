@@ -25,6 +25,7 @@ doc/track_hold.md).
 make venv        # .venv with the package and its test extra
 make test        # the test command: pytest over tests/cases
 make build       # cells/*.spice and build/gds/*.gds from designs/track_hold
+make pictures    # build/pictures/*.png of the layouts, to look at
 make signoff     # build, then signoff run signoff/track_hold.toml
 ```
 
@@ -45,6 +46,7 @@ pyproject.toml lists both beside it.
 | tests/cases/ | pytest tests |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy |
 | doc/ | design notes |
+| build/ | generated GDS, pictures and signoff output (not committed) |
 
 The files signoff/track_hold.limits.toml and the first signoff/pending are
 copies of the locked specification, made with

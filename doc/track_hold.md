@@ -143,6 +143,48 @@ moved the vout junction from 0.79 V to 0.34 V in a probe with assumed values.
 These misses stay open in signoff/pending under the stress row, and the
 benches step takes them up.
 
+## Layout of the two cells
+
+`lodegrid-sizer layout` (`make layout`) draws each cell from the same sizing
+file as the netlists, with the project's laygo2 templates
+(lodegrid_sizer/layout/templates.py) on the 50 nm placement grid, and writes
+build/gds/CELL.gds through klayout.db as one flat top cell. `make pictures`
+draws them into build/pictures/CELL.png. No kit cell or PCell is used.
+
+- MOS row: nfet_g5v0d10v5 or pfet_g5v0d10v5 fingers, source first, outer
+  source and drain regions 0.285 um and shared ones 0.28 um long (the
+  netlister's AD, AS, PD and PS use the same lengths), gates contacted above
+  the diffusion onto one met1 bar, each region on its own met1 strip. The
+  thick-oxide marker (hvi) covers the row, and hvntm the NMOS.
+- Isolated p-well: one deep n-well, its n-well ring 0.4 um outside and
+  1.03 um inside the deep n-well edge, with the ring's n-tap along the top
+  on vdd. Each well net has its own hole; switch_core has two (body and
+  bot), split by a 0.84 um n-well bar. Each hole holds a p-tap strip along
+  its bottom on the hole's net and one row of devices above it.
+- cap_mim_m3_1: met3 bottom plate 0.15 um around capm, a via3 array and the
+  met4 top plate over capm.
+- Routing: the gates of a cell share one met1 bus; a source or drain on the
+  well's own net drops onto the hole's p-tap; other nets with more than one
+  strip meet on met2 buses under the row. Every port gets a pin and a label
+  on metal in the top cell.
+
+Figures of `signoff run signoff/track_hold.toml` at commit 3a15288 (drc, lvs
+and pex PASS on both cells):
+
+| cell | size (um) | area_um2 | wiring_fF | lvs |
+|---|---|---|---|---|
+| switch_core | 14.9 x 6.65 | 99.085 | 24.78 | 4 devices, 7 ports |
+| hold_cap | 22.8 x 22.8 | 519.84 | 56.95 | 1 device, 2 ports |
+
+Of hold_cap's wiring, 43.5 fF lies between vout and vss (the met4 top plate
+to the met3 bottom plate around capm), about 2 % of chold, and 3.2 fF from
+vout to the substrate. In switch_core the largest are vdd (the ring) to the
+substrate, 12.5 fF, and body to vdd, 3.7 fF. Magic extracts the same AD,
+AS, PD and PS totals as the netlister writes (tests/cases/test_netlist.py
+holds the hand calculation for msw). A lone cell has no substrate tap, so
+Magic ties its substrate through 1 mOhm to ground; in the block the vss
+p-taps do it.
+
 ## Corners
 
 The five signoff corners are read from signoff/track_hold.limits.toml. The
