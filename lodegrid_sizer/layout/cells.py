@@ -127,8 +127,7 @@ def iso_cell(design, sizes, cell):
     diff_bottoms = []
     for (well_net, devices), hole in zip(wells.items(), holes):
         layout = layouts[well_net]
-        tap_length = (hole[2] - hole[0]) - 2 * tech.snap_up(Rules.NWELL_PTAP)
-        tap_origin = (hole[0] + tech.snap_up(Rules.NWELL_PTAP), hole[1] + layout["tap_y"])
+        tap_length, tap_origin = templates.hole_tap_place(hole, layout)
         tap = result.place("ptap", {"length": tap_length, "net": well_net, "metal": False},
                            tap_origin, f"tap_{well_net}")
         tap_li = pin_box(tap, "li")
@@ -266,11 +265,6 @@ def area_um2(design_dir, cell, sizing=None):
     box = export.bounding_box(build(design, sizes, cell))
     width, height = (box[1] - box[0]) / 1000.0
     return float(width * height)
-
-
-def size_um(design, sizes, cell):
-    box = export.bounding_box(build(design, sizes, cell))
-    return tuple((box[1] - box[0]) / 1000.0)
 
 
 def write_all(design_dir, out_dir, sizing=None, cells=None):

@@ -127,7 +127,7 @@ def via1_stack(shapes, x, y, net=None):
                 x + half + Rules.M2_VIA_END, y + half + Rules.M2_VIA, net)
 
 
-def mcon_column(shapes, x0, y0, y1, net=None):
+def mcon_column(shapes, x0, y0, y1):
     """mcons stacked in [y0, y1] at x0 (li must already cover them); returns their span."""
     starts = cuts(y0, y1, Rules.MCON, Rules.MCON_SPACE)
     for y in starts:
@@ -135,7 +135,7 @@ def mcon_column(shapes, x0, y0, y1, net=None):
     return starts[0], starts[-1] + Rules.MCON
 
 
-def mcon_row(shapes, x0, x1, y0, net=None):
+def mcon_row(shapes, x0, x1, y0):
     starts = cuts(x0, x1, Rules.MCON, Rules.MCON_SPACE)
     for x in starts:
         shapes.rect("mcon", x, y0, x + Rules.MCON, y0 + Rules.MCON)
@@ -199,8 +199,6 @@ def mos_row(kind, finger_width, length, fingers, nets):
             licon_x = left + Rules.LICON_GATE
         else:
             licon_x = left + (right - left - Rules.LICON) // 2
-        if fingers == 0:
-            licon_x = left + Rules.DIFF_LICON
         net = nets["s"] if index % 2 == 0 else nets["d"]
         for y in licon_y:
             shapes.rect("licon1", licon_x, y, licon_x + Rules.LICON, y + Rules.LICON)
@@ -428,11 +426,16 @@ def hole_layout(devices):
             "height": max(HOLE_MINIMUM, tech.snap_up(height))}
 
 
+def hole_tap_place(hole, layout):
+    """Length and origin in the frame of the p-tap strip along the bottom of a hole."""
+    margin = tech.snap_up(Rules.NWELL_PTAP)
+    return (hole[2] - hole[0]) - 2 * margin, (hole[0] + margin, hole[1] + layout["tap_y"])
+
+
 def hole_tap(hole, layout, well_net, metal=False):
     """The p-tap strip of a hole, at its place in the frame."""
-    length = (hole[2] - hole[0]) - 2 * tech.snap_up(Rules.NWELL_PTAP)
-    shapes = tap_strip("p", length, well_net, metal)
-    return shapes, (hole[0] + tech.snap_up(Rules.NWELL_PTAP), hole[1] + layout["tap_y"])
+    length, origin = hole_tap_place(hole, layout)
+    return tap_strip("p", length, well_net, metal), origin
 
 
 def iso_nfet(finger_width, length, fingers, nets, well_net, ring_net):
