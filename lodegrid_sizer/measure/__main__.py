@@ -1,0 +1,28 @@
+"""python3 -m lodegrid_sizer.measure BENCH: figures of a bench run, as name = value."""
+
+import argparse
+import sys
+
+from . import MeasureError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lodegrid_sizer.measure")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    from . import sfdr
+    from . import stress
+    sfdr.add_arguments(benches.add_parser("sfdr", help="SFDR and turn-off spread of the sfdr bench"))
+    stress.add_arguments(benches.add_parser("stress", help="run the stress bench on $SIGNOFF_NETLIST"))
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"{args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

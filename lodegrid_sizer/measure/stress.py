@@ -1,0 +1,240 @@
+"""Stress bench: terminal voltages and junction bias of every kit device over one transient.
+
+The bench fragment is wrapped around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run
+once in ngspice, and every terminal net of every MOSFET and MIM capacitor is
+written out. The figures are the worst terminal pair, the worst forward-biased
+junction, the boot nets just after each clock edge and the extremes of the clocks.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+import os
+import re
+import subprocess
+from time import monotonic
+
+import numpy as np
+
+from . import MeasureError, devices, waves
+
+MOS_PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body", "top": "top", "bottom": "bottom"}
+EDGE_NETS = ("bot", "pg", "gate", "top")
+SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
+WAVES = "stress.txt"
+
+
+@dataclass
+class Extreme:
+    value: float
+    instant: float
+    where: str
+
+    def describe(self):
+        return f"{self.where}, {self.value:.4f} V at {self.instant * 1e9:.2f} ns"
+
+
+def level(volts, net):
+    if net not in volts:
+        raise MeasureError(f"no waveform of net {net}")
+    return volts[net]
+
+
+def worst(time, volts, pairs, absolute):
+    """Largest V(a) - V(b), or its magnitude, over (who, name_a, net_a, name_b, net_b) pairs."""
+    found = None
+    for who, name_a, net_a, name_b, net_b in pairs:
+        difference = level(volts, net_a) - level(volts, net_b)
+        if absolute:
+            difference = np.abs(difference)
+        index = int(np.argmax(difference))
+        if found is None or difference[index] > found.value:
+            found = Extreme(float(difference[index]), float(time[index]),
+                            f"{who}, {name_a} {net_a} to {name_b} {net_b}")
+    if found is None:
+        raise MeasureError("no MOSFET or MIM capacitor to judge")
+    return found
+
+
+def terminal_pairs(found):
+    for device in found:
+        names = (("top", "bottom"),) if device.kind == "mim" else MOS_PAIRS
+        for a, b in names:
+            yield device.label, TERMINALS[a], device.nets[a], TERMINALS[b], device.nets[b]
+
+
+def junctions(found, substrate, deep_nwell):
+    """Every junction as (who, anode name, anode net, cathode name, cathode net)."""
+    pwells, nwells = set(), set()
+    for device in found:
+        nets = device.nets
+        if device.kind == "nmos":
+            for side in "ds":
+                yield device.label, "body", nets["b"], TERMINALS[side], nets[side]
+            if nets["b"] != substrate:
+                pwells.add(nets["b"])
+        elif device.kind == "pmos":
+            for side in "ds":
+                yield device.label, TERMINALS[side], nets[side], "body", nets["b"]
+            nwells.add(nets["b"])
+
+    # wells
+    for net in sorted(pwells):
+        yield "isolated p-well", "p-well", net, "deep n-well", deep_nwell
+    for net in sorted(nwells):
+        yield "n-well", "substrate", substrate, "n-well", net
+    if pwells:
+        yield "deep n-well", "substrate", substrate, "deep n-well", deep_nwell
+
+
+def edge_figures(time, volts, vdd, window, prefix):
+    """Boot nets within window after every track (clk rising) and hold (clk falling) edge."""
+    clk = level(volts, "clk")
+    inside = {}
+    for phase, rising in (("track", True), ("hold", False)):
+        edges = waves.crossings(time, clk, vdd / 2, rising)
+        if not len(edges):
+            raise MeasureError(f"clk has no {phase} edge")
+        mask = np.zeros(time.shape, dtype=bool)
+        for edge in edges:
+            mask |= (time >= edge) & (time <= edge + window)
+        inside[phase] = mask
+
+    bot, pg, gate, top = (level(volts, f"{prefix}.{net}") for net in EDGE_NETS)
+    dip = top - level(volts, "vdd")
+    figures = {}
+    for name, values, pick in (("min_bot", bot, np.min), ("min_pg", pg, np.min), ("min_gate", gate, np.min),
+                               ("max_top", top, np.max), ("top_dip", dip, np.min)):
+        for phase, mask in inside.items():
+            figures[f"{phase}_{name}"] = float(pick(values[mask]))
+    return figures
+
+
+def clock_nets(nets, prefix):
+    return ["clk"] + [net for net in nets if net.startswith(f"{prefix}.trk")]
+
+
+def analyse(time, volts, found, vdd, prefix="xdut", substrate="vss", deep_nwell="vdd", window=5e-9):
+    """Figures {name: value} and the worst terminal pair and junction, from waveforms by net."""
+    stress = worst(time, volts, terminal_pairs(found), absolute=True)
+    forward = worst(time, volts, junctions(found, substrate, deep_nwell), absolute=False)
+    figures = {"max_terminal_v": stress.value, "max_forward_v": forward.value}
+    figures.update(edge_figures(time, volts, vdd, window, prefix))
+
+    nets = {net for device in found for net in device.nets.values()}
+    for net in clock_nets(sorted(nets), prefix):
+        name = re.sub(r"\W", "_", net.removeprefix(f"{prefix}."))
+        figures[f"max_{name}"] = float(level(volts, net).max())
+        figures[f"min_{name}"] = float(level(volts, net).min())
+    return figures, stress, forward
+
+
+def stop_time(fragment):
+    transients = [words for words in devices.statements(fragment) if words[0] == ".tran"]
+    if len(transients) != 1 or len(transients[0]) < 3:
+        raise MeasureError(f"the bench needs exactly one .tran with a stop time, not {len(transients)}")
+    return devices.number(transients[0][2])
+
+
+def check_log(text, path):
+    failure = SIMULATOR_FAILURE.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0]
+        raise MeasureError(f"{path}: {line.strip()}")
+
+
+def deck(fragment, header, netlist, nets, title):
+    probes = [f"v({net})" for net in nets]
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "", fragment.rstrip(), ""]
+    lines += [".save " + " ".join(probes[i:i + 8]) for i in range(0, len(probes), 8)]
+    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {WAVES} " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, deck_path, log_path):
+    # One thread keeps runs repeatable, and hsa reads the kit's HSPICE-style models.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    started = monotonic()
+    print(f"ngspice starts on {deck_path.name}", flush=True)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise MeasureError(f"ngspice could not start: {error}") from None
+    print(f"ngspice ends after {monotonic() - started:.1f} s", flush=True)
+    if result.returncode:
+        raise MeasureError(f"ngspice exits with {result.returncode}, see {log_path}")
+    check_log(log_path.read_text(errors="replace"), log_path)
+
+
+def load(path, nets, until):
+    """Time and {net: voltage} from the waveform file, ground included."""
+    data = waves.read(path, needs=[f"v({net})" for net in nets], until=until)
+    volts = {net: data[f"v({net})"] for net in nets}
+    volts["0"] = np.zeros_like(data.time)
+    return data.time, volts
+
+
+def describe_count(netlist):
+    mosfets, mims = netlist.count()
+    return f"{mosfets} MOSFETs and {mims} MIM capacitors from {netlist.instances} instances"
+
+
+def run(args):
+    environment = {}
+    for key in ("DIR", "HEADER", "NETLIST", "VDD", "CORNER"):
+        environment[key] = os.environ.get(f"SIGNOFF_{key}")
+        if not environment[key]:
+            raise MeasureError(f"SIGNOFF_{key} is not set")
+    folder = Path(environment["DIR"]).resolve()
+    if not folder.is_dir():
+        raise MeasureError(f"no run folder {folder}")
+    paths = {"bench": Path(args.fragment), "netlist": Path(environment["NETLIST"]),
+             "schematic": Path(args.schematic), "header": Path(environment["HEADER"])}
+    for name, path in paths.items():
+        if not path.is_file():
+            raise MeasureError(f"no {name} file {path}")
+    fragment = paths["bench"].read_text()
+    vdd = devices.number(environment["VDD"])
+    until = stop_time(fragment)
+
+    # device counts
+    netlist = devices.read(paths["netlist"].read_text(), fragment, args.cell)
+    schematic = devices.read(paths["schematic"].read_text(), fragment, args.cell)
+    print(f"netlist: {describe_count(netlist)}")
+    print(f"schematic: {describe_count(schematic)}")
+    skipped = sorted(netlist.skipped.items())
+    print("skipped: " + (", ".join(f"{kind} {count}" for kind, count in skipped) or "nothing"))
+    if netlist.count() != schematic.count():
+        raise MeasureError(f"the netlist has {describe_count(netlist)}, "
+                           f"the schematic {describe_count(schematic)}")
+
+    # transient
+    prefix = netlist.prefix
+    nets = sorted(set(netlist.nets()) | {"clk", "vdd"} | {f"{prefix}.{net}" for net in EDGE_NETS})
+    title = f"track_hold stress at {environment['CORNER']}, {vdd:g} V"
+    deck_path = folder / "stress.sp"
+    deck_path.write_text(deck(fragment, Path(environment["HEADER"]).resolve(),
+                              paths["netlist"].resolve(), nets, title))
+    simulate(folder, deck_path, folder / "stress.log")
+    time, volts = load(folder / WAVES, nets, until)
+
+    # figures
+    figures, stress, forward = analyse(time, volts, netlist.devices, vdd, prefix,
+                                       args.substrate, args.deep_nwell, args.window)
+    print(f"worst terminal pair: {stress.describe()}")
+    print(f"worst junction: {forward.describe()}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def add_arguments(parser):
+    parser.add_argument("fragment", help="stimulus deck fragment, e.g. benches/stress.sp")
+    parser.add_argument("--schematic", required=True, help="schematic netlist whose device count must match")
+    parser.add_argument("--cell", default="track_hold")
+    parser.add_argument("--substrate", default="vss", help="bench net of the p-substrate")
+    parser.add_argument("--deep-nwell", default="vdd", help="bench net of every deep n-well")
+    parser.add_argument("--window", type=devices.number, default="5n", help="time after each clock edge")
+    parser.set_defaults(run=run)

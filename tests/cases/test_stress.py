@@ -1,0 +1,213 @@
+import argparse
+import tomllib
+
+import numpy as np
+import pytest
+
+from lodegrid_sizer.measure import MeasureError, devices, stress
+
+BENCH = "* stress fragment\nXdut vin vout clk vdd vss track_hold\n.tran 0.1n 1u 0 0.2n\n"
+
+CELL = """
+.subckt track_hold vin vout clk vdd vss
+Xmn d g s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
+Xmp d g s vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
+Xcap d s sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+C1 a b 1f
+.ends track_hold
+"""
+
+TIME = np.linspace(0, 1e-6, 1001)
+
+
+def flat(**nets):
+    """Waveforms by net, each a constant level unless given as an array."""
+    volts = {net: np.full_like(TIME, level) if np.isscalar(level) else level for net, level in nets.items()}
+    volts.setdefault("vss", np.zeros_like(TIME))
+    volts.setdefault("vdd", np.full_like(TIME, 3.3))
+    return volts
+
+
+def limit(root, path, row):
+    specs = tomllib.loads((root / path).read_text())["spec"]
+    return next(spec["max"] for spec in specs if spec["name"] == row)
+
+
+def one(model, d, g, s, b, path="xdut.xm"):
+    return devices.Device(path, "sky130_fd_pr__" + model, dict(d=d, g=g, s=s, b=b), 0.5)
+
+
+# netlist reading
+
+def test_parasitic_capacitor_is_skipped_and_counted():
+    netlist = devices.read(CELL, BENCH)
+    assert netlist.count() == (2, 1)
+    assert netlist.skipped == {"C": 1}
+    assert "xdut.a" not in netlist.nets()
+
+    # 5 V across the parasitic capacitor, 3.3 V at most across a device (nmos gate to body)
+    volts = flat(**{"xdut.a": 0.0, "xdut.b": 5.0, "xdut.d": 2.0, "xdut.g": 3.3, "xdut.s": 1.0})
+    found = stress.worst(TIME, volts, stress.terminal_pairs(netlist.devices), absolute=True)
+    assert found.value == pytest.approx(3.3)
+    assert found.where.startswith("xdut.xmn (nfet_g5v0d10v5), gate xdut.g to body vss")
+
+
+def test_fingers_split_and_swapped_count_once():
+    text = """
+.subckt track_hold vin vout clk vdd vss
+X0 vin gate vout body sky130_fd_pr__nfet_g5v0d10v5 ad=0.35 w=2.5 l=0.5
+X1 vout gate vin body sky130_fd_pr__nfet_g5v0d10v5 ad=0.35 w=2.5
++ l=0.5
+C7 vout vss 0.3f
+.ends
+"""
+    netlist = devices.read(text, BENCH)
+    assert netlist.count() == (1, 0) and netlist.instances == 2
+    assert netlist.devices[0].nets == {"d": "vin", "g": "xdut.gate", "s": "vout", "b": "xdut.body"}
+
+
+def test_hierarchy_names_follow_ngspice():
+    text = """
+.subckt sub p q
+Xmn p q n q sky130_fd_pr__nfet_g5v0d10v5 l=1 w=1
+.ends sub
+.subckt track_hold vin vout clk vdd vss
+Xsub vin inner sub
+Xcap inner vss sky130_fd_pr__cap_mim_m3_2 w=5 l=5
+.ends track_hold
+"""
+    netlist = devices.read(text, "Xdut in out ck supply ground track_hold\n")
+    mim, mos = sorted(netlist.devices, key=lambda device: device.kind)
+    assert mos.path == "xdut.xsub.xmn"
+    assert mos.nets == {"d": "in", "g": "xdut.inner", "s": "xdut.xsub.n", "b": "xdut.inner"}
+    assert mim.nets == {"top": "xdut.inner", "bottom": "ground"}
+
+
+def test_undefined_subcircuit_fails():
+    text = ".subckt track_hold vin vout clk vdd vss\nXa vin vout nokit_cell\n.ends\n"
+    with pytest.raises(MeasureError, match="nokit_cell"):
+        devices.read(text, BENCH)
+
+
+def test_device_count_differing_from_schematic_fails(tmp_path, monkeypatch):
+    extra = CELL.replace("C1 a b 1f", "Xmn2 a g vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1")
+    for name, text in (("bench.sp", BENCH), ("netlist.spice", CELL), ("schematic.spice", extra), ("header.spice", "")):
+        (tmp_path / name).write_text(text)
+    for key, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"),
+                       ("NETLIST", tmp_path / "netlist.spice"), ("VDD", "3.3"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    parser = argparse.ArgumentParser()
+    stress.add_arguments(parser)
+    args = parser.parse_args([str(tmp_path / "bench.sp"), "--schematic", str(tmp_path / "schematic.spice")])
+    with pytest.raises(MeasureError, match="2 MOSFETs and 1 MIM.*3 MOSFETs and 1 MIM"):
+        args.run(args)
+    assert not (tmp_path / "stress.sp").exists()
+
+
+# terminal stress and junctions
+
+def test_terminal_limit_either_side(root):
+    bar = limit(root, "signoff/track_hold.limits.toml", "stress")
+    assert bar == 3.63
+    for swing, above in ((3.64, True), (3.62, False)):
+        found = [devices.Device("xdut.xc", "sky130_fd_pr__cap_mim_m3_1", {"top": "t", "bottom": "vss"})]
+        value = stress.worst(TIME, flat(t=swing), stress.terminal_pairs(found), absolute=True).value
+        assert (value > bar) is above
+
+
+def test_junction_limit_either_side_and_polarity(root):
+    bar = limit(root, "signoff/track_hold.toml", "junction_forward")
+    assert bar == 0.4
+    for bias, above in ((0.41, True), (0.39, False)):
+        cases = (
+            # n+ drain below the grounded substrate
+            [one("nfet_g5v0d10v5", "d", "vss", "vss", "vss")], flat(d=-bias),
+            # p+ source above its n-well
+            [one("pfet_g5v0d10v5", "w", "vdd", "s", "w")], flat(s=1.0 + bias, w=1.0),
+            # isolated p-well above the deep n-well
+            [one("nfet_g5v0d10v5", "pw", "pw", "pw", "pw")], flat(pw=3.3 + bias),
+        )
+        for found, volts in zip(cases[::2], cases[1::2]):
+            value = stress.worst(TIME, volts, stress.junctions(found, "vss", "vdd"), absolute=False).value
+            assert value == pytest.approx(bias) and (value > bar) is above
+
+
+def test_reverse_bias_does_not_count():
+    found = [one("nfet_g5v0d10v5", "d", "vss", "vss", "vss"), one("pfet_g5v0d10v5", "d", "vdd", "vdd", "vdd")]
+    value = stress.worst(TIME, flat(d=2.0), stress.junctions(found, "vss", "vdd"), absolute=False).value
+    assert value == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", ((4.0, 3.0), (3.0, 4.0)))
+def test_worst_pair_and_junction_in_both_orders(first, second):
+    found = [one("nfet_g5v0d10v5", "da", "ga", "vss", "vss", "xdut.xa"),
+             one("nfet_g5v0d10v5", "db", "gb", "vss", "vss", "xdut.xb")]
+    volts = flat(ga=first, gb=second, da=-first / 8, db=-second / 8)
+    expected = "xdut.xa" if first > second else "xdut.xb"
+    pair = stress.worst(TIME, volts, stress.terminal_pairs(found), absolute=True)
+    assert pair.where.startswith(expected) and "gate g" in pair.where
+    assert pair.value == pytest.approx(max(first, second) + max(first, second) / 8)
+    junction = stress.worst(TIME, volts, stress.junctions(found, "vss", "vdd"), absolute=False)
+    assert junction.where.startswith(expected) and junction.value == pytest.approx(max(first, second) / 8)
+
+
+def test_worst_instant_is_reported():
+    swing = np.where(np.abs(TIME - 300e-9) < 1e-12, 3.8, 1.0)
+    found = [devices.Device("xdut.xc", "sky130_fd_pr__cap_mim_m3_1", {"top": "t", "bottom": "vss"})]
+    result = stress.worst(TIME, flat(t=swing), stress.terminal_pairs(found), absolute=True)
+    assert result.instant == pytest.approx(300e-9) and "300.00 ns" in result.describe()
+    assert "=" not in result.describe()
+
+
+# clock edges
+
+def test_edge_windows_catch_undershoot_after_track_edge():
+    # 100 ns clock, track edge at 100 ns; bot dips to -0.6 V 2 ns later and to -0.9 V 20 ns later
+    clk = np.where((TIME % 100e-9) < 50e-9, 3.3, 0.0)
+    clk[TIME < 10e-9] = 0.0
+    bot = np.zeros_like(TIME)
+    bot[np.abs(TIME - 102e-9) < 0.5e-9] = -0.6
+    bot[np.abs(TIME - 120e-9) < 0.5e-9] = -0.9
+    top = np.full_like(TIME, 3.3)
+    top[np.abs(TIME - 153e-9) < 0.5e-9] = 3.0
+    volts = flat(clk=clk, **{"xdut.bot": bot, "xdut.pg": 1.0, "xdut.gate": 2.0, "xdut.top": top})
+    figures = stress.edge_figures(TIME, volts, 3.3, 5e-9, "xdut")
+    assert figures["track_min_bot"] == pytest.approx(-0.6)
+    assert figures["hold_min_bot"] == pytest.approx(0.0)
+    assert figures["hold_top_dip"] == pytest.approx(-0.3)
+    assert figures["track_top_dip"] == pytest.approx(0.0)
+    assert figures["track_max_top"] == pytest.approx(3.3)
+
+
+def test_clock_nets_are_found_in_the_netlist():
+    nets = ["clk", "vdd", "xdut.trk", "xdut.trk_bg", "xdut.top", "xdut.xswitch_core.trk"]
+    assert stress.clock_nets(nets, "xdut") == ["clk", "xdut.trk", "xdut.trk_bg"]
+
+
+# simulator output
+
+@pytest.mark.parametrize("text", (None, "", "time v(a)\n0 1\n1e-9 oops\n"))
+def test_missing_empty_or_garbled_waves_fail(tmp_path, text):
+    path = tmp_path / "stress.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError):
+        stress.load(path, ["a"], 1e-9)
+
+
+def test_short_transient_fails(tmp_path):
+    path = tmp_path / "stress.txt"
+    path.write_text("time v(a)\n0 1\n4e-6 1\n")
+    with pytest.raises(MeasureError, match="stops"):
+        stress.load(path, ["a"], stress.stop_time(".tran 0.1n 8.2u 0 0.2n\n"))
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        stress.check_log("doAnalyses: TRAN:  Timestep too small; time = 4e-06\n", path)
+
+
+def test_aborted_ngspice_run_fails(tmp_path):
+    deck = tmp_path / "short.sp"
+    deck.write_text("* runaway\nB1 0 n I = (time > 1u) ? 1e-3*exp(40*v(n)) : 0\nR1 n 0 1k\n"
+                    ".tran 1n 2u 0 2n\n.control\nrun\nwrdata short.txt v(n)\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="exits|Timestep"):
+        stress.simulate(tmp_path, deck, tmp_path / "short.log")
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
