@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
-.PHONY: venv build netlist layout pictures test signoff clean
+.PHONY: venv build netlist layout pictures test signoff sim clean
 
 venv: $(VENV)/installed
 
@@ -31,6 +31,11 @@ test: venv
 
 signoff: build
 	signoff run signoff/track_hold.toml
+
+# one bench on the schematic at every corner, e.g. make sim BENCH=stress
+BENCH ?= stress
+sim: netlist
+	signoff sim signoff/track_hold.toml $(BENCH) --schematic
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, waves as waves_mod
+from . import MeasureError, plot, waves as waves_mod
 
 VOUT = "v(vout)"
 CLOCK = "v(clk)"
@@ -129,6 +129,8 @@ def run(args):
     print(f"turnoff_delay_min_ns = {delays.min() * 1e9:.4f}")
     print(f"turnoff_delay_max_ns = {delays.max() * 1e9:.4f}")
     print(f"gate_slew_min_v_per_ns = {slews.min() * 1e-9:.3f}")
+    plot.sfdr(Path(data).with_suffix(".png"), samples, args.bin, sfdr, spur, amplitude_spectrum(samples),
+              args.limit, os.environ.get("SIGNOFF_CORNER"))
 
 
 def _seconds(text):
@@ -142,7 +144,7 @@ def _seconds(text):
 
 
 def add_arguments(parser):
-    parser.add_argument("--data", help="wrdata file (default: $SIGNOFF_DIR/sfdr.txt)")
+    parser.add_argument("--data", help="wrdata file (default: $SIGNOFF_DIR/sfdr.txt); the plot goes beside it")
     parser.add_argument("--samples", type=int, default=64, help="N, held samples in the FFT")
     parser.add_argument("--bin", type=int, default=31, help="M, input cycles in N samples")
     parser.add_argument("--warmup", type=int, default=8, help="hold phases before the first sample")
@@ -150,4 +152,5 @@ def add_arguments(parser):
                         help="sample this long before each track edge")
     parser.add_argument("--vt", type=float, default=0.75,
                         help="turn-off when gate - vout falls through this, V")
+    parser.add_argument("--limit", type=float, default=60.0, help="SFDR limit drawn on sfdr.png, dB")
     parser.set_defaults(run=run)

@@ -15,11 +15,13 @@ from time import monotonic
 
 import numpy as np
 
-from . import MeasureError, devices, waves
+from . import MeasureError, devices, plot, waves
 
 MOS_PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body", "top": "top", "bottom": "bottom"}
 EDGE_NETS = ("bot", "pg", "gate", "top")
+# terminal pairs and junctions listed by name after the worst, largest first
+LISTED = 10
 SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
 WAVES = "stress.txt"
 
@@ -29,6 +31,7 @@ class Extreme:
     value: float
     instant: float
     where: str
+    nets: tuple
 
     def describe(self):
         return f"{self.where}, {self.value:.4f} V at {self.instant * 1e9:.2f} ns"
@@ -40,20 +43,28 @@ def level(volts, net):
     return volts[net]
 
 
-def worst(time, volts, pairs, absolute):
-    """Largest V(a) - V(b), or its magnitude, over (who, name_a, net_a, name_b, net_b) pairs."""
-    found = None
+def extremes(time, volts, pairs, absolute):
+    """Largest V(a) - V(b), or its magnitude, of each (who, name_a, net_a, name_b, net_b) pair."""
     for who, name_a, net_a, name_b, net_b in pairs:
         difference = level(volts, net_a) - level(volts, net_b)
         if absolute:
             difference = np.abs(difference)
         index = int(np.argmax(difference))
-        if found is None or difference[index] > found.value:
-            found = Extreme(float(difference[index]), float(time[index]),
-                            f"{who}, {name_a} {net_a} to {name_b} {net_b}")
-    if found is None:
+        yield Extreme(float(difference[index]), float(time[index]),
+                      f"{who}, {name_a} {net_a} to {name_b} {net_b}", (net_a, net_b))
+
+
+def ranked(time, volts, pairs, absolute, count):
+    """The count largest extremes, largest first; the first of equal values keeps its place."""
+    found = sorted(extremes(time, volts, pairs, absolute), key=lambda extreme: -extreme.value)
+    if not found:
         raise MeasureError("no MOSFET or MIM capacitor to judge")
-    return found
+    return found[:count]
+
+
+def worst(time, volts, pairs, absolute):
+    """The largest extreme of all pairs."""
+    return ranked(time, volts, pairs, absolute, 1)[0]
 
 
 def terminal_pairs(found):
@@ -115,10 +126,10 @@ def clock_nets(nets, prefix):
 
 
 def analyse(time, volts, found, vdd, prefix="xdut", substrate="vss", deep_nwell="vdd", window=5e-9):
-    """Figures {name: value} and the worst terminal pair and junction, from waveforms by net."""
-    stress = worst(time, volts, terminal_pairs(found), absolute=True)
-    forward = worst(time, volts, junctions(found, substrate, deep_nwell), absolute=False)
-    figures = {"max_terminal_v": stress.value, "max_forward_v": forward.value}
+    """Figures {name: value} and the largest terminal pairs and junctions, largest first."""
+    stress = ranked(time, volts, terminal_pairs(found), True, LISTED)
+    forward = ranked(time, volts, junctions(found, substrate, deep_nwell), False, LISTED)
+    figures = {"max_terminal_v": stress[0].value, "max_forward_v": forward[0].value}
     figures.update(edge_figures(time, volts, vdd, window, prefix))
 
     nets = {net for device in found for net in device.nets.values()}
@@ -224,10 +235,17 @@ def run(args):
     # figures
     figures, stress, forward = analyse(time, volts, netlist.devices, vdd, prefix,
                                        args.substrate, args.deep_nwell, args.window)
-    print(f"worst terminal pair: {stress.describe()}")
-    print(f"worst junction: {forward.describe()}")
+    print(f"worst terminal pair: {stress[0].describe()}")
+    print(f"worst junction: {forward[0].describe()}")
+    for title, listed in (("terminal pairs", stress), ("junction forward biases", forward)):
+        print(f"largest {title}, one line each:")
+        for extreme in listed:
+            print(f"  {extreme.describe()}")
     for name, value in figures.items():
+        # round first, so that -0.00001 prints as 0.0000 and not as -0.0000
+        value = round(value, 4) + 0.0
         print(f"{name} = {value:.4f}")
+    plot.stress(folder / "stress.png", time, volts, stress[0], args.limit, vdd, environment["CORNER"], prefix)
 
 
 def add_arguments(parser):
@@ -237,4 +255,5 @@ def add_arguments(parser):
     parser.add_argument("--substrate", default="vss", help="bench net of the p-substrate")
     parser.add_argument("--deep-nwell", default="vdd", help="bench net of every deep n-well")
     parser.add_argument("--window", type=devices.number, default="5n", help="time after each clock edge")
+    parser.add_argument("--limit", type=float, default=3.63, help="terminal limit drawn on stress.png, V")
     parser.set_defaults(run=run)

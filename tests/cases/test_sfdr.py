@@ -193,3 +193,5 @@ def test_command_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["sfdr_db"]) == pytest.approx(60.0, abs=0.05)
     assert math.isfinite(float(printed["turnoff_spread_ps_per_v"]))
+    png = data.with_suffix(".png")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from lodegrid_sizer.measure import MeasureError, devices, stress
+from lodegrid_sizer.measure import MeasureError, devices, plot, stress
 
 BENCH = "* stress fragment\nXdut vin vout clk vdd vss track_hold\n.tran 0.1n 1u 0 0.2n\n"
 
@@ -151,6 +151,21 @@ def test_worst_pair_and_junction_in_both_orders(first, second):
     assert junction.where.startswith(expected) and junction.value == pytest.approx(max(first, second) / 8)
 
 
+@pytest.mark.parametrize("levels", ((0.2, 0.7, 0.5), (0.5, 0.2, 0.7), (0.7, 0.5, 0.2)))
+def test_junctions_are_listed_largest_first(levels):
+    found = [one("nfet_g5v0d10v5", f"d{index}", "vss", "vss", "vss", f"xdut.x{index}") for index in range(3)]
+    volts = flat(**{f"d{index}": -level for index, level in enumerate(levels)})
+    listed = stress.ranked(TIME, volts, stress.junctions(found, "vss", "vdd"), False, 2)
+    assert [extreme.value for extreme in listed] == pytest.approx([0.7, 0.5])
+    assert listed[0].where.startswith(f"xdut.x{levels.index(0.7)} (")
+    assert listed[1].where.startswith(f"xdut.x{levels.index(0.5)} (")
+
+
+def test_nothing_to_rank_fails():
+    with pytest.raises(MeasureError, match="no MOSFET or MIM"):
+        stress.ranked(TIME, flat(), iter(()), True, 3)
+
+
 def test_worst_instant_is_reported():
     swing = np.where(np.abs(TIME - 300e-9) < 1e-12, 3.8, 1.0)
     found = [devices.Device("xdut.xc", "sky130_fd_pr__cap_mim_m3_1", {"top": "t", "bottom": "vss"})]
@@ -211,3 +226,35 @@ def test_aborted_ngspice_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="exits|Timestep"):
         stress.simulate(tmp_path, deck, tmp_path / "short.log")
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def stepped_waves(step_at):
+    """clk at 10 MS/s, vin with a 50 mV kick at every track edge and a 1.5 V step in hold."""
+    time = np.linspace(0, 1e-6, 20001)
+    clk = np.where((time % 100e-9) < 50e-9, 3.3, 0.0)
+    vin = 0.9 + 0.05 * ((time % 100e-9) < 1e-9) + 1.5 * (time >= step_at)
+    return time, {"clk": clk, "vin": vin}
+
+
+@pytest.mark.parametrize("step_at, track", [(560e-9, 600e-9), (260e-9, 300e-9)])
+def test_plot_finds_the_step_not_the_kicks(step_at, track):
+    time, volts = stepped_waves(step_at)
+    edges = dict(plot.step_edges(time, volts, 3.3))
+    assert edges["track"] == pytest.approx(track, abs=1e-10)
+    assert edges["hold"] == pytest.approx(track + 50e-9, abs=1e-10)
+
+
+def test_plot_without_a_track_edge_after_the_step_fails():
+    time, volts = stepped_waves(960e-9)
+    volts["clk"] = np.where(time < 955e-9, volts["clk"], 0.0)
+    with pytest.raises(MeasureError, match="no track edge after"):
+        plot.step_edges(time, volts, 3.3)
+
+
+def test_stress_plot_is_written(tmp_path):
+    time, volts = stepped_waves(560e-9)
+    for net in ("xdut.gate", "xdut.top", "xdut.bot", "xdut.pg", "xdut.body", "vout", "xdut.trk"):
+        volts[net] = volts["vin"] * 0.5
+    pair = stress.Extreme(1.2, 600e-9, "xdut.xm, gate xdut.trk to source xdut.bot", ("xdut.trk", "xdut.bot"))
+    png = plot.stress(tmp_path / "stress.png", time, volts, pair, 3.63, 3.3, "tt")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

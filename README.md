@@ -27,7 +27,12 @@ make test        # the test command: pytest over tests/cases
 make build       # cells/*.spice and build/gds/*.gds from designs/track_hold
 make pictures    # build/pictures/*.png of the layouts, to look at
 make signoff     # build, then signoff run signoff/track_hold.toml
+make sim BENCH=stress   # one bench on the schematic at every corner
 ```
+
+Each bench leaves its deck, log, waveforms and a plot (stress.png, sfdr.png) in
+build/signoff/track_hold.sim.BENCH/spec/BENCH/CORNER/ (`make sim`) or
+build/signoff/track_hold/spec/BENCH/CORNER/ (`make signoff`).
 
 `bash .ci/run` does all of this from a fresh clone, as CI does, and prints the
 open items of signoff/pending at the end.
@@ -39,7 +44,8 @@ pyproject.toml lists both beside it.
 
 | path | contents |
 |---|---|
-| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout |
+| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout, bench measurements (measure/) |
+| benches/ | ngspice decks of the benches that signoff runs |
 | designs/track_hold/ | design file (devices, nets, wells, roles) and the chosen sizing |
 | cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
