@@ -182,3 +182,141 @@ reviewer's transients, the others on hand calculation.
      - Keep them in the stress printout and the rank step's sensitivity
        check, and do not let a larger k eat the margin.
      - Not built yet: stress bench at ff_cold on the extracted netlist.
+
+Later findings on the plan (17 to 26)
+-------------------------------------
+
+A second reading of the plan found findings 17 to 19. A fresh reviewer then
+read the changed plan and ran short schematic transients of the first design
+(20 to 22), and one more fresh reviewer ran transients of the committed hand
+sizes with an ideal stand-in for a late bot release (23 to 26). The plan took
+the fixes below. The last column says what now covers each finding. Figures
+quoted there come from ``bash .ci/run`` on a clean clone of commit c0fe2ab,
+whose ``signoff run`` ran the stress and sfdr benches on the schematic at the
+five signoff corners and at ff_cold_caplow (doc/track_hold.md, Figures of the
+hand sizes on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - 17
+     - At the hold edge bot falls to 0 while the body well stays at vin, so
+       the n+ bot diffusions of mbot_in and mpg_follow in the body well are
+       forward-biased and form an unextracted NPN.
+     - high
+     - mbot_in and mpg_follow sit in their own isolated p-well tied to bot.
+     - ``signoff run`` (lvs of switch_core) matches both well ties. The
+       stress bench adds every drain and source junction and every isolated
+       p-well to the junction_forward figure and lists the ten largest
+       junctions by name. In the run no junction of the bot well is among
+       the ten at any corner, so each stays below 0.24 V to 0.30 V (the
+       tenth), well under the 0.4 V of junction_forward.
+   * - 18
+     - The low-boost option forward-biases mcharge's vdd p+ into the top
+       n-well in track at low vin and at every hold edge.
+     - high
+     - Option dropped; (1 - k) vdd at most 0.4 V at every corner and crossing.
+     - Stress bench, row junction_forward, at ff_cold and at the own corner
+       ff_cold_caplow. It fails today: mcharge's vdd junction is 0.92 V
+       forward at ff_cold and 0.95 V at ff_cold_caplow, at the track edge
+       (finding 20), and top dips 0.51 V to 0.57 V below vdd at the hold edge
+       (finding 23). Listed in signoff/pending.
+   * - 19
+     - A failing crossing cannot join the locked corners, so a later re-size
+       can bring a fixed case back unseen.
+     - medium
+     - A failing crossing becomes an own ``[[corner]]`` of the project's
+       configuration, which ``signoff run`` holds in CI; the search's final
+       check reads the same corners.
+     - ff_cold_caplow is the first own corner, and every ``signoff run``
+       holds it. The crossings study and the search's final check are not
+       built yet (row lodegrid:study:crossings).
+   * - 20
+     - bot floats at the track edge: mbot_gnd releases it before the gate has
+       taken its charge, so bot sinks to about -0.7 V and mpg_on sees 4.0 V
+       at tt and 4.28 V at ff_cold.
+     - high
+     - bot is held by mbot_gnd from a late-released trk_bg until the gate has
+       charged.
+     - Stress bench (track_min_bot, track_min_pg, max_terminal_v) at every
+       corner. It reproduces the finding: bot reaches -0.55 V to -0.81 V, pg
+       -0.51 V to -0.79 V, and mpg_on's trk to bot 3.68 V (ss_hot) to 4.27 V
+       (ff_cold). The circuit change is not made yet; rows
+       track_hold:spec:stress/schematic and junction_forward/schematic in
+       signoff/pending.
+   * - 21
+     - The trk_bd stage overshoots to 3.9 V to 4.15 V on mbody_off's gate.
+     - high
+     - Slow device on the supply side and a real load on trk_bd.
+     - Stress bench (max_trk_bd, min_trk_bd) at every corner. With the
+       shortened delay PMOS of the hand sizes, trk_bd reaches 3.50 V (ss_hot)
+       to 3.79 V (ff_cold), 0.33 V to 0.36 V above vdd, and -0.24 V to
+       -0.30 V. With its source at ground, mbody_off's gate then sees more
+       than the 3.63 V limit at tt, fs, ff_cold and ff_cold_caplow. The
+       stage is not changed yet (row track_hold:spec:stress/schematic).
+   * - 22
+     - The turn-off instant follows bot at high vin and the weak pull-down at
+       low vin, 333 ps/V to 787 ps/V against about 90 ps/V.
+     - high
+     - mtop_gate turned off before bot moves; pull-down sized so that the
+       gate passes vout + Vt at the same instant over the input range.
+     - sfdr bench (turnoff_spread_ps_per_v, gate_slew_min_v_per_ns) at every
+       corner, with a unit test against a hand calculation. With the wider
+       mgate_off of the hand sizes the spread is 37 ps/V to 52 ps/V and the
+       gate falls at 8.4 V/ns or faster through turn-off, so this rule is met
+       on the schematic.
+   * - 23
+     - Nothing turns mtop_gate off before the hold-edge pull-down, so the
+       pull-down drains cboost through mtop_gate and top dips 0.52 V to
+       1.13 V below vdd at ff_cold; a trk_bg that leads trk_b puts gate - bot
+       at 3.66 V.
+     - high
+     - mtop_gate off before the pull-down draws from top; trk_bg rises no
+       earlier than trk_b; own row junction_forward.
+     - Stress bench (hold_top_dip, hold_min_bot, hold_min_pg) and row
+       junction_forward. The run shows top 0.51 V to 0.57 V below vdd within
+       5 ns of the hold edge at every corner. The circuit change is not made
+       yet (rows in signoff/pending as for finding 20).
+   * - 24
+     - With body switching, quartering cboost costs only 1.5 dB to 2.6 dB of
+       SFDR, so the planted fault is not caught by an honest design with
+       margin.
+     - high
+     - Area minimisation drives cboost toward the smallest value that meets
+       every row; the selection never prefers a solution because the fault
+       catches it; an uncaught fault stays listed with its figure.
+     - The ``[[fault]]`` quarter_boost_cap under ``signoff run``, which now
+       simulates the sfdr row on the patched schematic. With cboost
+       quartered, SFDR is 71.06 dB at ss_hot (72.00 dB unpatched) and higher
+       than unpatched at the other five corners, so the fault is not caught
+       and stays in signoff/pending with that figure. The rank report is not
+       built yet.
+   * - 25
+     - Clock coupling at the track edge: the gate undershoots to -0.155 V and
+       top rises to 3.505 V at ff_cold, so top - gate reaches 3.657 V.
+     - medium
+     - Gate undershoot plus top overshoot within 0.1 V.
+     - Stress bench (track_min_gate, track_max_top). The gate undershoots
+       to -0.14 V to -0.15 V at every corner. With the hand sizes bot is not
+       held at the track edge, so top rises with bot at once and
+       track_max_top (5.31 V to 5.62 V) is the boosted level, not the
+       overshoot above vdd that this rule bounds. The figure for this rule
+       can be read only once bot is held (finding 20).
+   * - 26
+     - A ``samples`` row is judged at the typical corner only, so the locked
+       pedestal row never reaches a kept crossing, and the 0.4 V junction
+       rule has no row at all. The sizing flow read corners only from the
+       locked file.
+     - high
+     - Own rows pedestal_every_corner and junction_forward; every sizer step
+       reads the resolved configuration, with a test against signoff's.
+     - junction_forward is in signoff/track_hold.toml and ``signoff run``
+       holds it at all six corners. pedestal_every_corner waits for the
+       pedestal bench, and the configuration test for the sizer steps, which
+       are not built yet.
