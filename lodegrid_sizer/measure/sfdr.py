@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, plot, waves as waves_mod
+from . import MeasureError, devices, plot, waves as waves_mod
 
 VOUT = "v(vout)"
 CLOCK = "v(clk)"
@@ -133,22 +133,12 @@ def run(args):
               args.limit, os.environ.get("SIGNOFF_CORNER"))
 
 
-def _seconds(text):
-    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
-    try:
-        if text and text[-1] in scale:
-            return float(text[:-1]) * scale[text[-1]]
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"{text!r} is not a time") from None
-
-
 def add_arguments(parser):
     parser.add_argument("--data", help="wrdata file (default: $SIGNOFF_DIR/sfdr.txt); the plot goes beside it")
     parser.add_argument("--samples", type=int, default=64, help="N, held samples in the FFT")
     parser.add_argument("--bin", type=int, default=31, help="M, input cycles in N samples")
     parser.add_argument("--warmup", type=int, default=8, help="hold phases before the first sample")
-    parser.add_argument("--before", type=_seconds, default=2e-9,
+    parser.add_argument("--before", type=devices.number, default=2e-9,
                         help="sample this long before each track edge")
     parser.add_argument("--vt", type=float, default=0.75,
                         help="turn-off when gate - vout falls through this, V")

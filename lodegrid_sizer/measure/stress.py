@@ -24,6 +24,8 @@ EDGE_NETS = ("bot", "pg", "gate", "top")
 LISTED = 10
 SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
 WAVES = "stress.txt"
+# One thread keeps runs repeatable, and hsa reads the kit's HSPICE-style models.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 @dataclass
@@ -164,8 +166,7 @@ def deck(fragment, header, netlist, nets, title):
 
 
 def simulate(folder, deck_path, log_path):
-    # One thread keeps runs repeatable, and hsa reads the kit's HSPICE-style models.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     started = monotonic()
     print(f"ngspice starts on {deck_path.name}", flush=True)
     try:
@@ -237,8 +238,8 @@ def run(args):
                                        args.substrate, args.deep_nwell, args.window)
     print(f"worst terminal pair: {stress[0].describe()}")
     print(f"worst junction: {forward[0].describe()}")
-    for title, listed in (("terminal pairs", stress), ("junction forward biases", forward)):
-        print(f"largest {title}, one line each:")
+    for what, listed in (("terminal pairs", stress), ("junction forward biases", forward)):
+        print(f"largest {what}, one line each:")
         for extreme in listed:
             print(f"  {extreme.describe()}")
     for name, value in figures.items():

@@ -15,10 +15,11 @@ import tomllib
 
 import pytest
 
+from lodegrid_sizer.measure import stress
+
 ROOT = Path(__file__).resolve().parents[2]
 FRAGMENT = ROOT / "benches" / "stress.sp"
 NETLIST = ROOT / "cells" / "track_hold.spice"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # clk edges at mid-swing: pulse from 0 with 0.5 ns edges, 49.5 ns high, 100 ns period
 PERIOD = 100e-9
@@ -120,7 +121,7 @@ def second_deck(head, pair, junction):
 
 def run_second(folder, deck):
     folder.mkdir()
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(stress.SPICEINIT)
     (folder / "second.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=120)
