@@ -3,7 +3,8 @@
 The bench fragment is wrapped around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run
 once in ngspice, and every terminal net of every MOSFET and MIM capacitor is
 written out. The figures are the worst terminal pair, the worst forward-biased
-junction, the boot nets just after each clock edge and the extremes of the clocks.
+junction, the boot nets just after each clock edge, the order of the edges, and the
+extremes and delays of the clocks.
 """
 
 from dataclasses import dataclass
@@ -20,6 +21,10 @@ from . import MeasureError, devices, plot, waves
 MOS_PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body", "top": "top", "bottom": "bottom"}
 EDGE_NETS = ("bot", "pg", "gate", "top")
+ORDER_NETS = ("trk_b", "trk_bg")
+# the gate has taken its charge at this fraction of vdd; bot has left ground above BOT_GROUND
+GATE_CHARGED = 0.7
+BOT_GROUND = 0.1
 # terminal pairs and junctions listed by name after the worst, largest first
 LISTED = 10
 SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
@@ -123,6 +128,111 @@ def edge_figures(time, volts, vdd, window, prefix):
     return figures
 
 
+def first_crossing(time, values, level, rising, start, stop):
+    """First instant within [start, stop] at which values cross level in one direction, or None."""
+    index = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(index) < 2:
+        return None
+    found = waves.crossings(time[index], values[index], level, rising)
+    return float(found[0]) if len(found) else None
+
+
+def track_edges(time, volts, vdd, window, prefix):
+    """Per track edge: instants at which the gate has charged and bot leaves ground, and the coupling.
+
+    The coupling is the gate's undershoot plus top's overshoot above vdd while bot is still
+    held, each counted from zero, so a gate that stays above ground adds nothing. Top rises
+    with bot through cboost, so bot's own rise above ground is taken off top before it counts.
+    """
+    clk, supply = level(volts, "clk"), level(volts, "vdd")
+    bot, gate, top = (level(volts, f"{prefix}.{net}") for net in ("bot", "gate", "top"))
+    records = []
+    for edge in waves.crossings(time, clk, vdd / 2, True):
+        stop = edge + window
+        if stop > time[-1]:
+            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the track edge "
+                               f"at {edge * 1e9:.2f} ns")
+        charged = first_crossing(time, gate, GATE_CHARGED * vdd, True, edge, stop)
+        released = first_crossing(time, bot, BOT_GROUND, True, edge, stop)
+        if charged is None:
+            raise MeasureError(f"the gate does not reach {GATE_CHARGED * vdd:.3f} V within "
+                               f"{window * 1e9:g} ns of the track edge at {edge * 1e9:.2f} ns")
+        if released is None:
+            raise MeasureError(f"bot does not rise through {BOT_GROUND} V within {window * 1e9:g} ns "
+                               f"of the track edge at {edge * 1e9:.2f} ns")
+        held = (time >= edge) & (time < released)
+        undershoot = max(0.0, float(np.max(-gate[held])))
+        lift = np.maximum(bot[held], 0.0)
+        overshoot = max(0.0, float(np.max(top[held] - lift - supply[held])))
+        records.append({"edge": edge, "charged": charged, "released": released,
+                        "undershoot": undershoot, "overshoot": overshoot})
+    if not records:
+        raise MeasureError("clk has no track edge")
+    return records
+
+
+def hold_lags(time, volts, vdd, window, prefix):
+    """Per hold edge, (edge, lag): trk_bg's rise through vdd/2 minus trk_b's."""
+    clk = level(volts, "clk")
+    fast, late = (level(volts, f"{prefix}.{net}") for net in ("trk_b", "trk_bg"))
+    lags = []
+    for edge in waves.crossings(time, clk, vdd / 2, False):
+        if edge + window > time[-1]:
+            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the hold edge "
+                               f"at {edge * 1e9:.2f} ns")
+        rises = [first_crossing(time, net, vdd / 2, True, edge - window, edge + window) for net in (fast, late)]
+        if None in rises:
+            raise MeasureError(f"trk_b or trk_bg does not rise within {window * 1e9:g} ns of the hold edge "
+                               f"at {edge * 1e9:.2f} ns")
+        lags.append((edge, rises[1] - rises[0]))
+    if not lags:
+        raise MeasureError("clk has no hold edge")
+    return lags
+
+
+def edge_delays(time, volts, vdd, window, net):
+    """Per clk edge, (edge, delay) in s to the net's mid-swing, at track and at hold edges."""
+    clk, values = level(volts, "clk"), level(volts, net)
+    delays = {}
+    for phase, rising in (("track", True), ("hold", False)):
+        found = []
+        for edge in waves.crossings(time, clk, vdd / 2, rising):
+            if edge + window > time[-1]:
+                raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the {phase} edge "
+                                   f"at {edge * 1e9:.2f} ns")
+            before = np.interp(edge - window, time, values)
+            after = np.interp(edge + window, time, values)
+            if abs(after - before) < vdd / 2:
+                raise MeasureError(f"{net} does not switch at the {phase} edge at {edge * 1e9:.2f} ns")
+            instant = first_crossing(time, values, vdd / 2, after > before, edge - window, edge + window)
+            if instant is None:
+                raise MeasureError(f"{net} does not cross {vdd / 2:g} V near the {phase} edge "
+                                   f"at {edge * 1e9:.2f} ns")
+            found.append((edge, instant - edge))
+        if not found:
+            raise MeasureError(f"clk has no {phase} edge")
+        delays[phase] = found
+    return delays
+
+
+def clock_delays(time, volts, vdd, window, net):
+    """Mean delay in s from the clk edges to the net's mid-swing, at track and at hold edges."""
+    return {phase: float(np.mean([delay for _, delay in found]))
+            for phase, found in edge_delays(time, volts, vdd, window, net).items()}
+
+
+def edge_order(time, volts, vdd, window, prefix):
+    """Figures of the edge order, worst over every edge, delays in ns."""
+    records = track_edges(time, volts, vdd, window, prefix)
+    return {
+        "track_coupling_v": max(r["undershoot"] + r["overshoot"] for r in records),
+        "track_gate_ns": max(r["charged"] - r["edge"] for r in records) * 1e9,
+        "track_release_ns": min(r["released"] - r["edge"] for r in records) * 1e9,
+        "track_release_margin_ns": min(r["released"] - r["charged"] for r in records) * 1e9,
+        "hold_bg_lag_ns": min(lag for _, lag in hold_lags(time, volts, vdd, window, prefix)) * 1e9,
+    }
+
+
 def clock_nets(nets, prefix):
     return ["clk"] + [net for net in nets if net.startswith(f"{prefix}.trk")]
 
@@ -133,12 +243,16 @@ def analyse(time, volts, found, vdd, prefix="xdut", substrate="vss", deep_nwell=
     forward = ranked(time, volts, junctions(found, substrate, deep_nwell), False, LISTED)
     figures = {"max_terminal_v": stress[0].value, "max_forward_v": forward[0].value}
     figures.update(edge_figures(time, volts, vdd, window, prefix))
+    figures.update(edge_order(time, volts, vdd, window, prefix))
 
     nets = {net for device in found for net in device.nets.values()}
     for net in clock_nets(sorted(nets), prefix):
         name = re.sub(r"\W", "_", net.removeprefix(f"{prefix}."))
         figures[f"max_{name}"] = float(level(volts, net).max())
         figures[f"min_{name}"] = float(level(volts, net).min())
+        if net != "clk":
+            for phase, delay in clock_delays(time, volts, vdd, window, net).items():
+                figures[f"{name}_{phase}_ns"] = delay * 1e9
     return figures, stress, forward
 
 
@@ -225,7 +339,7 @@ def run(args):
 
     # transient
     prefix = netlist.prefix
-    nets = sorted(set(netlist.nets()) | {"clk", "vdd"} | {f"{prefix}.{net}" for net in EDGE_NETS})
+    nets = sorted(set(netlist.nets()) | {"clk", "vdd"} | {f"{prefix}.{net}" for net in EDGE_NETS + ORDER_NETS})
     title = f"track_hold stress at {environment['CORNER']}, {vdd:g} V"
     deck_path = folder / "stress.sp"
     deck_path.write_text(deck(fragment, Path(environment["HEADER"]).resolve(),

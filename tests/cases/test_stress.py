@@ -258,3 +258,126 @@ def test_stress_plot_is_written(tmp_path):
     pair = stress.Extreme(1.2, 600e-9, "xdut.xm, gate xdut.trk to source xdut.bot", ("xdut.trk", "xdut.bot"))
     png = plot.stress(tmp_path / "stress.png", time, volts, pair, 3.63, 3.3, "tt")
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# edge order
+
+ORDER_TIME = np.linspace(0, 399e-9, 399001)
+
+
+def bump(centre, width, height):
+    """A triangle of the given height, centred on an instant."""
+    return height * np.clip(1 - np.abs(ORDER_TIME - centre) / width, 0, None)
+
+
+def track_high(delay):
+    """3.3 V in track (from 100 ns to 200 ns of every 200 ns), both edges late by delay."""
+    return np.where(((ORDER_TIME - delay) % 200e-9) >= 100e-9, 3.3, 0.0)
+
+
+def order_waves(edges):
+    """Track edges at 100 ns and 300 ns; per edge (undershoot, overshoot, charged, released) in V and ns.
+
+    The gate dips by the undershoot and then ramps through 0.7 vdd at the charged instant; top
+    overshoots vdd while bot is held; bot rises through 0.1 V at the released instant and lifts
+    top with it.
+    """
+    gate = np.zeros_like(ORDER_TIME)
+    top = np.full_like(ORDER_TIME, 3.3)
+    bot = np.zeros_like(ORDER_TIME)
+    for start, (under, over, charged, released) in zip((100e-9, 300e-9), edges):
+        inside = (ORDER_TIME >= start) & (ORDER_TIME < start + 100e-9)
+        gate -= bump(start + 0.2e-9, 0.1e-9, under)
+        ramp = np.clip(0.7 * 3.3 * (ORDER_TIME - start - 0.5e-9) / ((charged - 0.5) * 1e-9), 0, 3.1)
+        gate += ramp * inside
+        top += bump(start + 0.3e-9, 0.1e-9, over)
+        lift = np.clip((ORDER_TIME - start - released * 1e-9) / 1e-9 + 0.1, 0, 1) * inside
+        bot += lift
+        top += lift
+        # an overshoot of top after bot has left ground is not coupling
+        top += bump(start + (released + 0.5) * 1e-9, 0.1e-9, 0.5)
+    return {"clk": track_high(0.0), "vdd": np.full_like(ORDER_TIME, 3.3), "vss": np.zeros_like(ORDER_TIME),
+            "xdut.gate": gate, "xdut.top": top, "xdut.bot": bot,
+            "xdut.trk_b": 3.3 - track_high(0.1e-9), "xdut.trk_bg": 3.3 - track_high(0.2e-9)}
+
+
+@pytest.mark.parametrize("first, second", (((0.05, 0.03), (0.02, 0.07)), ((0.02, 0.07), (0.05, 0.03))))
+def test_coupling_is_undershoot_plus_overshoot_at_the_worse_edge(first, second):
+    volts = order_waves(((*first, 1.0, 2.0), (*second, 1.0, 2.0)))
+    records = stress.track_edges(ORDER_TIME, volts, 3.3, 5e-9, "xdut")
+    assert [r["undershoot"] + r["overshoot"] for r in records] == pytest.approx([sum(first), sum(second)], abs=1e-4)
+    figures = stress.edge_order(ORDER_TIME, volts, 3.3, 5e-9, "xdut")
+    assert figures["track_coupling_v"] == pytest.approx(0.09, abs=1e-4)
+
+
+def test_gate_above_ground_and_top_below_vdd_add_nothing():
+    volts = order_waves(((0.0, 0.0, 1.0, 2.0), (0.0, 0.0, 1.0, 2.0)))
+    volts["xdut.gate"] = volts["xdut.gate"] + 0.2
+    volts["xdut.top"] = volts["xdut.top"] - 0.2
+    assert stress.edge_order(ORDER_TIME, volts, 3.3, 5e-9, "xdut")["track_coupling_v"] == 0.0
+
+
+@pytest.mark.parametrize("first, second", (((1.0, 1.5), (1.2, 1.1)), ((1.2, 1.1), (1.0, 1.5))))
+def test_release_margin_is_the_least_over_edges(first, second):
+    volts = order_waves(((0, 0, *first), (0, 0, *second)))
+    figures = stress.edge_order(ORDER_TIME, volts, 3.3, 5e-9, "xdut")
+    assert figures["track_release_margin_ns"] == pytest.approx(-0.1, abs=2e-3)
+    assert figures["track_gate_ns"] == pytest.approx(1.2, abs=2e-3)
+    assert figures["track_release_ns"] == pytest.approx(1.1, abs=2e-3)
+
+
+def own_row(root, row):
+    specs = tomllib.loads((root / "signoff/track_hold.toml").read_text())["spec"]
+    return next(spec for spec in specs if spec["name"] == row)
+
+
+def test_edge_rows_either_side(root):
+    coupling = own_row(root, "track_coupling")["max"]
+    release = own_row(root, "bot_release")["min"]
+    order = own_row(root, "hold_edge_order")["min"]
+    assert (coupling, release, order) == (0.1, 0.0, 0.0)
+    for under, above in ((0.0505, True), (0.0495, False)):
+        volts = order_waves(((under, 0.05, 1.0, 2.0), (0.0, 0.0, 1.0, 2.0)))
+        value = stress.edge_order(ORDER_TIME, volts, 3.3, 5e-9, "xdut")["track_coupling_v"]
+        assert (value > coupling) is above
+    for released, below in ((1.99, True), (2.01, False)):
+        volts = order_waves(((0, 0, 2.0, released), (0, 0, 1.0, 2.0)))
+        value = stress.edge_order(ORDER_TIME, volts, 3.3, 5e-9, "xdut")["track_release_margin_ns"]
+        assert (value < release) is below
+
+
+@pytest.mark.parametrize("shift, below", ((-0.12e-9, True), (-0.08e-9, False)))
+def test_hold_lag_either_side(shift, below):
+    volts = order_waves(((0, 0, 1.0, 2.0), (0, 0, 1.0, 2.0)))
+    # trk_b rises 0.1 ns after the hold edge at 200 ns; trk_bg 0.1 ns after trk_b, moved by shift
+    volts["xdut.trk_bg"] = 3.3 - track_high(0.2e-9 + shift)
+    lag = stress.edge_order(ORDER_TIME, volts, 3.3, 5e-9, "xdut")["hold_bg_lag_ns"]
+    assert lag == pytest.approx(0.1 + shift * 1e9, abs=1e-3)
+    assert (lag < 0) is below
+
+
+def test_clock_delays_by_hand():
+    volts = order_waves(((0, 0, 1.0, 2.0), (0, 0, 1.0, 2.0)))
+    delays = stress.clock_delays(ORDER_TIME, volts, 3.3, 5e-9, "xdut.trk_bg")
+    assert delays["track"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert delays["hold"] == pytest.approx(0.2e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("fault", ("gate", "bot", "trk_bg", "short", "still"))
+def test_edge_order_that_cannot_be_decided_fails(fault):
+    volts = order_waves(((0, 0, 1.0, 2.0), (0, 0, 1.0, 2.0)))
+    time = ORDER_TIME
+    if fault == "gate":
+        volts["xdut.gate"] = np.minimum(volts["xdut.gate"], 2.0)
+    elif fault == "bot":
+        volts["xdut.bot"] = np.zeros_like(time)
+    elif fault == "trk_bg":
+        del volts["xdut.trk_bg"]
+    elif fault == "short":
+        keep = time <= 302e-9
+        time, volts = time[keep], {net: values[keep] for net, values in volts.items()}
+    with pytest.raises(MeasureError):
+        if fault == "still":
+            stress.clock_delays(time, dict(volts, **{"xdut.trk": np.full_like(time, 3.3)}), 3.3, 5e-9, "xdut.trk")
+        else:
+            stress.edge_order(time, volts, 3.3, 5e-9, "xdut")

@@ -2,7 +2,8 @@
 
 signoff takes the stress figures as the bench prints them, so the worst
 terminal pair, the worst junction and min(bot) after each clock edge are
-measured again by ngspice itself on the same stimulus at tt, 3.3 V, 27 C.
+measured again by ngspice itself on the same stimulus at tt, 3.3 V, 27 C, and
+so are the edge-order figures at the track and hold edges after the 2.4 V step.
 """
 
 import os
@@ -26,6 +27,12 @@ PERIOD = 100e-9
 EDGES = {"track": 0.25e-9, "hold": 50.25e-9}
 WINDOW = 5e-9
 STOP = 8.2e-6
+VDD = 3.3
+# the track edge of the 0.9 V to 2.4 V step and the hold edge after it
+STEP_TRACK = 7600.25e-9
+STEP_HOLD = 7650.25e-9
+# instants in s: the runs share their time points, so 2 ps is interpolation only
+INSTANT = 2e-12
 
 # The bench prints 0.1 mV steps and .meas seven digits. Both runs share
 # stimulus, header and netlist, so anything above rounding is a measurement
@@ -116,6 +123,22 @@ def second_deck(head, pair, junction):
             lines.append(f".meas tran {phase}_bot_{count} MIN v(xdut.bot) "
                          f"from={start * 1e9:.4f}n to={(start + WINDOW) * 1e9:.4f}n")
             count += 1
+
+    # edge order at one track and one hold edge
+    track, hold = f"{STEP_TRACK * 1e9:.2f}n", f"{STEP_HOLD * 1e9:.2f}n"
+    before = f"{(STEP_HOLD - WINDOW) * 1e9:.2f}n"
+    lines += [f".meas tran charged TRIG AT={track} TARG v(xdut.gate) VAL={stress.GATE_CHARGED * VDD:g} "
+              f"RISE=1 TD={track}",
+              f".meas tran bg_lag TRIG v(xdut.trk_b) VAL={VDD / 2:g} RISE=1 TD={before} "
+              f"TARG v(xdut.trk_bg) VAL={VDD / 2:g} RISE=1 TD={before}",
+              f".meas tran bd_delay TRIG AT={hold} TARG v(xdut.trk_bd) VAL={VDD / 2:g} RISE=1 TD={before}",
+              ".control", "run",
+              f"meas tran released trig at={track} targ v(xdut.bot) val={stress.BOT_GROUND} rise=1 td={track}",
+              f"let stop = {STEP_TRACK:g} + released",
+              "let lifted = v(xdut.top) - v(xdut.bot) * (v(xdut.bot) gt 0) - v(vdd)",
+              f"meas tran gate_low min v(xdut.gate) from={track} to=$&stop",
+              f"meas tran top_high max lifted from={track} to=$&stop",
+              ".endc"]
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -128,9 +151,9 @@ def run_second(folder, deck):
     (folder / "second.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, f"ngspice exits with {result.returncode}, see {folder / 'second.log'}"
     values = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+) at=", result.stdout, re.MULTILINE):
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+) (?:at|targ)=", result.stdout, re.MULTILINE):
         values[name] = float(value)
-    wanted = re.findall(r"^\.meas tran (\w+)", deck, re.MULTILINE)
+    wanted = re.findall(r"^\.?meas tran (\w+)", deck, re.MULTILINE | re.IGNORECASE)
     missing = [name for name in wanted if name not in values]
     assert not missing, f"measurements missing from {folder / 'second.log'}: {missing[:5]}"
     return values
@@ -156,8 +179,15 @@ def runs(tmp_path_factory):
 
     deck = second_deck(head, (pair["net_a"], pair["net_b"]), (anode, cathode))
     measured = run_second(folder / "second", deck)
+    nets = ["clk", "vdd"] + [f"xdut.{net}" for net in ("bot", "gate", "top", "trk_b", "trk_bg", "trk_bd")]
+    time, volts = stress.load(folder / "bench" / stress.WAVES, nets, STOP)
     return {"figures": figures, "pair": pair, "junction": junction, "measured": measured,
-            "png": folder / "bench" / "stress.png"}
+            "png": folder / "bench" / "stress.png", "waves": (time, volts)}
+
+
+def at_edge(found, edge):
+    """The record or value of the clk edge nearest to edge."""
+    return min(found, key=lambda item: abs((item["edge"] if isinstance(item, dict) else item[0]) - edge))
 
 
 def test_worst_pair_is_named_after_the_netlist(runs):
@@ -188,3 +218,29 @@ def test_bot_after_clock_edges_agrees(runs, phase):
 
 def test_plot_of_the_run_is_written(runs):
     assert runs["png"].stat().st_size > 0
+
+
+def test_track_edge_order_agrees(runs):
+    time, volts = runs["waves"]
+    records = stress.track_edges(time, volts, VDD, WINDOW, "xdut")
+    record = at_edge(records, STEP_TRACK)
+    measured = runs["measured"]
+    assert record["charged"] - record["edge"] == pytest.approx(measured["charged"], abs=INSTANT)
+    assert record["released"] - record["edge"] == pytest.approx(measured["released"], abs=INSTANT)
+    assert record["undershoot"] == pytest.approx(max(0.0, -measured["gate_low"]), abs=TOLERANCE)
+    assert record["overshoot"] == pytest.approx(max(0.0, measured["top_high"]), abs=TOLERANCE)
+
+    # the printed figures are the worst of these records
+    figures = runs["figures"]
+    assert figures["track_release_margin_ns"] == pytest.approx(
+        min(r["released"] - r["charged"] for r in records) * 1e9, abs=1e-4)
+    assert figures["track_coupling_v"] == pytest.approx(
+        max(r["undershoot"] + r["overshoot"] for r in records), abs=1e-4)
+
+
+def test_hold_edge_order_and_clock_delay_agree(runs):
+    time, volts = runs["waves"]
+    lag = at_edge(stress.hold_lags(time, volts, VDD, WINDOW, "xdut"), STEP_HOLD)[1]
+    assert lag == pytest.approx(runs["measured"]["bg_lag"], abs=INSTANT)
+    delay = at_edge(stress.edge_delays(time, volts, VDD, WINDOW, "xdut.trk_bd")["hold"], STEP_HOLD)[1]
+    assert delay == pytest.approx(runs["measured"]["bd_delay"], abs=INSTANT)
