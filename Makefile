@@ -27,7 +27,7 @@ pictures: layout
 	$(RUN) -m lodegrid_sizer.cli picture build/gds/*.gds --out build/pictures
 
 test: venv
-	$(RUN) -m pytest -q
+	$(RUN) -m pytest -q -rx
 
 signoff: build
 	signoff run signoff/track_hold.toml

@@ -25,6 +25,10 @@ ORDER_NETS = ("trk_b", "trk_bg")
 # the gate has taken its charge at this fraction of vdd; bot has left ground above BOT_GROUND
 GATE_CHARGED = 0.7
 BOT_GROUND = 0.1
+# mtop_gate counts as off once pg is this close to top; the gate has begun to fall once
+# it is this far below its level at the hold edge
+PG_OFF = 0.8
+GATE_MOVED = 0.5
 # terminal pairs and junctions listed by name after the worst, largest first
 LISTED = 10
 SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
@@ -215,6 +219,35 @@ def edge_delays(time, volts, vdd, window, net):
     return delays
 
 
+def hold_edges(time, volts, vdd, window, prefix):
+    """Per hold edge: when the gate begins to fall, when mtop_gate is off, and cboost's droop.
+
+    The droop is the fall of top - bot across the edge window, which is the charge
+    drawn from top divided by cboost.
+    """
+    clk = level(volts, "clk")
+    bot, gate, pg, top = (level(volts, f"{prefix}.{net}") for net in ("bot", "gate", "pg", "top"))
+    records = []
+    for edge in waves.crossings(time, clk, vdd / 2, False):
+        stop = edge + window
+        if stop > time[-1]:
+            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the hold edge "
+                               f"at {edge * 1e9:.2f} ns")
+        start = float(np.interp(edge, time, gate))
+        moved = first_crossing(time, gate, start - GATE_MOVED, False, edge, stop)
+        off = first_crossing(time, pg - top, -PG_OFF, True, edge, stop)
+        if moved is None or off is None:
+            raise MeasureError(f"the gate does not fall, or pg does not reach top, within {window * 1e9:g} ns "
+                               f"of the hold edge at {edge * 1e9:.2f} ns")
+        boost = top - bot
+        inside = (time >= edge) & (time <= stop)
+        droop = float(np.interp(edge, time, boost) - np.min(boost[inside]))
+        records.append({"edge": edge, "moved": moved, "off": off, "droop": droop})
+    if not records:
+        raise MeasureError("clk has no hold edge")
+    return records
+
+
 def clock_delays(time, volts, vdd, window, net):
     """Mean delay in s from the clk edges to the net's mid-swing, at track and at hold edges."""
     return {phase: float(np.mean([delay for _, delay in found]))
@@ -224,12 +257,15 @@ def clock_delays(time, volts, vdd, window, net):
 def edge_order(time, volts, vdd, window, prefix):
     """Figures of the edge order, worst over every edge, delays in ns."""
     records = track_edges(time, volts, vdd, window, prefix)
+    holds = hold_edges(time, volts, vdd, window, prefix)
     return {
         "track_coupling_v": max(r["undershoot"] + r["overshoot"] for r in records),
         "track_gate_ns": max(r["charged"] - r["edge"] for r in records) * 1e9,
         "track_release_ns": min(r["released"] - r["edge"] for r in records) * 1e9,
         "track_release_margin_ns": min(r["released"] - r["charged"] for r in records) * 1e9,
         "hold_bg_lag_ns": min(lag for _, lag in hold_lags(time, volts, vdd, window, prefix)) * 1e9,
+        "hold_mtop_gate_lead_ns": min(r["moved"] - r["off"] for r in holds) * 1e9,
+        "hold_cboost_droop_v": max(r["droop"] for r in holds),
     }
 
 

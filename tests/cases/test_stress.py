@@ -285,8 +285,11 @@ def order_waves(edges):
     gate = np.zeros_like(ORDER_TIME)
     top = np.full_like(ORDER_TIME, 3.3)
     bot = np.zeros_like(ORDER_TIME)
+    tracking = np.zeros_like(ORDER_TIME, dtype=bool)
     for start, (under, over, charged, released) in zip((100e-9, 300e-9), edges):
-        inside = (ORDER_TIME >= start) & (ORDER_TIME < start + 100e-9)
+        # the gate and pg leave their track levels 50 ps after the hold edge
+        inside = (ORDER_TIME >= start) & (ORDER_TIME < start + 100.05e-9)
+        tracking |= inside
         gate -= bump(start + 0.2e-9, 0.1e-9, under)
         ramp = np.clip(0.7 * 3.3 * (ORDER_TIME - start - 0.5e-9) / ((charged - 0.5) * 1e-9), 0, 3.1)
         gate += ramp * inside
@@ -296,8 +299,10 @@ def order_waves(edges):
         top += lift
         # an overshoot of top after bot has left ground is not coupling
         top += bump(start + (released + 0.5) * 1e-9, 0.1e-9, 0.5)
+    # pg follows bot in track and top in hold
+    pg = np.where(tracking, bot, top)
     return {"clk": track_high(0.0), "vdd": np.full_like(ORDER_TIME, 3.3), "vss": np.zeros_like(ORDER_TIME),
-            "xdut.gate": gate, "xdut.top": top, "xdut.bot": bot,
+            "xdut.gate": gate, "xdut.top": top, "xdut.bot": bot, "xdut.pg": pg,
             "xdut.trk_b": 3.3 - track_high(0.1e-9), "xdut.trk_bg": 3.3 - track_high(0.2e-9)}
 
 
@@ -381,3 +386,52 @@ def test_edge_order_that_cannot_be_decided_fails(fault):
             stress.clock_delays(time, dict(volts, **{"xdut.trk": np.full_like(time, 3.3)}), 3.3, 5e-9, "xdut.trk")
         else:
             stress.edge_order(time, volts, 3.3, 5e-9, "xdut")
+
+
+HOLD_TIME = np.linspace(0, 420e-9, 420001)
+
+
+def ramp(start, duration, low, high):
+    """low before start, then a straight line to high over duration."""
+    return low + (high - low) * np.clip((HOLD_TIME - start) / duration, 0, 1)
+
+
+def hold_waves(edges):
+    """Hold edges at 200 ns and 400 ns; per edge (gate delay, pg delay, droop) in ns and V.
+
+    The gate falls from 5 V over 0.5 ns after its delay; bot falls from 2 V and top from
+    5 V over 0.3 ns from 0.3 ns, top by the droop more; pg moves from bot to top over
+    0.2 ns after its delay.
+    """
+    clk = np.where((HOLD_TIME % 200e-9) >= 100e-9, 3.3, 0.0)
+    gate = np.full_like(HOLD_TIME, 5.0)
+    bot = np.full_like(HOLD_TIME, 2.0)
+    top = np.full_like(HOLD_TIME, 5.0)
+    share = np.zeros_like(HOLD_TIME)
+    for edge, (gate_delay, pg_delay, droop) in zip((200e-9, 400e-9), edges):
+        phase = (HOLD_TIME >= edge) & (HOLD_TIME < edge + 100e-9)
+        gate = np.where(phase, ramp(edge + gate_delay * 1e-9, 0.5e-9, 5.0, 0.0), gate)
+        bot = np.where(phase, ramp(edge + 0.3e-9, 0.3e-9, 2.0, 0.0), bot)
+        top = np.where(phase, ramp(edge + 0.3e-9, 0.3e-9, 5.0, 3.0 - droop), top)
+        share = np.where(phase, ramp(edge + pg_delay * 1e-9, 0.2e-9, 0.0, 1.0), share)
+    pg = bot + (top - bot) * share
+    return {"clk": clk, "xdut.gate": gate, "xdut.bot": bot, "xdut.top": top, "xdut.pg": pg}
+
+
+@pytest.mark.parametrize("first, second", (((0.1, 0.1, 0.02), (0.2, 0.05, 0.05)),
+                                           ((0.2, 0.05, 0.05), (0.1, 0.1, 0.02))))
+def test_mtop_gate_lead_and_droop_are_the_worst_over_hold_edges(first, second):
+    records = stress.hold_edges(HOLD_TIME, hold_waves((first, second)), 3.3, 5e-9, "xdut")
+    lead = min(r["moved"] - r["off"] for r in records) * 1e9
+    droop = max(r["droop"] for r in records)
+    # by hand: the gate is 0.5 V down 0.05 ns after its delay; top - bot is still 3 V while pg
+    # moves, so pg is within 0.8 V of top 0.2 * (1 - 0.8 / 3) ns after its delay
+    assert lead == pytest.approx((0.1 + 0.05) - (0.1 + 0.2 * (1 - 0.8 / 3)), abs=2e-3)
+    assert droop == pytest.approx(0.05, abs=1e-4)
+
+
+def test_hold_edge_that_cannot_be_decided_fails():
+    volts = hold_waves(((0.1, 0.1, 0.0), (0.1, 0.1, 0.0)))
+    volts["xdut.pg"] = np.full_like(HOLD_TIME, 2.0)
+    with pytest.raises(MeasureError, match="pg does not reach top"):
+        stress.hold_edges(HOLD_TIME, volts, 3.3, 5e-9, "xdut")

@@ -138,6 +138,14 @@ def second_deck(head, pair, junction):
               "let lifted = v(xdut.top) - v(xdut.bot) * (v(xdut.bot) gt 0) - v(vdd)",
               f"meas tran gate_low min v(xdut.gate) from={track} to=$&stop",
               f"meas tran top_high max lifted from={track} to=$&stop",
+              f"meas tran gate_start find v(xdut.gate) at={hold}",
+              f"let moved_level = gate_start - {stress.GATE_MOVED}",
+              f"meas tran moved trig at={hold} targ v(xdut.gate) val=$&moved_level fall=1 td={hold}",
+              "let gap = v(xdut.pg) - v(xdut.top)",
+              f"meas tran pg_off trig at={hold} targ gap val=-{stress.PG_OFF} rise=1 td={hold}",
+              "let boost = v(xdut.top) - v(xdut.bot)",
+              f"meas tran boost_start find boost at={hold}",
+              f"meas tran boost_low min boost from={hold} to={(STEP_HOLD + WINDOW) * 1e9:.2f}n",
               ".endc"]
     return "\n".join(lines + [".end"]) + "\n"
 
@@ -151,7 +159,7 @@ def run_second(folder, deck):
     (folder / "second.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, f"ngspice exits with {result.returncode}, see {folder / 'second.log'}"
     values = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+) (?:at|targ)=", result.stdout, re.MULTILINE):
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)(?: (?:at|targ)=|$)", result.stdout, re.MULTILINE):
         values[name] = float(value)
     wanted = re.findall(r"^\.?meas tran (\w+)", deck, re.MULTILINE | re.IGNORECASE)
     missing = [name for name in wanted if name not in values]
@@ -179,7 +187,7 @@ def runs(tmp_path_factory):
 
     deck = second_deck(head, (pair["net_a"], pair["net_b"]), (anode, cathode))
     measured = run_second(folder / "second", deck)
-    nets = ["clk", "vdd"] + [f"xdut.{net}" for net in ("bot", "gate", "top", "trk_b", "trk_bg", "trk_bd")]
+    nets = ["clk", "vdd"] + [f"xdut.{net}" for net in ("bot", "gate", "pg", "top", "trk_b", "trk_bg", "trk_bd")]
     time, volts = stress.load(folder / "bench" / stress.WAVES, nets, STOP)
     return {"figures": figures, "pair": pair, "junction": junction, "measured": measured,
             "png": folder / "bench" / "stress.png", "waves": (time, volts)}
@@ -244,3 +252,19 @@ def test_hold_edge_order_and_clock_delay_agree(runs):
     assert lag == pytest.approx(runs["measured"]["bg_lag"], abs=INSTANT)
     delay = at_edge(stress.edge_delays(time, volts, VDD, WINDOW, "xdut.trk_bd")["hold"], STEP_HOLD)[1]
     assert delay == pytest.approx(runs["measured"]["bd_delay"], abs=INSTANT)
+
+
+def test_hold_edge_mtop_gate_and_droop_agree(runs):
+    time, volts = runs["waves"]
+    record = at_edge(stress.hold_edges(time, volts, VDD, WINDOW, "xdut"), STEP_HOLD)
+    measured = runs["measured"]
+    assert record["moved"] - record["edge"] == pytest.approx(measured["moved"], abs=INSTANT)
+    assert record["off"] - record["edge"] == pytest.approx(measured["pg_off"], abs=INSTANT)
+    assert record["droop"] == pytest.approx(measured["boost_start"] - measured["boost_low"], abs=TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the plan turns mtop_gate off before the hold-edge "
+                   "pull-down draws charge from top; the v1 circuit lets the gate fall first and pulls "
+                   "bot down with it (doc/track_hold.md, The edge order)")
+def test_mtop_gate_is_off_before_the_gate_falls(runs):
+    assert runs["figures"]["hold_mtop_gate_lead_ns"] >= 0
