@@ -29,6 +29,8 @@ BOT_GROUND = 0.1
 # it is this far below its level at the hold edge
 PG_OFF = 0.8
 GATE_MOVED = 0.5
+# a clock net must cross vdd/2 this soon after each clk edge
+CLOCK_WINDOW = 20e-9
 # terminal pairs and junctions listed by name after the worst, largest first
 LISTED = 10
 SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
@@ -287,7 +289,7 @@ def analyse(time, volts, found, vdd, prefix="xdut", substrate="vss", deep_nwell=
         figures[f"max_{name}"] = float(level(volts, net).max())
         figures[f"min_{name}"] = float(level(volts, net).min())
         if net != "clk":
-            for phase, delay in clock_delays(time, volts, vdd, window, net).items():
+            for phase, delay in clock_delays(time, volts, vdd, CLOCK_WINDOW, net).items():
                 figures[f"{name}_{phase}_ns"] = delay * 1e9
     return figures, stress, forward
 
