@@ -31,16 +31,187 @@ by up to 2.4 V, and with the deep n-well and vout's n+ it forms an NPN that
 Magic does not extract. In a well tied to bot, every n+ diffusion of the two
 devices (vin, pg and bot) stays at or above the well.
 
-The clock buffer is three inverters, clk to trk_b to trk to trk_bd. The last
-one has a narrow, longer PMOS, so trk_bd (the delayed trk_b for mbody_off)
-falls at once at the track edge and rises late at the hold edge. The block has
-18 transistors, one more than the plan's budget counted, and two MIM
-capacitors.
+The block has 22 transistors and five MIM capacitors (cboost, chold, and the
+three small loads cbody, cbg and cbd). The clock stages and the order in which
+they move the bootstrap are described next.
 
-## Hand calculation of the v0 sizes
+## The edge order
 
-The figures below are first-order hand figures. The benches further down
-check the important ones on the schematic.
+A bootstrapped switch is four islands that the clock has to move in the right
+order: the gate, the boost capacitor between top and bot, pg (the gate of
+mtop_gate), and the body well. Every one of them is a high-impedance node for
+part of the cycle, so whatever is released too early is pulled along by
+whatever moves next. In the first design all of trk_b's loads switched at
+once, and bot floated below ground at the track edge while the gate took its
+charge from cboost (4.27 V on mpg_on at ff_cold). v1 adds two asymmetric clock
+stages and three small loads, and retimes the rest.
+
+| net | made by | from | at the track edge (clk rises) | at the hold edge (clk falls) | drives |
+|---|---|---|---|---|---|
+| trk_b | mtrkb_n (0.45 um), mtrkb_p (2 um) | clk | falls, slowly through the narrow NMOS | rises | mgate_off, the trk inverter |
+| trk | mtrk_n, mtrk_p | trk_b | rises one stage later | falls one stage later | mpg_on, mgate_dummy, the trk_bd stage |
+| trk_bd | mdelay_n; mdelay_p in series with the long mdelay_r; load cbd | trk | falls at once | rises late, through mdelay_r into cbd | mbody_off |
+| trk_bg | mbg_p; mbg_n in series with the long mbg_r; load cbg | clk | falls late, through mbg_r out of cbg | rises just after trk_b, through mbg_p into cbg | mbot_gnd |
+
+Delays from the clk mid-swing to each net's mid-swing, in ns, from the
+stress bench of the CI run named under "Figures of v1" below:
+
+| net | edge | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow |
+|---|---|---|---|---|---|---|---|
+| trk_b | track | 0.19 | 0.24 | 0.15 | 0.16 | 0.21 | 0.15 |
+| trk | track | 0.29 | 0.38 | 0.23 | 0.28 | 0.30 | 0.23 |
+| trk_bd | track | 0.44 | 0.62 | 0.37 | 0.42 | 0.47 | 0.34 |
+| trk_bg | track | 1.15 | 2.12 | 0.83 | 1.06 | 1.26 | 0.68 |
+| trk_b | hold | 0.14 | 0.16 | 0.12 | 0.16 | 0.12 | 0.12 |
+| trk_bg | hold | 0.30 | 0.39 | 0.27 | 0.32 | 0.28 | 0.24 |
+| trk | hold | 0.20 | 0.25 | 0.17 | 0.22 | 0.19 | 0.17 |
+| trk_bd | hold | 2.80 | 4.52 | 2.27 | 3.06 | 2.57 | 1.73 |
+
+**Track edge.** trk_b falls first and mgate_off lets go of mid and the gate.
+mtrkb_n is narrow, so that trk_b falls over about 0.2 ns and most of
+mgate_off's channel charge leaves through its source rather than into the
+gate. Then trk rises. mpg_on pulls pg down to bot, which mbot_gnd still holds
+at ground, mtop_gate turns on, and the gate charges from cboost to about
+k vdd. The falling pg couples into the gate through the overlaps of
+mtop_gate, mpg_top and mpg_follow, and mgate_dummy (a 2 um NMOS with drain
+and source on mid, gated by trk) takes that charge back as trk rises. trk_bd
+falls at once, so mbody_off lets go of the body well, and mbody_on lifts it
+toward vin as the gate rises, slowed by cbody so that it does not outrun
+vout. Only then does trk_bg fall far enough for mbot_gnd to let go of bot,
+and mbot_in (0.45 um by 2 um) lifts bot, and with it top, the gate and pg,
+to vin.
+
+**Hold edge.** trk_b rises and mgate_off pulls the gate down through
+mgate_casc. trk_bg rises about 0.15 ns later, mbot_gnd pulls bot down, and
+because mtop_gate is still on and pg still follows bot, the gate, top, bot
+and pg move down together until mbot_gnd holds bot at ground. trk falls, mpg_on
+lets go, and mpg_top pulls pg to top once the gate is down, which turns
+mtop_gate off. trk_bd rises 1.7 ns to 4.5 ns after the edge, long after msw is
+off (0.25 ns to 0.37 ns, sfdr bench), and mbody_off grounds the body well.
+
+The plan asks for mtop_gate to be turned off before the hold-edge pull-down
+draws charge from top. v1 does not do that: mtop_gate turns off 0.2 ns to
+0.4 ns after the gate has begun to fall (hold_mtop_gate_lead_ns below), and
+the pull-down draws 24 mV to 33 mV from cboost on the way (hold_cboost_droop_v),
+against a dip of (1 - k) vdd of about 0.12 V. Four attempts (1, 2, 3 and 5
+below) turned mtop_gate off first and failed, for one reason. Turning mtop_gate
+off means pg at top, which is vin + k vdd, up to 5.6 V, while bot is still at
+vin. Any device from pg to a node near ground then sees more than 3.63 V, so pg
+has to be driven from inside the boosted island, by a latch across cboost or by
+a capacitive kick from a clock. Both couple the clock into the floating island,
+and both leave pg loaded to ground by the kick capacitor, so that pg cannot
+follow the island when bot moves. v1 instead pulls bot down with the gate and
+holds it at ground, which keeps cboost's charge; the stress and junction rows
+are met at every corner with it. tests/cases/test_stress_second_simulation.py
+keeps the plan's rule as a listed miss.
+
+## Delays of the edge stages by hand
+
+The slowest corner is ss_hot (ss, 3.135 V, 125 C) and the fastest ff_cold (ff,
+3.465 V, -40 C), both with cap high. The device figures come from ngspice
+operating points of single devices at each corner (doc/edge_devices.sp, run
+with the header of the corner's stress run): the saturation current of the
+0.45 um by 2 um mbg_r at VGS = VDS = vdd is 30.9 uA and 84.7 uA with VDSAT
+1.72 V and 1.57 V; that of the 1 um by 4 um mdelay_r is 12.2 uA and 26.7 uA
+with VDSAT 1.86 V and 1.97 V; a 2 um PMOS (mbg_p, mtrkb_p) gives 230 uA and
+416 uA; mtop_gate has 10.4 kOhm and 5.5 kOhm in triode; the threshold of
+mbot_gnd is 0.78 V and 0.86 V. Capacitances are the kit's MIM coefficients at
+cap high (2.231 fF/um2 and 0.35 fF/um) and 2.97 fF/um2 of gate oxide (11.6 nm)
+with 0.3 fF/um of overlap on each side.
+
+- trk_bg at the track edge: cbg (3 um square, 24.3 fF), the gates of mbot_gnd
+  (12.5 fF with overlaps) and two drains (1.7 fF) make 38 fF. mbg_r discharges
+  it at its saturation current down to VDSAT and in triode (R = VDSAT / 2 I)
+  below: t = C (vdd - VDSAT) / I + R C ln(VDSAT / V). To mbot_gnd's threshold
+  that is 1.74 + 0.84 = 2.58 ns at ss_hot and 0.85 + 0.21 = 1.06 ns at
+  ff_cold.
+- The gate at the track edge: after trk has risen (0.38 ns and 0.23 ns), pg
+  needs about 1 V of fall through mpg_on (110 uA and 219 uA into about 4 fF,
+  0.04 ns and 0.02 ns) to turn mtop_gate on. The gate's own capacitance adds
+  up to 34 fF (msw 10.4 fF, mbody_on 5.6 fF, mbot_in 3.0 fF, the gates of
+  mcharge, mpg_top and mpg_follow 4.1 fF, the drains of mtop_gate and
+  mgate_casc 5 fF, and mid, which charges with it, about 6 fF), so
+  k = 1111 / (1111 + 34) = 0.97 and 0.7 vdd is reached after
+  R C ln(k / (k - 0.7)) = 1.28 R C, 0.45 ns and 0.24 ns. In all 0.87 ns and
+  0.49 ns.
+- trk_bg against trk_b at the hold edge: both pull-ups are 2 um PMOS on clk;
+  trk_b carries 12 fF of gates and drains, trk_bg 38 fF. To vdd/2 that is
+  0.08 ns against 0.26 ns at ss_hot and 0.05 ns against 0.16 ns at ff_cold.
+- trk_bd at the hold edge: cbd (24.3 fF), mbody_off's gate (4.2 fF) and two
+  drains make 30 fF, charged through mdelay_r, in saturation to
+  vdd - VDSAT and in triode after. With trk's fall (0.25 ns and 0.17 ns)
+  that is 3.76 ns and 1.98 ns to vdd/2.
+
+| delay after the clk mid-swing, ns | what it must do | hand, ss_hot | simulated, ss_hot | hand, ff_cold | simulated, ff_cold |
+|---|---|---|---|---|---|
+| gate charged to 0.7 vdd (track_gate_ns) | | 0.87 | 1.32 | 0.49 | 0.75 |
+| trk_bg through vdd/2, track edge | | 1.84 | 2.12 | 0.78 | 0.83 |
+| bot leaves ground (track_release_ns; hand: trk_bg at mbot_gnd's threshold) | after the gate has charged | 2.58 | 2.93 | 1.06 | 1.14 |
+| release margin (track_release_margin_ns) | at least 0 | 1.71 | 1.64 | 0.57 | 0.41 |
+| trk_bg after trk_b, hold edge (hold_bg_lag_ns) | at least 0 | 0.18 | 0.22 | 0.11 | 0.15 |
+| trk_bd through vdd/2, hold edge | after msw is off (0.37 ns and 0.25 ns) | 3.76 | 4.52 | 1.98 | 2.27 |
+
+The hand figures are 5 % to 35 % short of the simulated ones, the gate charge
+most of all, because the triode resistance of mtop_gate ignores the first part
+of the charge, which is current-limited, and the overlap and junction
+capacitances are rough. Every sign and ordering agrees, and no delay is off by
+a factor of 2. The tightest margin of the release is at the own corner
+ff_cold_caplow (0.27 ns), where cbg is smaller.
+
+## Attempts at the edge order
+
+Every attempt is a commit on main whose design file and sizing differ from
+the one before, with the netlists regenerated. Each was run afterwards with
+`git checkout COMMIT && make sim BENCH=stress && make sim BENCH=sfdr` (the
+stress and sfdr benches on the schematic at the five signoff corners and at
+ff_cold_caplow, through `signoff sim ... --schematic`), in one worktree, one
+commit after another. The table gives the worst figure over the six corners,
+where it is and what it is, and how many corners meet the row. Each row's
+"before" is the row above it; v0 is the design that this work started from.
+
+| attempt | commit | change | stress, V (limit 3.63) | met | junction, V (limit 0.4) | met | sfdr, dB (at least 60) |
+|---|---|---|---|---|---|---|---|
+| v0 | f243ff9 | the first design (hand sizes of the stress and SFDR benches issue) | 4.274 (ff_cold; mpg_on trk-bot, track) | 0 of 6 | 0.949 (ff_cold_caplow; mcharge vdd-top, track) | 0 of 6 | 72.0 (ss_hot) |
+| 1 | 92ad026 | pg latch on cboost flipped by a kick from trk, gate tied to bot by mgate_bot, no gate pull-down to ground; trk_bg and trk_bd stages | 4.148 (ff_cold; msw gate-body, track) | 0 of 6 | 1.229 (ff_cold; mpgc_up pgc-top, track) | 0 of 6 | 8.0 (sf) |
+| 2 | 0ab0ead | pg latch with mcharge on pgc, gate pull-down to ground restored, kick clock clk_b apart from the pull-down clock trk_b | 4.052 (ff_cold; msw gate-body, track) | 0 of 6 | 1.120 (fs; mpgc_up pgc-top, track) | 0 of 6 | 57.6 (ss_hot) |
+| 3a | 97c44f2 | kick capacitor from clk_b on pg, no latch and no mpg_on; weak mpg_top and mpg_follow | 4.831 (ff_cold; mpg_follow pg-gate, hold) | 0 of 6 | 1.117 (ff_cold; mpg_top pg-top, hold) | 0 of 6 | 72.9 (ss_hot) |
+| 3b | d0546f3 | as 3a with a smaller kick capacitor and a 1 um mpg_top | 5.184 (ff_cold; mpg_follow pg-gate, hold) | 0 of 6 | 0.682 (ff_cold; mbot_in bot-vin, hold) | 0 of 6 | none: at every corner the post script stops because the largest bin is not the input's (vout does not track) |
+| 4 | 1f2dff6 | first design's topology with bot released late by trk_bg, the slow device of trk_bd on the supply side, cbody, and a weak mtop_gate | 4.211 (ff_cold; msw gate-body, track) | 0 of 6 | 1.131 (ff_cold_caplow; mcharge vdd-top, hold) | 0 of 6 | 74.7 (ss_hot) |
+| 5 | f805aee | as 4 plus a kick from clk_b on pg, with mpg_on cascoded by mpg_casc in the bot well | 3.933 (ff_cold_caplow; mpg_casc vdd-bot, hold) | 1 of 6 | 0.927 (ff_cold_caplow; mcharge vdd-top, hold) | 0 of 6 | 75.6 (sf) |
+| 6 | be197eb | as 4, resized: weak mpg_follow, 2 um mpg_top, 1 um mtop_gate and mcharge, 21 um cboost | 3.788 (ff_cold; mdelay_r bd_src-vss, track) | 3 of 6 | 0.997 (ff_cold_caplow; mcharge vdd-top, hold) | 0 of 6 | 85.4 (ss_hot) |
+| 7 | f059632 | trk_bg driven from clk so that it rises with trk_b at the hold edge; stronger mdelay_n and mbody_off | 3.922 (ff_cold_caplow; mbot_in gate-bot, hold) | 1 of 6 | 0.775 (ff_cold_caplow; mtop_gate gate-top, hold) | 0 of 6 | 73.9 (ff_cold_caplow) |
+| 7b | e37c31e | trk_bg rise slowed (mbg_p 1 um) | 3.878 (ff_cold; msw gate-body, track) | 0 of 6 | 0.732 (ff_cold; mpg_on vss-pg, hold) | 0 of 6 | 85.6 (ss_hot) |
+| 8 | f932ffb | cbd load on trk_bd, mgate_off 1 um, cboost back to 15 um, smaller cbody | 3.684 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 4 of 6 | 0.654 (ff_cold_caplow; mcharge vdd-top, hold) | 0 of 6 | 74.3 (ff_cold_caplow) |
+| 9 | 8d8cf51 | cboost 20 um; mdelay_r 1 um by 4 um | 3.601 (ff_cold_caplow; mgate_casc vdd-mid, track) | 6 of 6 | 0.441 (ff_cold_caplow; mcharge vdd-top, hold) | 1 of 6 | 72.2 (ff_cold_caplow) |
+| 10 | 6ea3c1c | cboost 24 um; mtop_gate 0.45 um | 3.598 (ff_cold_caplow; mgate_casc vdd-mid, track) | 6 of 6 | 0.422 (sf; mpg_on vss-pg, hold) | 4 of 6 | 74.1 (ff_cold_caplow) |
+| 11 | 7a0e55b | mpg_follow and mpg_top at 0.45 um by 0.5 um | 3.728 (ff_cold_caplow; mbot_in gate-bot, hold) | 4 of 6 | 0.399 (ff_cold_caplow; mtop_gate gate-top, hold) | 6 of 6 | 75.0 (ff_cold_caplow) |
+| 12 | 6cc79ee | mgate_off back to 2 um | 3.642 (ff_cold; mpg_follow pg-gate, track) | 4 of 6 | 0.349 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 82.0 (ff_cold_caplow) |
+| 13 | a121428 | mtrkb_n 0.45 um, so that trk_b falls more slowly | 3.609 (ff_cold_caplow; mcharge top-gate, track) | 6 of 6 | 0.348 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 83.2 (ff_cold_caplow) |
+| 14 | 55bd555 | mpg_on 0.45 um | 3.593 (ff_cold_caplow; mpg_on trk-bot, track) | 6 of 6 | 0.361 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 83.4 (ff_cold_caplow) |
+| 14b | 8a3d21a | probe of the gate undershoot: mgate_off 0.45 um | 4.054 (ff_cold_caplow; mbot_in gate-bot, hold) | 0 of 6 | 0.786 (ss_hot; mtop_gate gate-top, hold) | 0 of 6 | 62.9 (ss_hot) |
+| 15 | 730ab47 | mgate_off back to 2 um; mgate_dummy on mid, gated by trk | 3.623 (ff_cold_caplow; mpg_on trk-bot, track) | 6 of 6 | 0.315 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 83.5 (ff_cold_caplow) |
+| 16 | cc0f457 | mtop_gate 1 um | 3.646 (ff_cold; msw gate-vout, track) | 5 of 6 | 0.383 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.7 (ff_cold_caplow) |
+| 17 | 0862000 | cboost 22 um, mbot_in 2 um long, mbot_gnd 6 um | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.318 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.9 (ff_cold_caplow) |
+
+Attempts 1, 2, 3 and 5 are the ones that turn mtop_gate off before the gate
+pull-down, by a latch across cboost (1 and 2) or a kick capacitor on pg (3 and
+5). In 1 the pull-down into bot lifted the whole island and the latch came to
+rest in the wrong state; in 2 and 3 the kick was coupled into the floating
+island through the device that holds pg, and pg, loaded by the kick capacitor,
+could not follow the island when bot moved (pg 1.1 V above top in 3, and no
+track phase at all in 3b); in 5 the kick lifted bot by 0.66 V before trk had
+turned mpg_on off. Attempts 4 and 6 to 17 keep the first design's topology and
+change the order of the edges and the sizes. 14b is a probe that was reverted
+at once: it showed that about half of the gate's undershoot at the track edge
+is mgate_off's channel charge, which led to mgate_dummy in 15. Attempt 17 is
+v1; the commits after it add figures and documents and leave the circuit as
+it is.
+
+## Hand calculation of the sizes
+
+The figures below are first-order hand figures of the v0 sizes, with the
+changes of v1 where it differs. The benches further down check the important
+ones on the schematic.
 
 **Hold capacitor.** The stretch SNR row (74 dB with a 1.5 Vpp sine, 0.53 V rms)
 allows 106 uV rms of kT/C noise, so C >= kT / v^2 = 0.49 pF at 125 C. We take
@@ -61,7 +232,11 @@ about k vdd forward-biases mcharge's vdd junction into the top n-well by
 (1 - k) vdd, which must stay at or below 0.4 V, so k >= 0.885 at 3.465 V and
 cboost >= 0.27 pF. A 15 um square (side = 300) gives 0.46 pF and k = 0.93. Then
 k vdd = 3.2 V at ff_cold, inside the 3.63 V stress limit for the settled
-gate-source and gate-body voltages.
+gate-source and gate-body voltages. In v1 the hold-edge dip also carries what
+the pull-down draws from top (24 mV to 33 mV), and attempt 9 (a 20 um
+square) measured k = 0.90 at ff_cold_caplow, so cboost is a 22 um square
+(side = 440, 0.97 pF typical, 1.11 pF at cap high), which gives a track-edge
+dip of 0.11 V to 0.16 V and a hold-edge dip of 0.24 V to 0.26 V.
 
 **Track-edge rule.** At the track edge the gate rises as bot + k vdd while vout
 still holds the old sample. The gate - vout pair stays within 3.63 V if bot
@@ -80,9 +255,11 @@ So at k = 0.93 the plan's ratio of one third leaves the gate 30 mV over the
 limit, and the sizing aims at one half or more. A slower bot, on the other
 hand, modulates the switch's gate drive with dvin/dt in track. With tau_b =
 tau_v = 1 ns the second-harmonic error is about tau_v tau_b (A w)^2 / (2 V_ov)
-= 0.4 mV, or -65 dBc, which still meets the 60 dB SFDR row. mbot_in is
-0.45 um wide and 1 um long (w = 9, l = 20). No bench reads tau_b / tau_v
-yet; the stress bench sees its effect in the gate - vout pair of msw.
+= 0.4 mV, or -65 dBc, which still meets the 60 dB SFDR row. mbot_in was
+0.45 um wide and 1 um long in v0; v1 makes it 2 um long (l = 40), because with
+the larger k of v1 the gate - vout margin at ff_cold is only about 0.3 V.
+No bench reads tau_b / tau_v yet; the stress bench sees its effect in the
+gate - vout pair of msw.
 
 **Gate pull-down.** The gate must fall at 1.2 V/ns or faster through the
 turn-off level at every corner, so that the turn-off instant moves by less
@@ -91,11 +268,14 @@ than about 90 ps/V over the input range. mgate_off carries the gate charge
 reaches top, and it needs W/L = 4 (2 um by 0.5 um) for this. mgate_casc is
 four fingers of 2 um (W/L = 16) with its gate at vdd.
 
-**Helpers.** mtop_gate (2 um) charges the gate in well under a nanosecond,
-mcharge (2 um) recharges cboost within a few nanoseconds of hold, and mbot_gnd
-(2 um) brings bot, and with it top, down at the hold edge as fast as the gate
-falls. mbody_on is 0.45 um by 4 um, so that the body well rises no faster than
-vout. mpg_on, mpg_follow, mpg_top and mbody_off are near minimum.
+**Helpers.** In v1 mtop_gate (1 um) charges the gate to 0.7 vdd within
+0.75 ns to 1.32 ns of the track edge, and mcharge (1 um) recharges cboost
+within a few nanoseconds of hold. mbot_gnd is three fingers of 2 um, so that
+it holds bot at ground while the gate charges and catches the island at
+ground at the hold edge. mbody_on is 0.45 um by 4 um and cbody (a 2 um square,
+about 9 fF) slows the body well, so that it rises no faster than vout.
+mpg_on, mpg_follow and mpg_top are 0.45 um by 0.5 um, because their overlaps
+couple the fall of pg into the gate at the track edge, and mbody_off is 2 um.
 
 ## Benches
 
@@ -136,6 +316,14 @@ phase and followed by three cycles (8.2 us in all). It prints:
 | track_min_bot, hold_min_bot, and likewise min_pg, min_gate, max_top | extreme of the node within 5 ns after every track (clk rising) or hold (clk falling) edge |
 | track_top_dip, hold_top_dip | min(top - vdd) in the same windows |
 | max_NET, min_NET | extremes of clk and of every trk net over the whole transient |
+| NET_track_ns, NET_hold_ns | mean delay from clk's mid-swing to the mid-swing of every trk net, at track and at hold edges |
+| track_gate_ns | largest delay from a track edge to the gate rising through 0.7 vdd |
+| track_release_ns | least delay from a track edge to bot rising through 0.1 V |
+| track_release_margin_ns | least time between the two, at one edge (own row bot_release, at least 0) |
+| track_coupling_v | largest gate undershoot plus top overshoot above vdd at a track edge while bot is below 0.1 V, each counted from zero, with bot's own rise taken off top (own row track_coupling, at most 0.1 V) |
+| hold_bg_lag_ns | least delay from trk_b's rise to trk_bg's rise through vdd/2 at a hold edge (own row hold_edge_order, at least 0) |
+| hold_mtop_gate_lead_ns | least time from pg coming within 0.8 V of top (mtop_gate off) to the gate being 0.5 V below its level at the hold edge; positive when mtop_gate is off first |
+| hold_cboost_droop_v | largest fall of top - bot within 5 ns of a hold edge, the charge that the edge draws from cboost over cboost |
 
 The worst pair and the worst junction are also printed by name, with the
 instant at which they occur, and so are the ten largest terminal pairs and
@@ -145,8 +333,14 @@ stress.png (the boot nets around the track and hold edges that follow the
 the sfdr bench leaves sfdr.png (the held samples and their spectrum).
 tests/cases/test_stress_second_simulation.py runs the stress deck again at tt
 with ngspice `.meas` in place of the post script and compares the worst pair,
-the worst junction and min(bot) after each edge within 1 mV. max_terminal_v is the locked stress row, and
-max_forward_v is the project's own row junction_forward (at most 0.4 V).
+the worst junction and min(bot) after each edge within 1 mV. It also measures
+the edge-order figures with `.meas` at the track and hold edges of the 2.4 V
+step (the gate and bot crossings, the coupling, the trk_bg lag, the trk_bd
+delay, the mtop_gate lead and the droop) and compares them with the bench's
+values at the same edges, within 2 ps and 1 mV. max_terminal_v is the locked
+stress row, and max_forward_v, track_release_margin_ns, hold_bg_lag_ns and
+track_coupling_v are the project's own rows junction_forward, bot_release,
+hold_edge_order and track_coupling.
 
 ## Figures of the hand sizes on the schematic
 
