@@ -11,6 +11,9 @@ crossing (about 3 s each, estimated well capacitances, no extraction). The
 hand sizes were also probed on the generated schematic at tt, ss_hot and
 ff_cold, as doc/track_hold.md describes.
 
+The edge-order change of v1 was reviewed by one more fresh reviewer, whose
+findings close this file.
+
 The table of the plan review itself, in the project's terms, is not in this
 file yet. The row lodegrid:review:table of signoff/pending stays open for it.
 
@@ -191,10 +194,11 @@ read the changed plan and ran short schematic transients of the first design
 (20 to 22), and one more fresh reviewer ran transients of the committed hand
 sizes with an ideal stand-in for a late bot release (23 to 26). The plan took
 the fixes below. The last column says what now covers each finding. Figures
-quoted there come from ``bash .ci/run`` on a clean clone of commit c0fe2ab,
-whose ``signoff run`` ran the stress and sfdr benches on the schematic at the
-five signoff corners and at ff_cold_caplow (doc/track_hold.md, Figures of the
-hand sizes on the schematic).
+quoted there come from ``bash .ci/run`` on a clean clone of commit 6f1c5cf
+(v1, the edge order), whose ``signoff run`` ran the stress and sfdr benches on
+the schematic at the five signoff corners and at ff_cold_caplow
+(doc/track_hold.md, Figures of v1 on the schematic); the v0 figures, from
+commit c0fe2ab, are in the same document.
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +226,11 @@ hand sizes on the schematic).
        n-well in track at low vin and at every hold edge.
      - high
      - Option dropped; (1 - k) vdd at most 0.4 V at every corner and crossing.
-     - Stress bench, row junction_forward, at ff_cold and at the own corner
-       ff_cold_caplow. It fails today: mcharge's vdd junction is 0.92 V
-       forward at ff_cold and 0.95 V at ff_cold_caplow, at the track edge
-       (finding 20), and top dips 0.51 V to 0.57 V below vdd at the hold edge
-       (finding 23). Listed in signoff/pending.
+     - Stress bench, row junction_forward, at every corner. With v1 the row
+       is met on the schematic: mcharge's vdd junction, the worst junction at
+       every corner, is 0.24 V to 0.26 V forward at the hold edge and 0.11 V
+       to 0.15 V at the track edge (0.92 V and 0.95 V in v0). The row stays
+       in signoff/pending only because the block's layout is not drawn.
    * - 19
      - A failing crossing cannot join the locked corners, so a later re-size
        can bring a fixed case back unseen.
@@ -244,22 +248,24 @@ hand sizes on the schematic).
      - high
      - bot is held by mbot_gnd from a late-released trk_bg until the gate has
        charged.
-     - Stress bench (track_min_bot, track_min_pg, max_terminal_v) at every
-       corner. It reproduces the finding: bot reaches -0.55 V to -0.81 V, pg
-       -0.51 V to -0.79 V, and mpg_on's trk to bot 3.68 V (ss_hot) to 4.27 V
-       (ff_cold). The circuit change is not made yet; rows
-       track_hold:spec:stress/schematic and junction_forward/schematic in
-       signoff/pending.
+     - Stress bench (track_min_bot, track_min_pg, max_terminal_v, and the
+       own row bot_release on track_release_margin_ns) at every corner. In
+       v1 trk_bg falls late through the long mbg_n, bot leaves ground 1.16 ns
+       (ff_cold_caplow) to 3.55 ns (ss_hot) after the track edge and 0.41 ns
+       to 2.23 ns after the gate has charged to 0.7 vdd; bot stays above
+       -0.05 V and pg above -0.03 V, and the stress row is met at every
+       corner (3.567 V at most, against 4.27 V in v0).
    * - 21
      - The trk_bd stage overshoots to 3.9 V to 4.15 V on mbody_off's gate.
      - high
      - Slow device on the supply side and a real load on trk_bd.
-     - Stress bench (max_trk_bd, min_trk_bd) at every corner. With the
-       shortened delay PMOS of the hand sizes, trk_bd reaches 3.50 V (ss_hot)
-       to 3.79 V (ff_cold), 0.33 V to 0.36 V above vdd, and -0.24 V to
-       -0.30 V. With its source at ground, mbody_off's gate then sees more
-       than the 3.63 V limit at tt, fs, ff_cold and ff_cold_caplow. The
-       stage is not changed yet (row track_hold:spec:stress/schematic).
+     - Stress bench (max_trk_bd, min_trk_bd, and every pair of the stage's
+       devices) at every corner. In v1 the long mdelay_r sits between vdd
+       and a minimum switch, and cbd loads trk_bd: trk_bd stays within 36 mV
+       above vdd and 60 mV below ground (0.33 V and 0.30 V in v0). The inner
+       node bd_src still rises 0.10 V above vdd at the track edge, and
+       mdelay_r's drain to gate is the worst pair of the stress row at four
+       corners (3.567 V at ff_cold_caplow), inside the limit.
    * - 22
      - The turn-off instant follows bot at high vin and the weak pull-down at
        low vin, 333 ps/V to 787 ps/V against about 90 ps/V.
@@ -267,10 +273,10 @@ hand sizes on the schematic).
      - mtop_gate turned off before bot moves; pull-down sized so that the
        gate passes vout + Vt at the same instant over the input range.
      - sfdr bench (turnoff_spread_ps_per_v, gate_slew_min_v_per_ns) at every
-       corner, with a unit test against a hand calculation. With the wider
-       mgate_off of the hand sizes the spread is 37 ps/V to 52 ps/V and the
-       gate falls at 8.4 V/ns or faster through turn-off, so this rule is met
-       on the schematic.
+       corner, with a unit test against a hand calculation. In v1 the spread
+       is 16 ps/V to 20 ps/V and the gate falls at 10.9 V/ns or faster
+       through turn-off (37 ps/V to 52 ps/V and 8.4 V/ns in v0). mtop_gate is
+       not turned off before bot moves; see finding 23.
    * - 23
      - Nothing turns mtop_gate off before the hold-edge pull-down, so the
        pull-down drains cboost through mtop_gate and top dips 0.52 V to
@@ -279,10 +285,17 @@ hand sizes on the schematic).
      - high
      - mtop_gate off before the pull-down draws from top; trk_bg rises no
        earlier than trk_b; own row junction_forward.
-     - Stress bench (hold_top_dip, hold_min_bot, hold_min_pg) and row
-       junction_forward. The run shows top 0.51 V to 0.57 V below vdd within
-       5 ns of the hold edge at every corner. The circuit change is not made
-       yet (rows in signoff/pending as for finding 20).
+     - Stress bench (hold_top_dip, hold_mtop_gate_lead_ns,
+       hold_cboost_droop_v, and the own row hold_edge_order on
+       hold_bg_lag_ns) and row junction_forward. In v1 trk_bg rises 0.12 ns
+       to 0.22 ns after trk_b, and bot is pulled down with the gate and held
+       at ground, so top dips 0.24 V to 0.26 V below vdd (0.51 V to 0.57 V in
+       v0). mtop_gate is not turned off before the pull-down: it turns off
+       0.23 ns to 0.41 ns after the gate has begun to fall, and the edge draws
+       25 mV to 33 mV from cboost. Five attempts at the plan's order failed
+       (doc/track_hold.md, Attempts at the edge order), and
+       ``test_mtop_gate_is_off_before_the_gate_falls`` keeps the rule as a
+       listed miss.
    * - 24
      - With body switching, quartering cboost costs only 1.5 dB to 2.6 dB of
        SFDR, so the planted fault is not caught by an honest design with
@@ -291,23 +304,25 @@ hand sizes on the schematic).
      - Area minimisation drives cboost toward the smallest value that meets
        every row; the selection never prefers a solution because the fault
        catches it; an uncaught fault stays listed with its figure.
-     - The ``[[fault]]`` quarter_boost_cap under ``signoff run``, which now
-       simulates the sfdr row on the patched schematic. With cboost
-       quartered, SFDR is 71.06 dB at ss_hot (72.00 dB unpatched) and higher
-       than unpatched at the other five corners, so the fault is not caught
-       and stays in signoff/pending with that figure. The rank report is not
-       built yet.
+     - The ``[[fault]]`` quarter_boost_cap under ``signoff run``, which
+       simulates the sfdr row on the patched schematic. In v1, with cboost
+       quartered, SFDR is 83.4 dB or more at every corner, so that entry is
+       not caught and stays in signoff/pending. The second entry,
+       quarter_boost_cap_junction, judges the same patch on junction_forward,
+       which it fails at every corner (0.53 V to 0.67 V), so the planted
+       fault is caught by the (1 - k) vdd dip. The rank report is not built
+       yet.
    * - 25
      - Clock coupling at the track edge: the gate undershoots to -0.155 V and
        top rises to 3.505 V at ff_cold, so top - gate reaches 3.657 V.
      - medium
      - Gate undershoot plus top overshoot within 0.1 V.
-     - Stress bench (track_min_gate, track_max_top). The gate undershoots
-       to -0.14 V to -0.15 V at every corner. With the hand sizes bot is not
-       held at the track edge, so top rises with bot at once and
-       track_max_top (5.31 V to 5.62 V) is the boosted level, not the
-       overshoot above vdd that this rule bounds. The figure for this rule
-       can be read only once bot is held (finding 20).
+     - Stress bench, own row track_coupling on track_coupling_v (gate
+       undershoot plus top overshoot while bot is held, at most 0.1 V), at
+       every corner, with a second simulation at tt. In v1 it is 0.025 V to
+       0.032 V: mgate_dummy takes back the charge that mgate_off and the
+       falling pg couple out of the gate, and the narrow mtrkb_n lets
+       mgate_off go slowly (the gate undershot by 0.14 V to 0.15 V in v0).
    * - 26
      - A ``samples`` row is judged at the typical corner only, so the locked
        pedestal row never reaches a kept crossing, and the 0.4 V junction
@@ -320,3 +335,126 @@ hand sizes on the schematic).
        holds it at all six corners. pedestal_every_corner waits for the
        pedestal bench, and the configuration test for the sizer steps, which
        are not built yet.
+
+Fresh review of the edge-order change
+-------------------------------------
+
+The edge-order change (doc/track_hold.md, The edge order) was given at
+attempt 17, with the requirements of the edge-order issue and the plan
+alone, to a fresh reviewer who had no part in it. The reviewer read the design
+file and the generated schematic, ran the stress and sfdr benches, and wrote
+its own ngspice decks for conditions that the benches do not exercise: other
+clock edges, crossings at 125 C and -40 C with 3.465 V, a first sample at
+2.4 V, input steps in track, power-up ramps, supply steps, width and delay
+skews and mismatch at ff_cold_caplow. Its own measuring script reproduced the
+bench's figures exactly. It did not run the extracted netlist, settling,
+pedestal, noise, SFDR under changed edges, a long clock stop or supply drops.
+Attempts 18 and 19 answer findings 1, 2 and 9. The figures of v1 in the last
+column come from the same CI run as above (commit 6f1c5cf), except where a
+case is named, which was the reviewer's deck re-run on the v1 schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - 1
+     - With clock edges of 0.2 ns at 125 C and 3.465 V, the stress row fails
+       at every process corner (3.629 V to 3.665 V, 3.81 V at 0.05 ns): the
+       falling clock kicks the inner node bg_src of the trk_bg stage about
+       0.2 V below ground, and mbg_r's gate at vdd sees more than the limit.
+     - high
+     - Attempt 18 takes out the inner node: one long mbg_n (0.45 um by
+       2.5 um) switches trk_bg, and cbg divides its coupling. No fix at
+       0.1 ns: trk itself then overshoots to 3.638 V on mtrk_n at ff_cold;
+       doc/track_hold.md states clock edges of 0.2 ns or slower.
+     - The reviewer's deck with 0.2 ns edges at 125 C, 3.465 V and cap high,
+       re-run on v1: 3.588 V to 3.614 V over tt, ff, fs, sf and ss; with
+       0.1 ns edges at ff, -40 C, 3.465 V 3.637 V (cap high) and 3.638 V
+       (cap low), still a miss. No bench in CI runs a clock faster
+       than 0.5 ns; this is not covered in CI.
+   * - 2
+     - A first sample of 2.4 V onto a discharged chold: the body rises
+       faster than vout and msw's vout junction reaches 0.458 V at
+       ff_cold_caplow and 0.41 V at tt, sf and fs at -40 C. The stress bench
+       took its first sample at 1.65 V.
+     - medium
+     - The stress bench now takes its first sample at 2.4 V (commit 0339917,
+       which raised the figure to 0.386 V at ff_cold_caplow with attempt
+       18), and attempt 19 makes cbody a 2.5 um square.
+     - Stress bench, row junction_forward, at every corner: msw's vout
+       junction is no longer the worst at any corner, and the row is
+       0.262 V at most. The reviewer's first-sample deck re-run on v1 at
+       -40 C and 3.465 V gives 0.248 V to 0.260 V for ff, tt, sf and fs.
+   * - 3
+     - A full-scale input step during track overstresses msw: 3.72 V and
+       0.51 V with a 1 ns rise, 3.99 V and 0.88 V with 0.1 ns; 3 ns steps
+       pass. bot and the body follow vin slowly by design.
+     - medium
+     - None in the circuit: the specification's input is a 4.84 MHz sine
+       (23 mV/ns at most) and steps applied in hold, and a faster bot or
+       body breaks the ratio rules of the track edge. doc/track_hold.md
+       states an input slew of at most about 0.5 V/ns while tracking.
+     - Not covered by any bench; the reviewer's decks are the only run.
+   * - 4
+     - mtop_gate is fully on while the gate pull-down acts, at every corner
+       (source-gate 3.0 V to 3.35 V at the gate's half fall), so the issue's
+       order is not built. The cost measured is small: cboost loses 24 mV to
+       33 mV.
+     - medium
+     - None: the five attempts at that order failed (doc/track_hold.md,
+       Attempts at the edge order), because pg at top while bot is at vin
+       exceeds the stress limit against any device near ground, and a latch
+       or kick inside the island couples the clock into the island.
+     - Stress bench figures hold_mtop_gate_lead_ns (-0.41 ns to -0.23 ns)
+       and hold_cboost_droop_v (25 mV to 33 mV) at every corner, compared
+       with ngspice ``.meas`` at tt in the second-simulation test; the
+       listed miss ``test_mtop_gate_is_off_before_the_gate_falls``.
+   * - 5
+     - Inner nodes of the delay stages leave the rails at 0.5 ns edges:
+       bd_src 0.10 V above vdd (the worst pair of the stress row at four
+       corners), trk_bd 36 mV above and 61 mV below, bg_src 84 mV below,
+       trk 96 mV above.
+     - low
+     - bg_src is gone (attempt 18). bd_src stays: a capacitor on it would
+       share charge with trk_bd at the hold edge and turn mbody_off on early.
+     - Stress bench at every corner: every pair of those devices counts in
+       the stress row (3.567 V at most), and max_trk_bd, min_trk_bd and the
+       other clock extremes are printed.
+   * - 6
+     - Power-up: junctions are forward-biased by up to 1.23 V during vdd
+       ramps (mcharge's top well lags vdd; with vin present before vdd the
+       bot well rises above its deep n-well), and up to 1.28 V on the first
+       hold edges after a 100 ns ramp. No terminal pair exceeds 3.549 V, and
+       the block always reaches its normal state.
+     - low
+     - None yet. The junction_forward row is judged on the stress transient,
+       which starts from the operating point at full vdd, so power-up is
+       outside it; doc/track_hold.md says that power-up is not covered.
+     - Not covered by any bench.
+   * - 7
+     - A vdd rise during track adds about 0.9 V per volt to the next
+       hold-edge dip; +0.15 V in one cycle gives 0.388 V at ff_cold_caplow.
+     - low
+     - None; supply steps are outside the specification's stimulus.
+     - Not covered by any bench.
+   * - 8
+     - The kept crossing is not the worst for stress: fs at 125 C, 3.465 V,
+       cap low reaches 3.573 V against 3.567 V at ff_cold_caplow.
+     - low
+     - Not kept as an own corner, because the block meets every row there;
+       a crossing is kept when it misses one.
+     - The reviewer's level decks; the crossings study is still open
+       (lodegrid:study:crossings in signoff/pending).
+   * - 9
+     - At cold, cap-low corners bot is released with the gate about 95 %
+       charged (top - gate 0.15 V to 0.18 V at release).
+     - low
+     - Attempt 18's longer mbg_n releases bot later: the release margin at
+       ff_cold_caplow rose from 0.27 ns to 0.41 ns.
+     - Own row bot_release on track_release_margin_ns at every corner
+       (0.41 ns to 2.23 ns).

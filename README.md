@@ -35,7 +35,10 @@ build/signoff/track_hold.sim.BENCH/spec/BENCH/CORNER/ (`make sim`) or
 build/signoff/track_hold/spec/BENCH/CORNER/ (`make signoff`).
 
 `bash .ci/run` does all of this from a fresh clone, as CI does, and prints the
-open items of signoff/pending at the end.
+open items of signoff/pending at the end. A test case that fails on purpose,
+because it records a requirement that the design does not meet yet, is a
+listed miss: it is marked xfail with its reason, which `make test` prints, and
+it does not fail CI.
 
 laygo2 0.6.9 imports PyYAML and matplotlib without declaring them, so
 pyproject.toml lists both beside it.

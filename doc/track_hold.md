@@ -51,7 +51,7 @@ stages and three small loads, and retimes the rest.
 | trk_b | mtrkb_n (0.45 um), mtrkb_p (2 um) | clk | falls, slowly through the narrow NMOS | rises | mgate_off, the trk inverter |
 | trk | mtrk_n, mtrk_p | trk_b | rises one stage later | falls one stage later | mpg_on, mgate_dummy, the trk_bd stage |
 | trk_bd | mdelay_n; mdelay_p in series with the long mdelay_r; load cbd | trk | falls at once | rises late, through mdelay_r into cbd | mbody_off |
-| trk_bg | mbg_p; mbg_n in series with the long mbg_r; load cbg | clk | falls late, through mbg_r out of cbg | rises just after trk_b, through mbg_p into cbg | mbot_gnd |
+| trk_bg | mbg_p; the long mbg_n; load cbg | clk | falls late, through mbg_n out of cbg | rises just after trk_b, through mbg_p into cbg | mbot_gnd |
 
 Delays from the clk mid-swing to each net's mid-swing, in ns, from the
 stress bench of the CI run named under "Figures of v1" below:
@@ -61,7 +61,7 @@ stress bench of the CI run named under "Figures of v1" below:
 | trk_b | track | 0.19 | 0.24 | 0.15 | 0.16 | 0.21 | 0.15 |
 | trk | track | 0.29 | 0.38 | 0.23 | 0.28 | 0.30 | 0.23 |
 | trk_bd | track | 0.44 | 0.62 | 0.37 | 0.42 | 0.47 | 0.34 |
-| trk_bg | track | 1.15 | 2.12 | 0.83 | 1.06 | 1.26 | 0.68 |
+| trk_bg | track | 1.46 | 2.64 | 1.06 | 1.37 | 1.56 | 0.88 |
 | trk_b | hold | 0.14 | 0.16 | 0.12 | 0.16 | 0.12 | 0.12 |
 | trk_bg | hold | 0.30 | 0.39 | 0.27 | 0.32 | 0.28 | 0.24 |
 | trk | hold | 0.20 | 0.25 | 0.17 | 0.22 | 0.19 | 0.17 |
@@ -77,7 +77,7 @@ mtop_gate, mpg_top and mpg_follow, and mgate_dummy (a 2 um NMOS with drain
 and source on mid, gated by trk) takes that charge back as trk rises. trk_bd
 falls at once, so mbody_off lets go of the body well, and mbody_on lifts it
 toward vin as the gate rises, slowed by cbody so that it does not outrun
-vout. Only then does trk_bg fall far enough for mbot_gnd to let go of bot,
+vout, also on a first sample of 2.4 V onto a discharged chold. Only then does trk_bg fall far enough for mbot_gnd to let go of bot,
 and mbot_in (0.45 um by 2 um) lifts bot, and with it top, the gate and pg,
 to vin.
 
@@ -92,7 +92,7 @@ off (0.25 ns to 0.37 ns, sfdr bench), and mbody_off grounds the body well.
 The plan asks for mtop_gate to be turned off before the hold-edge pull-down
 draws charge from top. v1 does not do that: mtop_gate turns off 0.2 ns to
 0.4 ns after the gate has begun to fall (hold_mtop_gate_lead_ns below), and
-the pull-down draws 24 mV to 33 mV from cboost on the way (hold_cboost_droop_v),
+the pull-down draws 25 mV to 33 mV from cboost on the way (hold_cboost_droop_v),
 against a dip of (1 - k) vdd of about 0.12 V. Four attempts (1, 2, 3 and 5
 below) turned mtop_gate off first and failed, for one reason. Turning mtop_gate
 off means pg at top, which is vin + k vdd, up to 5.6 V, while bot is still at
@@ -111,8 +111,8 @@ The slowest corner is ss_hot (ss, 3.135 V, 125 C) and the fastest ff_cold (ff,
 3.465 V, -40 C), both with cap high. The device figures come from ngspice
 operating points of single devices at each corner (doc/edge_devices.sp, run
 with the header of the corner's stress run): the saturation current of the
-0.45 um by 2 um mbg_r at VGS = VDS = vdd is 30.9 uA and 84.7 uA with VDSAT
-1.72 V and 1.57 V; that of the 1 um by 4 um mdelay_r is 12.2 uA and 26.7 uA
+0.45 um by 2.5 um mbg_n at VGS = VDS = vdd is 24.1 uA and 69.9 uA with VDSAT
+1.76 V and 1.68 V; that of the 1 um by 4 um mdelay_r is 12.2 uA and 26.7 uA
 with VDSAT 1.86 V and 1.97 V; a 2 um PMOS (mbg_p, mtrkb_p) gives 230 uA and
 416 uA; mtop_gate has 10.4 kOhm and 5.5 kOhm in triode; the threshold of
 mbot_gnd is 0.78 V and 0.86 V. Capacitances are the kit's MIM coefficients at
@@ -120,11 +120,12 @@ cap high (2.231 fF/um2 and 0.35 fF/um) and 2.97 fF/um2 of gate oxide (11.6 nm)
 with 0.3 fF/um of overlap on each side.
 
 - trk_bg at the track edge: cbg (3 um square, 24.3 fF), the gates of mbot_gnd
-  (12.5 fF with overlaps) and two drains (1.7 fF) make 38 fF. mbg_r discharges
+  (12.5 fF with overlaps) and two drains (1.5 fF) make 38 fF. mbg_n discharges
   it at its saturation current down to VDSAT and in triode (R = VDSAT / 2 I)
-  below: t = C (vdd - VDSAT) / I + R C ln(VDSAT / V). To mbot_gnd's threshold
-  that is 1.74 + 0.84 = 2.58 ns at ss_hot and 0.85 + 0.21 = 1.06 ns at
-  ff_cold.
+  below: t = C (vdd - VDSAT) / I + R C ln(VDSAT / V). To vdd/2 that is
+  2.17 + 0.16 = 2.33 ns at ss_hot and 0.94 ns at ff_cold (still in
+  saturation); to mbot_gnd's threshold 2.17 + 1.13 = 3.30 ns and
+  0.97 + 0.31 = 1.28 ns.
 - The gate at the track edge: after trk has risen (0.38 ns and 0.23 ns), pg
   needs about 1 V of fall through mpg_on (110 uA and 219 uA into about 4 fF,
   0.04 ns and 0.02 ns) to turn mtop_gate on. The gate's own capacitance adds
@@ -145,9 +146,9 @@ with 0.3 fF/um of overlap on each side.
 | delay after the clk mid-swing, ns | what it must do | hand, ss_hot | simulated, ss_hot | hand, ff_cold | simulated, ff_cold |
 |---|---|---|---|---|---|
 | gate charged to 0.7 vdd (track_gate_ns) | | 0.87 | 1.32 | 0.49 | 0.75 |
-| trk_bg through vdd/2, track edge | | 1.84 | 2.12 | 0.78 | 0.83 |
-| bot leaves ground (track_release_ns; hand: trk_bg at mbot_gnd's threshold) | after the gate has charged | 2.58 | 2.93 | 1.06 | 1.14 |
-| release margin (track_release_margin_ns) | at least 0 | 1.71 | 1.64 | 0.57 | 0.41 |
+| trk_bg through vdd/2, track edge | | 2.33 | 2.64 | 0.94 | 1.06 |
+| bot leaves ground (track_release_ns; hand: trk_bg at mbot_gnd's threshold) | after the gate has charged | 3.30 | 3.55 | 1.28 | 1.37 |
+| release margin (track_release_margin_ns) | at least 0 | 2.43 | 2.23 | 0.79 | 0.62 |
 | trk_bg after trk_b, hold edge (hold_bg_lag_ns) | at least 0 | 0.18 | 0.22 | 0.11 | 0.15 |
 | trk_bd through vdd/2, hold edge | after msw is off (0.37 ns and 0.25 ns) | 3.76 | 4.52 | 1.98 | 2.27 |
 
@@ -156,7 +157,7 @@ most of all, because the triode resistance of mtop_gate ignores the first part
 of the charge, which is current-limited, and the overlap and junction
 capacitances are rough. Every sign and ordering agrees, and no delay is off by
 a factor of 2. The tightest margin of the release is at the own corner
-ff_cold_caplow (0.27 ns), where cbg is smaller.
+ff_cold_caplow (0.41 ns), where cbg is smaller.
 
 ## Attempts at the edge order
 
@@ -192,6 +193,9 @@ where it is and what it is, and how many corners meet the row. Each row's
 | 15 | 730ab47 | mgate_off back to 2 um; mgate_dummy on mid, gated by trk | 3.623 (ff_cold_caplow; mpg_on trk-bot, track) | 6 of 6 | 0.315 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 83.5 (ff_cold_caplow) |
 | 16 | cc0f457 | mtop_gate 1 um | 3.646 (ff_cold; msw gate-vout, track) | 5 of 6 | 0.383 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.7 (ff_cold_caplow) |
 | 17 | 0862000 | cboost 22 um, mbot_in 2 um long, mbot_gnd 6 um | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.318 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.9 (ff_cold_caplow) |
+| 18 | 0a1ee30 | trk_bg falls through one long NMOS (mbg_n 0.45 um by 2.5 um) with no inner node | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.312 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.8 (ff_cold_caplow) |
+| 18s | 0339917 | stress bench changed: the first sample at 2.4 V from a discharged chold; circuit as in 18 | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.386 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.8 (ff_cold_caplow) |
+| 19 | 6f1c5cf | cbody 2.5 um | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.262 (ff_cold; mcharge vdd-top, hold) | 6 of 6 | 81.5 (ff_cold_caplow) |
 
 Attempts 1, 2, 3 and 5 are the ones that turn mtop_gate off before the gate
 pull-down, by a latch across cboost (1 and 2) or a kick capacitor on pg (3 and
@@ -203,9 +207,11 @@ track phase at all in 3b); in 5 the kick lifted bot by 0.66 V before trk had
 turned mpg_on off. Attempts 4 and 6 to 17 keep the first design's topology and
 change the order of the edges and the sizes. 14b is a probe that was reverted
 at once: it showed that about half of the gate's undershoot at the track edge
-is mgate_off's channel charge, which led to mgate_dummy in 15. Attempt 17 is
-v1; the commits after it add figures and documents and leave the circuit as
-it is.
+is mgate_off's channel charge, which led to mgate_dummy in 15. Attempts 18 and
+19 answer the fresh review of attempt 17 (doc/design_review.rst): 18 takes
+the inner node out of the trk_bg stage, which a fast clock edge kicked below
+ground, and 18s is the same circuit under the stress bench's new first sample
+at 2.4 V, which 19 then meets with a larger cbody. Attempt 19 is v1.
 
 ## Hand calculation of the sizes
 
@@ -233,10 +239,10 @@ about k vdd forward-biases mcharge's vdd junction into the top n-well by
 cboost >= 0.27 pF. A 15 um square (side = 300) gives 0.46 pF and k = 0.93. Then
 k vdd = 3.2 V at ff_cold, inside the 3.63 V stress limit for the settled
 gate-source and gate-body voltages. In v1 the hold-edge dip also carries what
-the pull-down draws from top (24 mV to 33 mV), and attempt 9 (a 20 um
+the pull-down draws from top (25 mV to 33 mV), and attempt 9 (a 20 um
 square) measured k = 0.90 at ff_cold_caplow, so cboost is a 22 um square
 (side = 440, 0.97 pF typical, 1.11 pF at cap high), which gives a track-edge
-dip of 0.11 V to 0.16 V and a hold-edge dip of 0.24 V to 0.26 V.
+dip of 0.11 V to 0.15 V and a hold-edge dip of 0.24 V to 0.26 V.
 
 **Track-edge rule.** At the track edge the gate rises as bot + k vdd while vout
 still holds the old sample. The gate - vout pair stays within 3.63 V if bot
@@ -272,8 +278,8 @@ four fingers of 2 um (W/L = 16) with its gate at vdd.
 0.75 ns to 1.32 ns of the track edge, and mcharge (1 um) recharges cboost
 within a few nanoseconds of hold. mbot_gnd is three fingers of 2 um, so that
 it holds bot at ground while the gate charges and catches the island at
-ground at the hold edge. mbody_on is 0.45 um by 4 um and cbody (a 2 um square,
-about 9 fF) slows the body well, so that it rises no faster than vout.
+ground at the hold edge. mbody_on is 0.45 um by 4 um and cbody (a 2.5 um
+square, about 14 fF) slows the body well, so that it rises no faster than vout.
 mpg_on, mpg_follow and mpg_top are 0.45 um by 0.5 um, because their overlaps
 couple the fall of pg into the gate at the track edge, and mbody_off is 2 um.
 
@@ -305,9 +311,10 @@ is a command bench. It reads the kit devices of the netlist that signoff
 hands it, merges parallel fingers, and refuses to run when the merged count of
 MOSFETs and MIM capacitors differs from that of cells/track_hold.spice. It
 counts parasitic capacitors and every other element as skipped and prints how
-many of each kind. Its transient is the sfdr stimulus, followed by 0.9 V, a
-step to 2.4 V and a step back to 0.9 V, each step applied 10 ns into a hold
-phase and followed by three cycles (8.2 us in all). It prints:
+many of each kind. Its transient begins with a first sample at 2.4 V onto a
+discharged chold, then runs the sfdr stimulus from 60 ns, followed by 0.9 V,
+a step to 2.4 V and a step back to 0.9 V, each change applied 10 ns into a
+hold phase and each step followed by three cycles (8.2 us in all). It prints:
 
 | figure | meaning |
 |---|---|
@@ -342,7 +349,65 @@ stress row, and max_forward_v, track_release_margin_ns, hold_bg_lag_ns and
 track_coupling_v are the project's own rows junction_forward, bot_release,
 hold_edge_order and track_coupling.
 
-## Figures of the hand sizes on the schematic
+## Figures of v1 on the schematic
+
+These figures come from `bash .ci/run` on a clean clone of commit 6f1c5cf
+(attempt 19), whose `signoff run signoff/track_hold.toml` ran the stress and
+sfdr benches on cells/track_hold.spice at the five signoff corners and at
+ff_cold_caplow, and the two fault entries on the patched copy. Voltages are in
+V and delays in ns.
+
+| figure | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow |
+|---|---|---|---|---|---|---|
+| max_terminal_v | 3.400 | 3.372 | 3.566 | 3.397 | 3.481 | 3.567 |
+| max_forward_v | 0.249 | 0.241 | 0.262 | 0.247 | 0.250 | 0.258 |
+| track_release_margin_ns | 0.94 | 2.23 | 0.62 | 0.89 | 0.99 | 0.41 |
+| track_gate_ns / track_release_ns | 0.97 / 1.91 | 1.32 / 3.55 | 0.75 / 1.37 | 0.98 / 1.87 | 0.96 / 1.95 | 0.75 / 1.16 |
+| track_coupling_v | 0.028 | 0.032 | 0.025 | 0.029 | 0.028 | 0.025 |
+| track_min_gate | -0.028 | -0.032 | -0.025 | -0.029 | -0.028 | -0.025 |
+| hold_bg_lag_ns | 0.16 | 0.22 | 0.14 | 0.16 | 0.15 | 0.12 |
+| hold_mtop_gate_lead_ns | -0.30 | -0.41 | -0.23 | -0.30 | -0.30 | -0.23 |
+| hold_cboost_droop_v | 0.028 | 0.025 | 0.028 | 0.026 | 0.029 | 0.033 |
+| track_min_bot | -0.045 | -0.046 | -0.045 | -0.041 | -0.050 | -0.048 |
+| track_min_pg | -0.025 | -0.021 | -0.025 | -0.026 | -0.023 | -0.030 |
+| track_top_dip | -0.124 | -0.110 | -0.119 | -0.119 | -0.129 | -0.146 |
+| hold_min_bot | -0.101 | -0.115 | -0.127 | -0.100 | -0.102 | -0.088 |
+| hold_min_pg | -0.226 | -0.230 | -0.220 | -0.226 | -0.221 | -0.213 |
+| hold_top_dip | -0.249 | -0.241 | -0.262 | -0.247 | -0.250 | -0.258 |
+| trk_b max / min | 3.346 / -0.032 | 3.191 / -0.043 | 3.501 / -0.024 | 3.345 / -0.031 | 3.346 / -0.032 | 3.501 / -0.024 |
+| trk max / min | 3.387 / -0.039 | 3.232 / -0.044 | 3.542 / -0.034 | 3.377 / -0.040 | 3.396 / -0.037 | 3.542 / -0.034 |
+| trk_bd max / min | 3.332 / -0.057 | 3.160 / -0.050 | 3.493 / -0.049 | 3.327 / -0.060 | 3.335 / -0.052 | 3.501 / -0.059 |
+| trk_bg max / min | 3.361 / -0.074 | 3.208 / -0.066 | 3.510 / -0.066 | 3.361 / -0.081 | 3.360 / -0.067 | 3.514 / -0.080 |
+| sfdr_db | 84.45 | 82.94 | 85.76 | 82.79 | 85.62 | 81.51 |
+| turn-off spread, ps/V | 18.0 | 20.4 | 15.9 | 18.1 | 18.2 | 18.8 |
+| gate slew at turn-off, V/ns | 14.8 | 10.9 | 17.9 | 15.7 | 14.1 | 18.1 |
+| sfdr_db with cboost quartered | 86.51 | 83.43 | 88.63 | 84.58 | 88.30 | 84.85 |
+| max_forward_v with cboost quartered | 0.592 | 0.531 | 0.576 | 0.592 | 0.592 | 0.666 |
+
+The worst terminal pair is mdelay_r's drain (bd_src) to its gate (vss) at a
+track edge at tt, ff_cold, sf and ff_cold_caplow, where the switch of the
+trk_bd stage kicks bd_src 0.10 V above vdd, and mgate_casc's drain to source
+at a hold edge at ss_hot and fs. The worst junction is mcharge's vdd source
+into the top n-well at a hold edge at every corner, which is the dip of top at
+(1 - k) vdd plus the charge that the pull-down draws. Both rows and the three
+edge rows are met at every corner, with 63 mV left on stress at
+ff_cold_caplow and 0.14 V on junction_forward at ff_cold. SFDR is 81.5 dB to
+85.8 dB, 7.7 dB to 11.9 dB above v0, and the turn-off spread fell from
+37 ps/V to 52 ps/V to 16 ps/V to 20 ps/V; no bench has separated the causes. With cboost quartered, SFDR stays at 83.4 dB or more, so the sfdr
+entry of the fault is still not caught, but junction_forward reaches 0.53 V
+to 0.67 V at every corner and the entry quarter_boost_cap_junction catches it.
+
+v1 is checked under the benches' stimulus: clock edges of 0.5 ns, input
+steps applied in hold, and a transient that starts from the operating point
+at full vdd. The fresh review of attempt 17 ran other conditions
+(doc/design_review.rst). On v1, 0.2 ns clock edges at 125 C and 3.465 V keep
+the stress row (3.614 V at most, over the five process corners), while
+0.1 ns edges at ff_cold reach 3.638 V on mtrk_n, because trk overshoots. So
+the clock must have edges of 0.2 ns or slower, and an input must move by no
+more than about 0.5 V/ns while the block tracks. Power-up, supply steps and
+steps in track are not covered by any bench.
+
+## Figures of v0, the hand sizes before the edge order
 
 These figures come from `bash .ci/run` on a clean clone of commit c0fe2ab,
 which ran `signoff run signoff/track_hold.toml` on cells/track_hold.spice
@@ -440,18 +505,19 @@ draws them into build/pictures/CELL.png. No kit cell or PCell is used.
   strip meet on met2 buses under the row. Every port gets a pin and a label
   on metal in the top cell.
 
-Figures of `signoff run signoff/track_hold.toml` at commit 3a15288 (drc, lvs
-and pex PASS on both cells):
+Figures of `signoff run signoff/track_hold.toml` in `bash .ci/run` on a
+clean clone of commit 6f1c5cf (drc, lvs and pex PASS on both cells). v1 made
+mbot_in 2 um long, which widens switch_core by 1 um; hold_cap is unchanged.
 
 | cell | size (um) | area_um2 | wiring_fF | lvs |
 |---|---|---|---|---|
-| switch_core | 14.9 x 6.65 | 99.085 | 24.78 | 4 devices, 7 ports |
+| switch_core | 15.9 x 6.65 | 105.735 | 26.55 | 4 devices, 7 ports |
 | hold_cap | 22.8 x 22.8 | 519.84 | 56.95 | 1 device, 2 ports |
 
 Of hold_cap's wiring, 43.5 fF lies between vout and vss (the met4 top plate
 to the met3 bottom plate around capm), about 2 % of chold, and 3.2 fF from
 vout to the substrate. In switch_core the largest are vdd (the ring) to the
-substrate, 12.5 fF, and body to vdd, 3.7 fF. Magic extracts the same AD,
+substrate, 13.4 fF, and body to vdd, 3.7 fF. Magic extracts the same AD,
 AS, PD and PS totals as the netlister writes (tests/cases/test_netlist.py
 holds the hand calculation for msw). A lone cell has no substrate tap, so
 Magic ties its substrate through 1 mOhm to ground; in the block the vss
