@@ -143,6 +143,19 @@ def first_crossing(time, values, level, rising, start, stop):
     return float(found[0]) if len(found) else None
 
 
+def clock_edges(time, volts, vdd, rising, window):
+    """clk's mid-swing instants in one direction; each edge needs window before the transient ends."""
+    phase = "track" if rising else "hold"
+    edges = waves.crossings(time, level(volts, "clk"), vdd / 2, rising)
+    for edge in edges:
+        if edge + window > time[-1]:
+            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the {phase} edge "
+                               f"at {edge * 1e9:.2f} ns")
+    if not len(edges):
+        raise MeasureError(f"clk has no {phase} edge")
+    return edges
+
+
 def track_edges(time, volts, vdd, window, prefix):
     """Per track edge: instants at which the gate has charged and bot leaves ground, and the coupling.
 
@@ -150,14 +163,11 @@ def track_edges(time, volts, vdd, window, prefix):
     held, each counted from zero, so a gate that stays above ground adds nothing. Top rises
     with bot through cboost, so bot's own rise above ground is taken off top before it counts.
     """
-    clk, supply = level(volts, "clk"), level(volts, "vdd")
+    supply = level(volts, "vdd")
     bot, gate, top = (level(volts, f"{prefix}.{net}") for net in ("bot", "gate", "top"))
     records = []
-    for edge in waves.crossings(time, clk, vdd / 2, True):
+    for edge in clock_edges(time, volts, vdd, True, window):
         stop = edge + window
-        if stop > time[-1]:
-            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the track edge "
-                               f"at {edge * 1e9:.2f} ns")
         charged = first_crossing(time, gate, GATE_CHARGED * vdd, True, edge, stop)
         released = first_crossing(time, bot, BOT_GROUND, True, edge, stop)
         if charged is None:
@@ -172,40 +182,29 @@ def track_edges(time, volts, vdd, window, prefix):
         overshoot = max(0.0, float(np.max(top[held] - lift - supply[held])))
         records.append({"edge": edge, "charged": charged, "released": released,
                         "undershoot": undershoot, "overshoot": overshoot})
-    if not records:
-        raise MeasureError("clk has no track edge")
     return records
 
 
 def hold_lags(time, volts, vdd, window, prefix):
     """Per hold edge, (edge, lag): trk_bg's rise through vdd/2 minus trk_b's."""
-    clk = level(volts, "clk")
     fast, late = (level(volts, f"{prefix}.{net}") for net in ("trk_b", "trk_bg"))
     lags = []
-    for edge in waves.crossings(time, clk, vdd / 2, False):
-        if edge + window > time[-1]:
-            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the hold edge "
-                               f"at {edge * 1e9:.2f} ns")
+    for edge in clock_edges(time, volts, vdd, False, window):
         rises = [first_crossing(time, net, vdd / 2, True, edge - window, edge + window) for net in (fast, late)]
         if None in rises:
             raise MeasureError(f"trk_b or trk_bg does not rise within {window * 1e9:g} ns of the hold edge "
                                f"at {edge * 1e9:.2f} ns")
         lags.append((edge, rises[1] - rises[0]))
-    if not lags:
-        raise MeasureError("clk has no hold edge")
     return lags
 
 
 def edge_delays(time, volts, vdd, window, net):
     """Per clk edge, (edge, delay) in s to the net's mid-swing, at track and at hold edges."""
-    clk, values = level(volts, "clk"), level(volts, net)
+    values = level(volts, net)
     delays = {}
     for phase, rising in (("track", True), ("hold", False)):
         found = []
-        for edge in waves.crossings(time, clk, vdd / 2, rising):
-            if edge + window > time[-1]:
-                raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the {phase} edge "
-                                   f"at {edge * 1e9:.2f} ns")
+        for edge in clock_edges(time, volts, vdd, rising, window):
             before = np.interp(edge - window, time, values)
             after = np.interp(edge + window, time, values)
             if abs(after - before) < vdd / 2:
@@ -215,8 +214,6 @@ def edge_delays(time, volts, vdd, window, net):
                 raise MeasureError(f"{net} does not cross {vdd / 2:g} V near the {phase} edge "
                                    f"at {edge * 1e9:.2f} ns")
             found.append((edge, instant - edge))
-        if not found:
-            raise MeasureError(f"clk has no {phase} edge")
         delays[phase] = found
     return delays
 
@@ -227,14 +224,10 @@ def hold_edges(time, volts, vdd, window, prefix):
     The droop is the fall of top - bot across the edge window, which is the charge
     drawn from top divided by cboost.
     """
-    clk = level(volts, "clk")
     bot, gate, pg, top = (level(volts, f"{prefix}.{net}") for net in ("bot", "gate", "pg", "top"))
     records = []
-    for edge in waves.crossings(time, clk, vdd / 2, False):
+    for edge in clock_edges(time, volts, vdd, False, window):
         stop = edge + window
-        if stop > time[-1]:
-            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the hold edge "
-                               f"at {edge * 1e9:.2f} ns")
         start = float(np.interp(edge, time, gate))
         moved = first_crossing(time, gate, start - GATE_MOVED, False, edge, stop)
         off = first_crossing(time, pg - top, -PG_OFF, True, edge, stop)
@@ -245,8 +238,6 @@ def hold_edges(time, volts, vdd, window, prefix):
         inside = (time >= edge) & (time <= stop)
         droop = float(np.interp(edge, time, boost) - np.min(boost[inside]))
         records.append({"edge": edge, "moved": moved, "off": off, "droop": droop})
-    if not records:
-        raise MeasureError("clk has no hold edge")
     return records
 
 
