@@ -11,8 +11,8 @@ crossing (about 3 s each, estimated well capacitances, no extraction). The
 hand sizes were also probed on the generated schematic at tt, ss_hot and
 ff_cold, as doc/track_hold.md describes.
 
-The edge-order change of v1 was reviewed by one more fresh reviewer, whose
-findings close this file.
+The edge-order change was given, at its attempt 17, to one more fresh
+reviewer, whose findings close this file.
 
 The table of the plan review itself, in the project's terms, is not in this
 file yet. The row lodegrid:review:table of signoff/pending stays open for it.

@@ -77,9 +77,9 @@ mtop_gate, mpg_top and mpg_follow, and mgate_dummy (a 2 um NMOS with drain
 and source on mid, gated by trk) takes that charge back as trk rises. trk_bd
 falls at once, so mbody_off lets go of the body well, and mbody_on lifts it
 toward vin as the gate rises, slowed by cbody so that it does not outrun
-vout, also on a first sample of 2.4 V onto a discharged chold. Only then does trk_bg fall far enough for mbot_gnd to let go of bot,
-and mbot_in (0.45 um by 2 um) lifts bot, and with it top, the gate and pg,
-to vin.
+vout, also on a first sample of 2.4 V onto a discharged chold. Only then
+does trk_bg fall far enough for mbot_gnd to let go of bot, and mbot_in
+(0.45 um by 2 um) lifts bot, and with it top, the gate and pg, to vin.
 
 **Hold edge.** trk_b rises and mgate_off pulls the gate down through
 mgate_casc. trk_bg rises about 0.15 ns later, mbot_gnd pulls bot down, and
@@ -93,16 +93,16 @@ The plan asks for mtop_gate to be turned off before the hold-edge pull-down
 draws charge from top. v1 does not do that: mtop_gate turns off 0.2 ns to
 0.4 ns after the gate has begun to fall (hold_mtop_gate_lead_ns below), and
 the pull-down draws 25 mV to 33 mV from cboost on the way (hold_cboost_droop_v),
-against a dip of (1 - k) vdd of about 0.12 V. Four attempts (1, 2, 3 and 5
-below) turned mtop_gate off first and failed, for one reason. Turning mtop_gate
+against a dip of (1 - k) vdd of about 0.12 V. Five attempts (1, 2, 3a, 3b
+and 5 below) turned mtop_gate off first and failed, for one reason. Turning mtop_gate
 off means pg at top, which is vin + k vdd, up to 5.6 V, while bot is still at
 vin. Any device from pg to a node near ground then sees more than 3.63 V, so pg
 has to be driven from inside the boosted island, by a latch across cboost or by
 a capacitive kick from a clock. Both couple the clock into the floating island,
 and both leave pg loaded to ground by the kick capacitor, so that pg cannot
 follow the island when bot moves. v1 instead pulls bot down with the gate and
-holds it at ground, which keeps cboost's charge; the stress and junction rows
-are met at every corner with it. tests/cases/test_stress_second_simulation.py
+holds it at ground, which keeps cboost's charge, and the stress and junction
+rows are met at every corner with it. tests/cases/test_stress_second_simulation.py
 keeps the plan's rule as a listed miss.
 
 ## Delays of the edge stages by hand
@@ -110,14 +110,20 @@ keeps the plan's rule as a listed miss.
 The slowest corner is ss_hot (ss, 3.135 V, 125 C) and the fastest ff_cold (ff,
 3.465 V, -40 C), both with cap high. The device figures come from ngspice
 operating points of single devices at each corner (doc/edge_devices.sp, run
-with the header of the corner's stress run): the saturation current of the
-0.45 um by 2.5 um mbg_n at VGS = VDS = vdd is 24.1 uA and 69.9 uA with VDSAT
-1.76 V and 1.68 V; that of the 1 um by 4 um mdelay_r is 12.2 uA and 26.7 uA
-with VDSAT 1.86 V and 1.97 V; a 2 um PMOS (mbg_p, mtrkb_p) gives 230 uA and
-416 uA; mtop_gate has 10.4 kOhm and 5.5 kOhm in triode; the threshold of
-mbot_gnd is 0.78 V and 0.86 V. Capacitances are the kit's MIM coefficients at
-cap high (2.231 fF/um2 and 0.35 fF/um) and 2.97 fF/um2 of gate oxide (11.6 nm)
-with 0.3 fF/um of overlap on each side.
+with the header of the corner's stress run):
+
+| device | figure | ss_hot | ff_cold |
+|---|---|---|---|
+| mbg_n, 0.45 um by 2.5 um | saturation current at VGS = VDS = vdd, and VDSAT | 24.1 uA, 1.76 V | 69.9 uA, 1.68 V |
+| mdelay_r, 1 um by 4 um | saturation current at VSG = VSD = vdd, and VDSAT | 12.2 uA, 1.86 V | 26.7 uA, 1.97 V |
+| mbg_p and mtrkb_p, 2 um | saturation current at VSG = vdd | 230 uA | 416 uA |
+| mpg_on, 0.45 um | saturation current at VGS = vdd | 110 uA | 219 uA |
+| mtop_gate, 1 um | resistance in triode, VSG = vdd | 10.4 kOhm | 5.5 kOhm |
+| mbot_gnd | threshold | 0.78 V | 0.86 V |
+
+Capacitances are the kit's MIM coefficients at cap high (2.231 fF/um2 and
+0.35 fF/um) and 2.97 fF/um2 of gate oxide (11.6 nm), with 0.3 fF/um of
+overlap on each side.
 
 - trk_bg at the track edge: cbg (3 um square, 24.3 fF), the gates of mbot_gnd
   (12.5 fF with overlaps) and two drains (1.5 fF) make 38 fF. mbg_n discharges
@@ -152,11 +158,12 @@ with 0.3 fF/um of overlap on each side.
 | trk_bg after trk_b, hold edge (hold_bg_lag_ns) | at least 0 | 0.18 | 0.22 | 0.11 | 0.15 |
 | trk_bd through vdd/2, hold edge | after msw is off (0.37 ns and 0.25 ns) | 3.76 | 4.52 | 1.98 | 2.27 |
 
-The hand figures are 5 % to 35 % short of the simulated ones, the gate charge
-most of all, because the triode resistance of mtop_gate ignores the first part
-of the charge, which is current-limited, and the overlap and junction
-capacitances are rough. Every sign and ordering agrees, and no delay is off by
-a factor of 2. The tightest margin of the release is at the own corner
+The hand delays are 7 % to 35 % shorter than the simulated ones, the gate
+charge most of all, because the triode resistance of mtop_gate ignores the
+first part of the charge, which is current-limited, and the overlap and
+junction capacitances are rough. The hand margin of the release is therefore
+about 0.2 ns longer than the simulated one at both corners. Every sign and
+ordering agrees, and no delay is off by a factor of 2. The tightest margin of the release is at the own corner
 ff_cold_caplow (0.41 ns), where cbg is smaller.
 
 ## Attempts at the edge order
@@ -197,14 +204,14 @@ where it is and what it is, and how many corners meet the row. Each row's
 | 18s | 0339917 | stress bench changed: the first sample at 2.4 V from a discharged chold; circuit as in 18 | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.386 (ff_cold_caplow; msw body-vout, track) | 6 of 6 | 81.8 (ff_cold_caplow) |
 | 19 | 6f1c5cf | cbody 2.5 um | 3.567 (ff_cold_caplow; mdelay_r bd_src-vss, track) | 6 of 6 | 0.262 (ff_cold; mcharge vdd-top, hold) | 6 of 6 | 81.5 (ff_cold_caplow) |
 
-Attempts 1, 2, 3 and 5 are the ones that turn mtop_gate off before the gate
-pull-down, by a latch across cboost (1 and 2) or a kick capacitor on pg (3 and
-5). In 1 the pull-down into bot lifted the whole island and the latch came to
-rest in the wrong state; in 2 and 3 the kick was coupled into the floating
-island through the device that holds pg, and pg, loaded by the kick capacitor,
-could not follow the island when bot moved (pg 1.1 V above top in 3, and no
-track phase at all in 3b); in 5 the kick lifted bot by 0.66 V before trk had
-turned mpg_on off. Attempts 4 and 6 to 17 keep the first design's topology and
+Attempts 1, 2, 3a, 3b and 5 are the ones that turn mtop_gate off before the
+gate pull-down, by a latch across cboost (1 and 2) or by a kick capacitor on
+pg (3a, 3b and 5). In 1 the pull-down into bot lifted the whole island, and
+the latch came to rest in the wrong state. In 2, 3a and 3b the kick was
+coupled into the floating island through the device that holds pg, and pg,
+loaded by the kick capacitor, could not follow the island when bot moved (pg
+1.1 V above top in 3a, and no track phase at all in 3b). In 5 the kick lifted
+bot by 0.66 V before trk had turned mpg_on off. Attempts 4 and 6 to 17 keep the first design's topology and
 change the order of the edges and the sizes. 14b is a probe that was reverted
 at once: it showed that about half of the gate's undershoot at the track edge
 is mgate_off's channel charge, which led to mgate_dummy in 15. Attempts 18 and
@@ -241,7 +248,7 @@ k vdd = 3.2 V at ff_cold, inside the 3.63 V stress limit for the settled
 gate-source and gate-body voltages. In v1 the hold-edge dip also carries what
 the pull-down draws from top (25 mV to 33 mV), and attempt 9 (a 20 um
 square) measured k = 0.90 at ff_cold_caplow, so cboost is a 22 um square
-(side = 440, 0.97 pF typical, 1.11 pF at cap high), which gives a track-edge
+(side = 440, 0.98 pF typical, 1.11 pF at cap high), which gives a track-edge
 dip of 0.11 V to 0.15 V and a hold-edge dip of 0.24 V to 0.26 V.
 
 **Track-edge rule.** At the track edge the gate rises as bot + k vdd while vout
@@ -276,7 +283,7 @@ four fingers of 2 um (W/L = 16) with its gate at vdd.
 
 **Helpers.** In v1 mtop_gate (1 um) charges the gate to 0.7 vdd within
 0.75 ns to 1.32 ns of the track edge, and mcharge (1 um) recharges cboost
-within a few nanoseconds of hold. mbot_gnd is three fingers of 2 um, so that
+during the hold phase. mbot_gnd is three fingers of 2 um, so that
 it holds bot at ground while the gate charges and catches the island at
 ground at the hold edge. mbody_on is 0.45 um by 4 um and cbody (a 2.5 um
 square, about 14 fF) slows the body well, so that it rises no faster than vout.
