@@ -111,16 +111,26 @@ def junctions(found, substrate, deep_nwell):
         yield "deep n-well", "substrate", substrate, "deep n-well", deep_nwell
 
 
+def clock_edges(time, volts, vdd, rising, window):
+    """clk's mid-swing instants in one direction; each edge needs window before the transient ends."""
+    phase = "track" if rising else "hold"
+    edges = waves.crossings(time, level(volts, "clk"), vdd / 2, rising)
+    for edge in edges:
+        if edge + window > time[-1]:
+            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the {phase} edge "
+                               f"at {edge * 1e9:.2f} ns")
+    if not len(edges):
+        raise MeasureError(f"clk has no {phase} edge")
+    return edges
+
+
 def edge_figures(time, volts, vdd, window, prefix):
     """Boot nets within window after every track (clk rising) and hold (clk falling) edge."""
-    clk = level(volts, "clk")
     inside = {}
     for phase, rising in (("track", True), ("hold", False)):
-        edges = waves.crossings(time, clk, vdd / 2, rising)
-        if not len(edges):
-            raise MeasureError(f"clk has no {phase} edge")
         mask = np.zeros(time.shape, dtype=bool)
-        for edge in edges:
+        # a window that runs past the end of the transient is cut short
+        for edge in clock_edges(time, volts, vdd, rising, 0.0):
             mask |= (time >= edge) & (time <= edge + window)
         inside[phase] = mask
 
@@ -141,19 +151,6 @@ def first_crossing(time, values, level, rising, start, stop):
         return None
     found = waves.crossings(time[index], values[index], level, rising)
     return float(found[0]) if len(found) else None
-
-
-def clock_edges(time, volts, vdd, rising, window):
-    """clk's mid-swing instants in one direction; each edge needs window before the transient ends."""
-    phase = "track" if rising else "hold"
-    edges = waves.crossings(time, level(volts, "clk"), vdd / 2, rising)
-    for edge in edges:
-        if edge + window > time[-1]:
-            raise MeasureError(f"the transient ends within {window * 1e9:g} ns of the {phase} edge "
-                               f"at {edge * 1e9:.2f} ns")
-    if not len(edges):
-        raise MeasureError(f"clk has no {phase} edge")
-    return edges
 
 
 def track_edges(time, volts, vdd, window, prefix):
