@@ -48,6 +48,7 @@ class Design:
     ports: list
     cells: dict
     devices: dict = field(default_factory=dict)
+    sensitive: list = field(default_factory=list)
 
     def cell_devices(self, cell):
         return [d for d in self.devices.values() if d.cell == cell]
@@ -136,6 +137,19 @@ def load_design(directory):
             raise DesignError(f"design file {path}: device {name} is in unknown cell {entry['cell']!r}")
         design.devices[name] = Device(name=name, kind=kind, nets=dict(nets), cell=entry["cell"],
                                       role=entry["role"], well=well)
+
+    # layout hints
+    layout = data.get("layout", {})
+    unknown = sorted(set(layout) - {"sensitive"})
+    if unknown:
+        raise DesignError(f"design file {path}: [layout] has unknown keys {unknown}")
+    sensitive = list(layout.get("sensitive", []))
+    nets = {net for device in design.devices.values() for net in device.nets.values()}
+    strange = [net for net in sensitive if net not in nets]
+    if strange or len(set(sensitive)) != len(sensitive):
+        raise DesignError(f"design file {path}: [layout] sensitive names {strange or sensitive}, "
+                          "which are not distinct nets of its devices")
+    design.sensitive = sensitive
     return design
 
 

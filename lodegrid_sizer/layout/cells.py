@@ -99,49 +99,69 @@ def mos_params(device, size):
             "nets": {"s": device.nets["s"], "d": device.nets["d"], "g": device.nets["g"]}}
 
 
-def iso_cell(design, sizes, cell):
-    """Transistors in isolated p-wells, one hole per well net, in the order of the design file."""
+def iso_plan(design, sizes, cell, devices):
+    """Holes of one deep n-well frame, one per isolated p-well net, in the order of the devices."""
     wells = {}
-    for device in design.cell_devices(cell):
+    for device in devices:
         if not device.is_mos or not device.well.startswith("iso:"):
             raise design_mod.DesignError(f"{cell}: {device.name} is not in an isolated p-well")
         wells.setdefault(device.well.split(":", 1)[1], []).append(device)
-
-    # holes and the frame
     built = {}
     layouts = {}
-    for well_net, devices in wells.items():
-        shapes = [templates.nfet(*_args(device, sizes)).normalised()[0] for device in devices]
+    for well_net, members in wells.items():
+        shapes = [templates.nfet(*_args(device, sizes)).normalised()[0] for device in members]
         built[well_net] = shapes
         layouts[well_net] = templates.hole_layout(shapes)
     hole_height = max(layout["height"] for layout in layouts.values())
     widths = [layouts[net]["width"] for net in wells]
-    result = Cell(cell)
-    frame = result.place("iso_well", {"hole_widths": widths, "hole_height": hole_height,
-                                      "ring_net": RING_NET}, (0, 0), "well")
-    holes = templates.side_by_side(widths, hole_height)[0]
+    return {"wells": wells, "built": built, "layouts": layouts, "hole_height": hole_height,
+            "widths": widths}
+
+
+def iso_size(plan):
+    """Width and height of the frame of an iso_plan."""
+    _, inner_width, inner_height, _ = templates.side_by_side(plan["widths"], plan["hole_height"])
+    return inner_width + 2 * templates.RING, inner_height + 2 * templates.RING
+
+
+def iso_draw(result, sizes, plan, origin=(0, 0)):
+    """Frame, taps, devices and fill of an iso_plan, the frame's lower-left corner at origin.
+
+    Returns the frame instance, the gate bars, the source and drain strips and the
+    lowest diffusion edge. The strips of each well's own net drop onto its p-tap.
+    """
+    ox, oy = origin
+    frame = result.place("iso_well", {"hole_widths": plan["widths"],
+                                      "hole_height": plan["hole_height"],
+                                      "ring_net": RING_NET}, origin, "well")
+    holes = [(h[0] + ox, h[1] + oy, h[2] + ox, h[3] + oy)
+             for h in templates.side_by_side(plan["widths"], plan["hole_height"])[0]]
 
     # taps, devices and fill
     strips = []
     gates = []
     diff_bottoms = []
-    for (well_net, devices), hole in zip(wells.items(), holes):
-        layout = layouts[well_net]
+    for (well_net, devices), hole in zip(plan["wells"].items(), holes):
+        layout = plan["layouts"][well_net]
         tap_length, tap_origin = templates.hole_tap_place(hole, layout)
         tap = result.place("ptap", {"length": tap_length, "net": well_net, "metal": False},
                            tap_origin, f"tap_{well_net}")
         tap_li = pin_box(tap, "li")
         boxes = []
-        for device, shapes, (dx, dy) in zip(devices, built[well_net], layout["origins"]):
-            origin = (hole[0] + dx, hole[1] + dy)
+        for device, shapes, (dx, dy) in zip(devices, plan["built"][well_net], layout["origins"]):
+            device_origin = (hole[0] + dx, hole[1] + dy)
             instance = result.place("nfet_g5v0d10v5", mos_params(device, sizes[device.name]),
-                                    origin, device.name)
+                                    device_origin, device.name)
             left, bottom, right, top = shapes.extent(("diff",))
-            boxes.append((origin[0] + left, origin[1] + bottom, origin[0] + right, origin[1] + top))
-            gates.append((device.nets["g"], pin_box(instance, "g")))
+            boxes.append((device_origin[0] + left, device_origin[1] + bottom,
+                          device_origin[0] + right, device_origin[1] + top))
+            gates.append((device.nets["g"], pin_box(instance, "g"), instance))
             for index in range(device_regions(sizes[device.name])):
                 name = f"sd{index}"
                 strips.append((instance.pins[name].netname, pin_box(instance, name), well_net, tap_li))
+        if not any(net == well_net for net, _, strip_well, _ in strips if strip_well == well_net):
+            raise design_mod.DesignError(f"{result.design.name}: no source or drain of the "
+                                         f"{well_net} well is on {well_net}, so its tap has no tie")
         box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
                max(b[2] for b in boxes), max(b[3] for b in boxes))
         fill = templates.Shapes()
@@ -149,9 +169,16 @@ def iso_cell(design, sizes, cell):
         for layer, b, net in fill.rects:
             result.rect(layer, *b, net)
         diff_bottoms.append(box[1])
-    diff_bottom = min(diff_bottoms)
+    drop_well_strips(result, strips)
+    return frame, gates, strips, min(diff_bottoms)
 
-    route_gates(result, gates)
+
+def iso_cell(design, sizes, cell):
+    """Transistors in isolated p-wells, one hole per well net, in the order of the design file."""
+    result = Cell(cell)
+    plan = iso_plan(design, sizes, cell, design.cell_devices(cell))
+    frame, gates, strips, diff_bottom = iso_draw(result, sizes, plan)
+    route_gates(result, [(net, box) for net, box, _ in gates])
     route_strips(result, strips, diff_bottom)
 
     # ports
@@ -199,8 +226,18 @@ def route_gates(result, gates):
         result.buses.append((net, GATE_BUS_LAYER, bus))
 
 
+def drop_well_strips(result, strips):
+    """Each strip on its well's own net drops on met1 onto the well's p-tap."""
+    for net, box, well_net, tap_li in strips:
+        if net == well_net:
+            x = box[0][0] + Rules.M1_MCON
+            y = tap_li[0][1]
+            result.mcon(x, y)
+            result.rect("met1", box[0][0], y - Rules.M1_MCON_END, box[1][0], box[1][1], net)
+
+
 def route_strips(result, strips, diff_bottom):
-    """Source and drain strips: the well's own net drops onto its p-tap, others meet on met2.
+    """Source and drain strips off their well's own net meet on met2.
 
     A net with one strip keeps it as its port. The met2 buses run below the row, the first
     one just under the diffusion and each next one a track lower.
@@ -208,13 +245,8 @@ def route_strips(result, strips, diff_bottom):
     half_pad = Rules.VIA // 2 + Rules.M2_VIA
     track_pitch = 2 * half_pad + Rules.M2_SPACE
     by_net = {}
-    for net, box, well_net, tap_li in strips:
-        if net == well_net:
-            x = box[0][0] + Rules.M1_MCON
-            y = tap_li[0][1]
-            result.mcon(x, y)
-            result.rect("met1", box[0][0], y - Rules.M1_MCON_END, box[1][0], box[1][1], net)
-        else:
+    for net, box, well_net, _ in strips:
+        if net != well_net:
             by_net.setdefault(net, []).append(box)
     track = 0
     for net, boxes in by_net.items():
@@ -239,6 +271,9 @@ GENERATORS = {"mim": mim_cell, "iso": iso_cell}
 
 
 def generator(design, cell):
+    if cell == design.block:
+        from . import block
+        return block.block_cell
     devices = design.cell_devices(cell)
     if devices and all(not d.is_mos for d in devices):
         return GENERATORS["mim"]
@@ -255,8 +290,8 @@ def build(design, sizes, cell):
 
 
 def layout_cells(design):
-    """Cells with devices, except the whole block."""
-    return [cell for cell in design.cells if cell != design.block and design.cell_devices(cell)]
+    """The whole block and every cell with devices."""
+    return [cell for cell in design.cells if cell == design.block or design.cell_devices(cell)]
 
 
 def area_um2(design_dir, cell, sizing=None):

@@ -160,7 +160,8 @@ def mos_row(kind, finger_width, length, fingers, nets):
     """Finger row of an nfet_g5v0d10v5 or pfet_g5v0d10v5, diffusion from (0, 0).
 
     Regions alternate source and drain from the left, starting with the source, and the
-    gates are contacted above the diffusion. Pins: g (met1 gate bar), sd0 .. sdN (met1).
+    gates are contacted above the diffusion. Pins: g (met1 gate bar), gate0 (the first gate's
+    contact), sd0 .. sdN (met1).
     """
     shapes = Shapes()
     is_n = kind.startswith("nfet")
@@ -219,6 +220,7 @@ def mos_row(kind, finger_width, length, fingers, nets):
         shapes.rect("mcon", licon_x, gate_licon_y0, licon_x + Rules.MCON, gate_licon_y1)
         centres.append(licon_x)
     first, last = centres[0], centres[-1] + Rules.LICON
+    shapes.pin("gate0", "li1", (first, gate_licon_y0, first + Rules.LICON, gate_licon_y1), nets["g"])
     shapes.rect("npc", first - Rules.NPC_LICON, gate_licon_y0 - Rules.NPC_LICON,
                 last + Rules.NPC_LICON, gate_licon_y1 + Rules.NPC_LICON)
     shapes.rect("li1", first - Rules.LI_LICON_END, gate_licon_y0, last + Rules.LI_LICON_END,
@@ -279,6 +281,13 @@ def pfet(finger_width, length, fingers, nets, well_net):
     top = shapes.extent(("poly", "met1"))[3]
     shapes.rect("nwell", x0 - enclose, tap_y - Rules.NWELL_ENCLOSE_NTAP, x1 + enclose,
                 max(finger_width + enclose, top), well_net)
+    _marker(shapes)
+    return shapes
+
+
+def bare_pfet(finger_width, length, fingers, nets):
+    """pfet_g5v0d10v5 row under its thick-oxide marker, for an n-well and tap drawn around a group."""
+    shapes = mos_row("pfet", finger_width, length, fingers, nets)
     _marker(shapes)
     return shapes
 
@@ -379,6 +388,8 @@ def mos_template(kind):
         args = (params["finger_width"], params["length"], params["fingers"], nets)
         if kind == "nfet_g5v0d10v5":
             return nfet(*args)
+        if not params.get("well_tap", True):
+            return bare_pfet(*args)
         return pfet(*args, params.get("well_net", "vdd"))
     return user_template(kind, build)
 

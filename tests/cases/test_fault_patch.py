@@ -42,3 +42,23 @@ def test_patch_quarters_boost_cap_in_decode(root, tmp_path):
     _, _, sizes = design.load(root / "designs" / "track_hold")
     assert float(out[0]) == pytest.approx(sizes["cboost"].area / 4)
     assert float(out[1]) == pytest.approx(sizes["chold"].area)
+
+
+def test_patch_reaches_the_layout_of_the_block(root, tmp_path):
+    """The patched copy draws cboost at half its side, and chold as before."""
+    import klayout.db
+    copy = clean_copy(root, tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(root / PATCH)], cwd=copy, check=True,
+                   capture_output=True)
+    subprocess.run([sys.executable, "-m", "lodegrid_sizer.cli", "layout", "designs/track_hold",
+                    "--out", "gds", "--cell", "track_hold"], cwd=copy, check=True, capture_output=True,
+                   env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"})
+    layout = klayout.db.Layout()
+    layout.read(str(copy / "gds" / "track_hold.gds"))
+    capm = klayout.db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(89, 44))).merged()
+    sides = sorted(box.width() for box in (p.bbox() for p in capm.each()))
+    from lodegrid_sizer import design
+    _, _, sizes = design.load(root / "designs" / "track_hold")
+    expected = sorted(round(sizes[name].side * 1000) // (2 if name == "cboost" else 1)
+                      for name in ("cboost", "chold", "cbody", "cbg", "cbd"))
+    assert sides == expected

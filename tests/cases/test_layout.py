@@ -1,12 +1,14 @@
 """Layout generator: GDS written, ports labelled on metal, grid, sizes and floorplan area."""
 
+import shutil
+
 import klayout.db
 import pytest
 
 from lodegrid_sizer import design, grid
 from lodegrid_sizer.layout import cells, layers, tech, templates
 
-CELLS = ("switch_core", "hold_cap")
+CELLS = ("track_hold", "switch_core", "hold_cap")
 METALS = ("met1", "met2", "met3", "met4")
 
 
@@ -41,24 +43,54 @@ def test_both_cells_written_as_one_flat_top(written):
         assert top.child_cells() == 0
 
 
+def _labels(layout, name):
+    """{text: [metal, ...]} of the labels in the top cell, each checked to sit on its metal."""
+    top = layout.top_cell()
+    found = {}
+    for metal in METALS:
+        index = layout.find_layer(*layers.LABELS[metal])
+        if index is None:
+            continue
+        drawn = _region(layout, top, layers.LAYERS[metal])
+        for shape in top.shapes(index).each():
+            text = shape.text
+            point = klayout.db.Point(text.x, text.y)
+            assert drawn.interacting(klayout.db.Region(klayout.db.Box(point, point).enlarged(1))).count() > 0, \
+                f"{name}: label {text.string} is not on {metal}"
+            found.setdefault(text.string, []).append(metal)
+    return found
+
+
+def _pins(layout):
+    top = layout.top_cell()
+    names = set()
+    for metal in METALS:
+        pins = _region(layout, top, layers.PINS[metal])
+        index = layout.find_layer(*layers.LABELS[metal])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            point = klayout.db.Point(shape.text.x, shape.text.y)
+            if pins.interacting(klayout.db.Region(klayout.db.Box(point, point).enlarged(1))).count():
+                names.add(shape.text.string)
+    return names
+
+
 def test_every_port_is_labelled_on_its_metal_in_the_top_cell(written, design_dir):
     d = design.load_design(design_dir)
     for name, layout in written.items():
-        top = layout.top_cell()
-        found = {}
-        for metal in METALS:
-            index = layout.find_layer(*layers.LABELS[metal])
-            if index is None:
-                continue
-            drawn = _region(layout, top, layers.LAYERS[metal])
-            for shape in top.shapes(index).each():
-                text = shape.text
-                point = klayout.db.Point(text.x, text.y)
-                # the label sits on drawn metal of its own layer
-                assert drawn.interacting(klayout.db.Region(klayout.db.Box(point, point).enlarged(1))).count() > 0, \
-                    f"{name}: label {text.string} is not on {metal}"
-                found.setdefault(text.string, []).append(metal)
-        assert sorted(found) == sorted(d.cells[name]["ports"]), name
+        found = _labels(layout, name)
+        assert set(d.cells[name]["ports"]) <= set(found), name
+        assert _pins(layout) == set(d.cells[name]["ports"]), name
+
+
+def test_inner_nets_of_the_block_are_labelled_for_probes(written, design_dir):
+    """Benches probe inner nets of the extracted block, which needs a label on each."""
+    d = design.load_design(design_dir)
+    nets = {net for device in d.devices.values() for net in device.nets.values()}
+    found = _labels(written["track_hold"], "track_hold")
+    assert nets <= set(found)
+    assert all(metals == ["met1"] for metals in found.values())
 
 
 def test_instances_sit_on_the_placement_grid(design_dir):
@@ -93,18 +125,40 @@ def test_mim_plate_matches_the_sizing(written, design_dir):
     assert (box.width(), box.height()) == (side_nm, side_nm)
 
 
+def _gates(layout):
+    top = layout.top_cell()
+    gates = _region(layout, top, layers.LAYERS["poly"]) & _region(layout, top, layers.LAYERS["diff"])
+    return sorted((b.width(), b.height()) for b in (p.bbox() for p in gates.each()))
+
+
+def _expected_gates(d, sizes, devices):
+    expected = []
+    for device in devices:
+        if device.is_mos:
+            size = sizes[device.name]
+            expected += [(round(size.length * 1000), round(size.finger_width * 1000))] * size.fingers
+    return sorted(expected)
+
+
 def test_gates_of_the_switch_core_match_the_sizing(written, design_dir):
     """Each poly over diffusion is one finger: count, length and width of every finger."""
     d, _, sizes = design.load(design_dir)
-    layout = written["switch_core"]
-    top = layout.top_cell()
-    gates = _region(layout, top, layers.LAYERS["poly"]) & _region(layout, top, layers.LAYERS["diff"])
-    found = sorted((b.width(), b.height()) for b in (p.bbox() for p in gates.each()))
-    expected = []
-    for device in d.cell_devices("switch_core"):
-        size = sizes[device.name]
-        expected += [(round(size.length * 1000), round(size.finger_width * 1000))] * size.fingers
-    assert found == sorted(expected)
+    assert _gates(written["switch_core"]) == _expected_gates(d, sizes, d.cell_devices("switch_core"))
+
+
+def test_gates_of_the_whole_block_match_the_sizing(written, design_dir):
+    """The block holds every transistor of the design file, its sub-cells' too."""
+    d, _, sizes = design.load(design_dir)
+    assert _gates(written["track_hold"]) == _expected_gates(d, sizes, d.devices.values())
+
+
+def test_mim_plates_of_the_whole_block_match_the_sizing(written, design_dir):
+    d, _, sizes = design.load(design_dir)
+    layout = written["track_hold"]
+    capm = _region(layout, layout.top_cell(), layers.LAYERS["capm"]).merged()
+    found = sorted((b.width(), b.height()) for b in (p.bbox() for p in capm.each()))
+    sides = [round(sizes[dev.name].side * 1000) for dev in d.devices.values() if not dev.is_mos]
+    assert found == sorted((side, side) for side in sides)
 
 
 def test_diffusion_lengths_agree_with_the_netlister():
@@ -124,20 +178,64 @@ def test_an_unknown_cell_is_refused(design_dir, tmp_path):
         cells.write_all(design_dir, tmp_path, cells=["nocell"])
 
 
-def test_the_whole_block_has_no_cell_generator_yet(design_dir):
-    d, _, sizes = design.load(design_dir)
-    with pytest.raises(design.DesignError, match="no layout generator"):
+def _copy_design(design_dir, tmp_path):
+    copy = tmp_path / "track_hold"
+    shutil.copytree(design_dir, copy)
+    return copy
+
+
+def test_a_cell_of_mixed_devices_has_no_generator(design_dir, tmp_path):
+    copy = _copy_design(design_dir, tmp_path)
+    path = copy / "design.toml"
+    text = path.read_text()
+    start = text.index("[device.chold]")
+    path.write_text(text[:start] + text[start:].replace('cell = "hold_cap"', 'cell = "switch_core"', 1))
+    d, _, sizes = design.load(copy)
+    with pytest.raises(design.DesignError, match="no layout generator for cell switch_core"):
+        cells.build(d, sizes, "switch_core")
+
+
+def test_a_bulk_off_its_well_is_refused_in_the_block(design_dir, tmp_path):
+    copy = _copy_design(design_dir, tmp_path)
+    path = copy / "design.toml"
+    text = path.read_text()
+    old = 'nets = { d = "trk", g = "trk_b", s = "vdd", b = "vdd" }'
+    assert old in text
+    path.write_text(text.replace(old, 'nets = { d = "trk", g = "trk_b", s = "vdd", b = "top" }'))
+    d, _, sizes = design.load(copy)
+    with pytest.raises(design.DesignError, match="nwell:vdd devices have bulks"):
         cells.build(d, sizes, "track_hold")
+
+
+def test_a_well_without_its_own_net_on_a_strip_is_refused(design_dir, tmp_path):
+    """The tap of an isolated well is tied only through a source or drain on the well's net."""
+    copy = _copy_design(design_dir, tmp_path)
+    path = copy / "design.toml"
+    text = path.read_text()
+    old = 'nets = { d = "gate", g = "vdd", s = "mid", b = "mid" }'
+    assert old in text
+    path.write_text(text.replace(old, 'nets = { d = "gate", g = "vdd", s = "vss", b = "mid" }'))
+    d, _, sizes = design.load(copy)
+    with pytest.raises(design.DesignError, match="its tap has no tie"):
+        cells.build(d, sizes, "track_hold")
+
+
+def test_only_the_block_takes_the_block_generator(design_dir):
+    from lodegrid_sizer.layout import block
+    d, _, sizes = design.load(design_dir)
+    with pytest.raises(design.DesignError, match="hold_cap is not the block"):
+        block.block_cell(d, sizes, "hold_cap")
 
 
 def test_the_marker_covers_every_device(written):
     """Thick-oxide devices only: every gate lies inside the hvi marker."""
-    layout = written["switch_core"]
-    top = layout.top_cell()
-    gates = _region(layout, top, layers.LAYERS["poly"]) & _region(layout, top, layers.LAYERS["diff"])
-    hvi = _region(layout, top, layers.LAYERS["hvi"])
-    assert gates.count() > 0
-    assert (gates - hvi).is_empty()
+    for name in ("switch_core", "track_hold"):
+        layout = written[name]
+        top = layout.top_cell()
+        gates = _region(layout, top, layers.LAYERS["poly"]) & _region(layout, top, layers.LAYERS["diff"])
+        hvi = _region(layout, top, layers.LAYERS["hvi"])
+        assert gates.count() > 0
+        assert (gates - hvi).is_empty(), name
 
 
 def test_rule_values_sit_on_the_manufacturing_grid():
@@ -154,3 +252,18 @@ def test_a_picture_is_drawn_and_a_missing_gds_refused(written, tmp_path):
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     with pytest.raises(design.DesignError, match="no such GDS file"):
         plot.write_png(tmp_path / "nocell.gds", tmp_path / "nocell.png")
+
+
+def _track_heights(layout):
+    """{net: y} of the labels on the channel's met1 tracks, in nm."""
+    top = layout.top_cell()
+    index = layout.find_layer(*layers.LABELS["met1"])
+    return {shape.text.string: shape.text.y for shape in top.shapes(index).each()}
+
+
+def test_the_track_order_follows_the_hint_and_not_the_names():
+    from lodegrid_sizer.layout import block
+    drops = [block.Drop("b", 0, 0, "y"), block.Drop("a", 100, 0, "y"), block.Drop("c", 200, 0, "y")]
+    assert block.track_order(drops, [], {}, ["a", "b"]) == ["c", "a", "b"]
+    assert block.track_order(drops, [], {}, ["b", "a"]) == ["c", "b", "a"]
+    assert block.track_order(drops, [], {}) == ["b", "a", "c"]
