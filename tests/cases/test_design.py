@@ -104,3 +104,23 @@ def test_cli_reports_error(tmp_path, design_dir, capsys):
     assert main(["netlist", str(target), "--out", str(tmp_path / "cells")]) == 2
     assert "not valid TOML" in capsys.readouterr().err
     assert not (tmp_path / "cells").exists()
+
+
+@pytest.mark.parametrize("line, message", [
+    ('sensitive = ["gate", "nonet"]', r"\['nonet'\]"),
+    ('sensitive = ["gate", "gate"]', "not distinct nets"),
+    ('sensitve = ["gate"]', "unknown keys"),
+])
+def test_a_bad_layout_hint_is_refused(tmp_path, design_dir, line, message):
+    target = copy_design(tmp_path, design_dir)
+    path = target / "design.toml"
+    text = path.read_text()
+    old = 'sensitive = ["mid", "top", "pg", "gate"]'
+    assert old in text
+    path.write_text(text.replace(old, line))
+    with pytest.raises(design.DesignError, match=message):
+        design.load_design(target)
+
+
+def test_the_layout_hint_is_read(design_dir):
+    assert design.load_design(design_dir).sensitive == ["mid", "top", "pg", "gate"]

@@ -261,6 +261,13 @@ def _track_heights(layout):
     return {shape.text.string: shape.text.y for shape in top.shapes(index).each()}
 
 
+def test_sensitive_nets_lie_next_to_the_row_in_their_order(written, design_dir):
+    d = design.load_design(design_dir)
+    heights = _track_heights(written["track_hold"])
+    ranked = sorted(heights, key=heights.get)
+    assert ranked[-len(d.sensitive):] == d.sensitive
+
+
 def test_the_track_order_follows_the_hint_and_not_the_names():
     from lodegrid_sizer.layout import block
     drops = [block.Drop("b", 0, 0, "y"), block.Drop("a", 100, 0, "y"), block.Drop("c", 200, 0, "y")]
