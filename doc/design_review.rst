@@ -14,8 +14,288 @@ ff_cold, as doc/track_hold.md describes.
 The edge-order change was given, at its attempt 17, to one more fresh
 reviewer, whose findings close this file.
 
-The table of the plan review itself, in the project's terms, is not in this
-file yet. The row lodegrid:review:table of signoff/pending stays open for it.
+The plan review comes first, with its findings 1 to 16 in the project's
+terms. For each, the table gives what v1 does about it and the test or run
+that covers it, or says that this is not built yet.
+
+Plan review (findings 1 to 16)
+------------------------------
+
+The plan was given, with the requirements alone, to three reviewers who had
+no part in it. Each hunted one kind of failure across the whole design
+(ordinary operation, limits and mode changes, and budgets). One ran short
+schematic probes in ngspice, and the other two worked by hand from the kit's
+model cards. The plan was changed as each finding asked, and no requirement
+was eased.
+
+The fix column says what v1 does now. Figures in the last column come from
+the CI run that the later sections also quote, ``bash .ci/run`` on a clean
+clone of commit 6f1c5cf, whose ``signoff run`` ran the stress and sfdr benches
+and both fault entries on the schematic at the five signoff corners and at
+ff_cold_caplow (doc/track_hold.md, Figures of v1 on the schematic). We call it
+the v1 run below. The block is now laid out, and every bench runs on its
+extracted netlist at every corner. Those figures come from ``signoff run`` on
+commit f23f7b3 with the stress bench's 10 ns edge window (doc/track_hold.md,
+Layout of the whole block), which we call the layout run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - 1
+     - Track edge overstress. With k pushed toward one, the gate rises to
+       the new vin plus k vdd while vout still holds the old sample. On a
+       0.9 V to 2.4 V step at ff_cold, gate to vout and gate to body then
+       exceed the 3.63 V limit.
+     - high, breaks stress
+     - k is not pushed toward one, and the low-boost option was dropped
+       later (finding 18). v1 slows bot instead. mbot_gnd holds bot at
+       ground until the gate has charged, trk_bg releases it late, and the
+       long mbot_in (0.45 um by 2 um) lifts it slowly, so that bot runs
+       little ahead of vout.
+     - Stress bench (benches/stress.sp, locked row stress on
+       max_terminal_v) under ``signoff run`` at every corner. Its transient
+       holds the 0.9 V to 2.4 V step and the step back. In the v1 run the
+       row is met at every corner (3.566 V at ff_cold, 3.567 V at
+       ff_cold_caplow). ``tests/cases/test_stress_second_simulation.py::test_terminal_stress_agrees``
+       compares the bench's figure with ngspice ``.meas`` at tt. No bench
+       reads the ratio of bot's and vout's time constants. In the layout run,
+       on the extracted block, the row is met at every corner (3.629 V at
+       ff_cold, 3.625 V at ff_cold_caplow).
+   * - 2
+     - Forward-biased vout junction. At the track edge mbody_on lifts the
+       isolated body well to vin while vout can still be up to 1.5 V lower,
+       and the n+ of vout, the p-well and the deep n-well form an NPN that
+       Magic does not extract.
+     - medium
+     - cbody (a 2.5 um square) and the long mbody_on (0.45 um by 4 um) slow
+       the body well so that it rises no faster than vout, also on a first
+       sample of 2.4 V onto a discharged chold. The 0.4 V bound is the own
+       row junction_forward of signoff/track_hold.toml.
+     - Stress bench, own row junction_forward on max_forward_v, at every
+       corner, with the ten largest junctions printed by name. Unit cases
+       are ``tests/cases/test_stress.py::test_junction_limit_either_side_and_polarity``,
+       ``tests/cases/test_stress.py::test_reverse_bias_does_not_count`` and
+       ``tests/cases/test_stress.py::test_junctions_are_listed_largest_first``,
+       and ``tests/cases/test_stress_second_simulation.py::test_forward_bias_agrees``
+       compares the figure with ngspice ``.meas`` at tt. In the v1 run the
+       row is 0.262 V at most, and msw's vout junction is not the worst at
+       any corner.
+   * - 3
+     - pg does not follow vin. mpg_on, with its gate at vdd and its body at
+       vss, stops pg about a threshold below vdd when vin is 2.4 V, so top
+       to pg on mtop_gate exceeds the planned k vdd.
+     - high, breaks stress
+     - mpg_follow (0.45 um by 0.5 um, gate on ``gate``) holds pg at bot in
+       track. It sits with mbot_in in the isolated p-well tied to bot
+       (finding 17).
+     - Stress bench at every corner, in which top to pg is a terminal pair
+       of mtop_gate. The row is met in the v1 run.
+       ``tests/cases/test_netlist.py::test_cell_ports_match_design`` finds
+       mpg_follow in switch_core, and lvs of switch_core under
+       ``signoff run`` matches its well tie. The crossing ss, -40 C,
+       3.465 V is not built yet (row lodegrid:study:crossings).
+   * - 4
+     - mtop_gate stays on into hold. With pg pulled only to vdd, mtop_gate
+       conducts while top - vdd exceeds the PMOS threshold, which happens at
+       high vin, so the pull-down also discharges cboost and the turn-off
+       instant moves with vin.
+     - high, breaks sfdr
+     - mpg_top (top to pg, gate on ``gate``, 0.45 um by 0.5 um) pulls pg to
+       top in hold at every vin once the gate is down. mtop_gate still turns
+       off only after the gate has begun to fall (finding 23).
+     - sfdr bench (benches/sfdr.sp) at every corner, which prints sfdr_db,
+       turnoff_spread_ps_per_v and gate_slew_min_v_per_ns. The spread is
+       tested against a hand calculation in
+       ``tests/cases/test_sfdr.py::test_turn_off_spread_against_hand_calculation``
+       and ``tests/cases/test_sfdr.py::test_equal_slopes_give_no_spread``.
+       In the v1 run SFDR is 82.94 dB at ss_hot and 85.76 dB at ff_cold, and
+       the spread is 15.9 ps/V to 20.4 ps/V over the six corners.
+   * - 5
+     - pg overshoot at the trk edge. In the reviewer's probe at ff_cold, pg
+       rose above vdd through the overlap of its drivers into a node of a
+       few fF.
+     - high, breaks stress
+     - The drivers of pg are small (mpg_on, mpg_follow and mpg_top, each
+       0.45 um by 0.5 um), and the stress bench runs on the schematic at
+       ff_cold and the other corners before layout.
+     - Stress bench on the schematic at every corner. Every terminal pair of
+       pg's devices counts in the stress row, which the v1 run meets
+       (3.566 V at ff_cold). No figure reads pg's overshoot or the coupling
+       from trk into pg, so the rule of about 3 % of vdd has no test.
+   * - 6
+     - Hold-edge pull-downs fight. mgate_off drags mid down while the gate
+       is still high, so mgate_casc sees most of the boosted gate, mbody_off
+       fights mbody_on, and the PMOS devices with gates on ``gate`` see
+       top - gate when the gate falls first.
+     - high, breaks stress
+     - mgate_casc (four fingers of 2 um, gate at vdd) sits in its own
+       isolated p-well on mid, and mgate_off (2 um) pulls the gate down
+       fast. mbody_off is driven from trk_bd, which rises late through
+       mdelay_r into cbd. trk_bg rises just after trk_b, so bot, top and pg
+       come down with the gate.
+     - Stress bench at every corner, whose transient holds the 2.4 V to
+       0.9 V step. The v1 run meets the stress row at every corner, and
+       mgate_casc's drain to source at a hold edge is the worst pair at
+       ss_hot and fs. The own row hold_edge_order (trk_bg no earlier than
+       trk_b, its figure unit tested in
+       ``tests/cases/test_stress.py::test_hold_lag_either_side``) is met at
+       every corner, and the sfdr bench gives a gate slew of 10.9 V/ns or
+       faster at turn-off. The stress bench prints trk_bd's delay at the
+       hold edge (1.73 ns to 4.52 ns) and the sfdr bench the turn-off delay,
+       but no row compares the two, and no figure reads mid against the
+       gate.
+   * - 7
+     - The stress bench counted parasitic capacitors. Extraction adds
+       capacitors from ``gate`` and ``top`` to vss, which see the boosted
+       voltage, so the row could never be met after extraction.
+     - high, breaks stress
+     - The stress bench counts only the kit's MOSFETs (d, g, s, b) and MIM
+       capacitors, merges parallel fingers, refuses to run when the merged
+       count differs from cells/track_hold.spice, and prints how many
+       elements of each other kind it skipped. The locked stress row says
+       that no parasitic capacitor counts.
+     - ``tests/cases/test_stress.py::test_parasitic_capacitor_is_skipped_and_counted``
+       (5 V across a parasitic capacitor is ignored),
+       ``tests/cases/test_stress.py::test_terminal_limit_either_side``
+       (3.64 V fails and 3.62 V passes against the locked 3.63 V),
+       ``tests/cases/test_stress.py::test_device_count_differing_from_schematic_fails``
+       and ``tests/cases/test_stress.py::test_fingers_split_and_swapped_count_once``.
+       In the layout run the bench read the extracted block at every
+       corner: 33 kit instances merged to the schematic's 22 MOSFETs and
+       5 MIM capacitors, and 91 wiring capacitors skipped.
+   * - 8
+     - The quartered boost capacitor does not fail SFDR. In the reviewer's
+       probe, quartering cboost raised SFDR at ss_hot, and SFDR fell below
+       60 dB only with a far smaller cboost. The plan's k floor of 0.9 kept
+       cboost large.
+     - high, breaks the required fault
+     - The search and its rank report are not built, so cboost is sized by
+       hand (a 22 um square) between the stress row and junction_forward,
+       which bounds the hold-edge dip of (1 - k) vdd. The sfdr entry
+       quarter_boost_cap stays listed in signoff/pending with its figure,
+       and quarter_boost_cap_junction judges the same patch on
+       junction_forward. The design is not made weaker for the fault.
+     - Both ``[[fault]]`` entries under ``signoff run``, on the patched
+       schematic at every corner. In the v1 run SFDR with cboost quartered
+       is 83.43 dB or more, so quarter_boost_cap is not caught, while
+       quarter_boost_cap_junction is caught at every corner (0.531 V to
+       0.666 V). The rank report's SFDR at ss_hot with cboost quartered is
+       not built yet (rows lodegrid:search and lodegrid:sensitivity).
+   * - 9
+     - The fault patch depended on generated text. A re-size rewrites
+       sizing.toml, so a hunk of the patch no longer applies, and halving
+       the side as written could give a sixteenth of the capacitance rather
+       than a quarter.
+     - high, breaks CI
+     - tests/faults/quarter_boost_cap.patch changes lodegrid_sizer/design.py
+       where cboost's gene is decoded and halves its side there, so the
+       plate area drops to a quarter in every view built from the sizing.
+       The fault entries rebuild with ``make build``.
+     - ``tests/cases/test_fault_patch.py::test_patch_applies_to_clean_copy``
+       (the patch applies and leaves sizing.toml alone),
+       ``tests/cases/test_fault_patch.py::test_patch_quarters_boost_cap_in_decode``
+       (cboost's area is a quarter and chold's unchanged), and both
+       ``[[fault]]`` entries under ``signoff run``, which rebuild the netlist
+       and the layout of the patched copy.
+       ``tests/cases/test_fault_patch.py::test_patch_reaches_the_layout_of_the_block``
+       finds cboost drawn at half its side in the patched layout.
+   * - 10
+     - The pedestal budget used the wrong charge. With the body switched,
+       the channel charge is the same at every vin, and the spread comes
+       from overlap coupling as the gate falls and from the body step.
+     - high, breaks pedestal
+     - msw's width is bounded by hand with the plan's pedestal rule per um
+       of width and pF of chold, at cap low (doc/track_hold.md, Hand
+       calculation of the sizes), and msw is two fingers of 2.5 um.
+     - Not built yet. The pedestal bench and its own row
+       pedestal_every_corner wait on row track_hold:spec:pedestal, and the
+       ranges test against the hand figure on row lodegrid:ranges.
+   * - 11
+     - Sizes outside the model bins. Every 5 V bin starts at L = 0.5 um
+       (0.9 um for the native device) and W = 0.42 um, so a 3 % Richardson
+       step at L = 0.5 um simulates 0.485 um, and outward rounding turns
+       0.42 um into 0.40 um.
+     - high, breaks search and rank
+     - lodegrid_sizer/grid.py refuses a size that no model bin covers and
+       rounds bounds inward to the 50 nm grid and to the bins, so 0.42 um
+       becomes 0.45 um. The Richardson stencil, one-sided at a bin floor,
+       belongs to the rank step, which is not built yet.
+     - ``tests/cases/test_grid.py::test_model_bin_edges_5v`` (W = 0.45 um
+       and L = 0.5 um pass, L = 0.45 um and W = 0.40 um are refused),
+       ``tests/cases/test_grid.py::test_round_inward_width_floor``,
+       ``tests/cases/test_grid.py::test_round_inward_length_floor``,
+       ``tests/cases/test_grid.py::test_round_inward_native_discrete``,
+       ``tests/cases/test_grid.py::test_model_bins_native`` and
+       ``tests/cases/test_design.py::test_size_below_bin_refused``. The
+       stencil tests at a bin edge and the Richardson tests on analytic
+       functions are not built yet (row lodegrid:sensitivity).
+   * - 12
+     - Search and rank budgets. Model loading made an evaluation of four
+       decks slower than planned, the in-search sensitivity was not counted,
+       and the default search came to hours on 8 cores against 15 minutes.
+       The Richardson steps of the rank sat below the figure's numerical
+       noise.
+     - high, breaks the budget
+     - None yet. The search and the rank step are not built (rows
+       lodegrid:search and lodegrid:sensitivity), and with them the batched
+       decks, the checkpoints and the budgets for 2 cores.
+     - Not built yet. The benchmark of ngspice starts and evaluations per
+       core-hour and the recorded time of the rank step belong to rows
+       lodegrid:search and lodegrid:sensitivity.
+   * - 13
+     - SFDR counted the DC bin, which gives 20 log(0.75 / 1.65) = -6.8 dB.
+     - medium
+     - lodegrid_sizer/measure/sfdr.py takes the fundamental over the largest
+       bin other than DC and the fundamental, and refuses a spectrum whose
+       largest bin is not the input's.
+     - ``tests/cases/test_sfdr.py::test_dc_offset_is_not_a_spur`` (1.65 V
+       offset), ``tests/cases/test_sfdr.py::test_sfdr_of_spur_at_61_db_with_offset``,
+       ``tests/cases/test_sfdr.py::test_largest_spur_wins_in_both_orders``,
+       ``tests/cases/test_sfdr.py::test_spur_at_nyquist_has_its_own_scale``
+       and ``tests/cases/test_sfdr.py::test_wrong_fundamental_bin_is_refused``.
+   * - 14
+     - The table grids stopped short. VGS ended at 3.45 V, VDS at 3.25 V
+       and VSB at 2 V, while gates reach 3.465 V and mpg_on sits at VSB up
+       to 2.4 V, and scaling per width from 10 um overstates a 0.45 um
+       finger.
+     - medium
+     - The plan's grids stand (VGS and VDS to 3.5 V, VSB to 3 V, tables at
+       four finger widths), but the gm/ID tables are not built yet (row
+       lodegrid:tables).
+     - Not built yet. The lookup tests at VSB = 2.4 V, VGS = 3.465 V and
+       W = 0.45 um against direct operating points belong to the tables
+       step, pending row lodegrid:check:lookup_vs_op.
+   * - 15
+     - The worst stress corner was not a signoff corner. The largest boost
+       is at ff, -40 C and 3.465 V with cap high, and ff_cold had cap low.
+     - medium
+     - ff_cold in signoff/track_hold.limits.toml has res and cap high. The
+       crossing ff, -40 C, 3.465 V with res and cap low is kept as the own
+       corner ff_cold_caplow of signoff/track_hold.toml (doc/track_hold.md,
+       Corners).
+     - Every ``signoff run`` holds both corners. In the v1 run the stress
+       row is 3.566 V at ff_cold and 3.567 V at ff_cold_caplow, inside
+       3.63 V. The crossings study over the rest of the operating range is
+       not built yet (row lodegrid:study:crossings).
+   * - 16
+     - Settling bounded nothing. 0.1 % settling within the track phase
+       allows an on-resistance of several kOhm, so a very narrow msw would
+       pass, while SFDR needs a track time constant of about 3 ns.
+     - low
+     - msw's lower bound comes from SFDR, by hand from the track time
+       constant at ss_hot (doc/track_hold.md, Hand calculation of the
+       sizes), and msw is two fingers of 2.5 um.
+     - Not built yet. The ranges test against the hand figure belongs to
+       row lodegrid:ranges, and the settling bench to row
+       track_hold:spec:settling. The v1 run meets the sfdr row at every
+       corner (81.51 dB at worst, at ff_cold_caplow), which does not test
+       the bound.
 
 Second review of the plan
 -------------------------
@@ -184,7 +464,9 @@ reviewer's transients, the others on hand calculation.
      - low
      - Keep them in the stress printout and the rank step's sensitivity
        check, and do not let a larger k eat the margin.
-     - Not built yet: stress bench at ff_cold on the extracted netlist.
+     - Stress bench at ff_cold on the extracted netlist, in the layout run:
+       3.629 V, 1.2 mV under the limit, on mdelay_r's drain to gate. The
+       rank step's sensitivity check is not built yet.
 
 Later findings on the plan (17 to 26)
 -------------------------------------
@@ -229,8 +511,10 @@ commit c0fe2ab, are in the same document.
      - Stress bench, row junction_forward, at every corner. With v1 the row
        is met on the schematic: mcharge's vdd junction, the worst junction at
        every corner, is 0.24 V to 0.26 V forward at the hold edge and 0.11 V
-       to 0.15 V at the track edge (0.92 V and 0.95 V in v0). The row stays
-       in signoff/pending only because the block's layout is not drawn.
+       to 0.15 V at the track edge (0.92 V and 0.95 V in v0). On the
+       extracted block (layout run) it is 0.34 V to 0.37 V at five corners
+       and 0.410 V at ff_cold_caplow, which misses, so the row stays in
+       signoff/pending.
    * - 19
      - A failing crossing cannot join the locked corners, so a later re-size
        can bring a fixed case back unseen.

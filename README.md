@@ -34,6 +34,11 @@ Each bench leaves its deck, log, waveforms and a plot (stress.png, sfdr.png) in
 build/signoff/track_hold.sim.BENCH/spec/BENCH/CORNER/ (`make sim`) or
 build/signoff/track_hold/spec/BENCH/CORNER/ (`make signoff`).
 
+The tests build the views into a temporary copy of the project and call
+`signoff extract` and `signoff run --only lvs` there, to read the genes back
+from the extracted netlists and to compare the floorplan area with signoff's,
+so `make test` needs signoff on the PATH.
+
 `bash .ci/run` does all of this from a fresh clone, as CI does, and prints the
 open items of signoff/pending at the end. A test case that fails on purpose,
 because it records a requirement that the design does not meet yet, is a
@@ -47,14 +52,14 @@ pyproject.toml lists both beside it.
 
 | path | contents |
 |---|---|
-| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout, bench measurements (measure/) |
+| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/) |
 | benches/ | ngspice decks of the benches that signoff runs |
 | designs/track_hold/ | design file (devices, nets, wells, roles) and the chosen sizing |
 | cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/cases/ | pytest tests |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy |
-| doc/ | design notes |
+| doc/ | design notes, the design review, a picture of the block's layout |
 | build/ | generated GDS, pictures and signoff output (not committed) |
 
 The files signoff/track_hold.limits.toml and the first signoff/pending are

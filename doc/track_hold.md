@@ -530,6 +530,136 @@ holds the hand calculation for msw). A lone cell has no substrate tap, so
 Magic ties its substrate through 1 mOhm to ground; in the block the vss
 p-taps do it.
 
+## Layout of the whole block
+
+`make layout` also draws the whole block into build/gds/track_hold.gds
+(lodegrid_sizer/layout/block.py), flat, with every transistor and capacitor of
+the design file, its two cells' too. Nothing in the generator names a device.
+A new device is an entry in design.toml and lands in the group of its well.
+
+![track_hold layout](track_hold_layout.png)
+
+The picture is build/pictures/track_hold.png of `make pictures` at commit
+f23f7b3, copied to doc/track_hold_layout.png.
+
+- Row: the transistors stand in one row of groups, one group per kind of
+  well, in the order in which the design file first names the well. The
+  isolated p-wells (body, bot and mid) share one deep n-well frame with a
+  hole each, as in switch_core. Each n-well net (top, vdd) gets one n-well
+  with its n-tap along the bottom, and the substrate transistors stand over a
+  p-tap on vss. The groups are 5 um apart, which clears the 4.5 um between
+  the deep n-well and an n-well on another net.
+- Channel: under the row, every net has one met1 track, 0.5 um apart. Each
+  source and drain strip, gate bar and tap tie drops on met2 from a via1 on
+  the device straight down to its net's track. The tracks of the nets named
+  `sensitive` under `[layout]` in the design file lie next to the row, the
+  last one closest, so that their drops are short and few others cross them.
+- Capacitors: the five MIM capacitors lie on met3 and met4 over the row, left
+  to right in the order of the design file. Each plate comes down to its
+  track on a 0.6 um tab (met4 from the top plate, met3 from the bottom plate)
+  to a via stack, at a column where no drop passes within 0.45 um.
+- Ports: each of vin, vout, clk, vdd and vss has a pin and a label on its
+  track. Every other net has a label on its track only, so that benches can
+  probe it on the extracted netlist.
+
+Figures of `signoff run signoff/track_hold.toml` on commit f23f7b3 with the
+stress bench searching each clock edge over 10 ns, the configuration of the
+commit that follows it (drc, lvs and pex PASS on all three cells):
+
+| cell | size (um) | area_um2 | wiring_fF | lvs |
+|---|---|---|---|---|
+| track_hold | 70.9 x 31.75 | 2251.075 | 264.64 | 22 transistors in 28 fingers, 5 MIM capacitors, 5 ports |
+
+The area is 11 % of the locked limit and 23 % of the stretch row
+area_small. `lodegrid-sizer`'s floorplan area, which builds the same laygo2
+design without writing GDS, equals signoff's figure for all three cells
+(tests/cases/test_area.py). The genes read back from signoff's extracted
+netlists equal the sizing for all three cells (tests/cases/test_round_trip.py).
+
+### Parasitics of the sensitive nets
+
+With the tracks in the order of each net's leftmost drop (commit e6e9fcf),
+the first extraction gave the gate 26.6 fF of wiring capacitance, against
+4.3 fF in switch_core alone, and the rows moved as follows at
+ff_cold_caplow. The stress command was run at that corner on the extracted
+netlist of e6e9fcf with the wiring capacitors of one net deleted at a time.
+
+| extracted netlist | max_terminal_v (V) | max_forward_v (V) |
+|---|---|---|
+| all wiring capacitors | 3.660 | 0.462 |
+| without those of gate | 3.608 | 0.334 |
+| without those of pg | 3.600 | 0.399 |
+| without those of mid | 3.607 | 0.412 |
+| without those of top | 3.629 | 0.462 |
+| without any | 3.565 | 0.263 |
+
+The gate's wiring takes the most boost. At the hold edge the pull-down draws
+charge from top through mtop_gate while the gate falls, and each femtofarad
+on the gate adds to it, so top dips further below vdd and mcharge's vdd
+junction opens. Wider channel pitch made it worse (1 um pitch gave the gate
+32.8 fF, because the drops grew longer). Moving the tracks of mid, top, pg
+and gate next to the row (commit f23f7b3) cut them as the table shows; the
+figures are the wiring capacitance of each net in the netlist of
+`signoff extract`.
+
+| commit | track order | gate (fF) | top (fF) | pg (fF) | mid (fF) | trk_bg (fF) |
+|---|---|---|---|---|---|---|
+| e6e9fcf | leftmost drop first | 26.6 | 58.5 | 12.2 | 17.3 | 13.6 |
+| f23f7b3 | mid, top, pg, gate next to the row | 17.4 | 57.3 | 9.0 | 14.3 | 14.6 |
+
+Of top's wiring, 42.2 fF lies between the plates of cboost outside capm and
+adds to cboost. The chosen order gave 0.410 V at ff_cold_caplow. Four other
+orders of these nets, run the same way, gave 0.413 V to 0.429 V, and
+placing chold over the switch core first gave 0.407 V. None brought the row
+under 0.4 V.
+
+### Rows on the extracted block
+
+Figures of the same run, per corner:
+
+| row | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow | limit |
+|---|---|---|---|---|---|---|---|
+| sfdr (dB) | 77.59 | 71.12 | 80.60 | 77.13 | 77.35 | 77.24 | at least 60 |
+| stress (V) | 3.462 | 3.292 | 3.629 | 3.460 | 3.463 | 3.625 | at most 3.63 |
+| junction_forward (V) | 0.370 | 0.344 | 0.356 | 0.366 | 0.374 | 0.410 | at most 0.4 |
+| bot_release (ns) | 0.81 | 2.16 | 0.48 | 0.79 | 0.84 | 0.45 | at least 0 |
+| hold_edge_order (ns) | 0.142 | 0.213 | 0.135 | 0.164 | 0.128 | 0.099 | at least 0 |
+| track_coupling (V) | 0.023 | 0.022 | 0.022 | 0.024 | 0.021 | 0.022 | at most 0.1 |
+| track_gate_ns / track_release_ns | 2.41 / 3.20 | 3.31 / 5.45 | 1.82 / 2.29 | 2.43 / 3.21 | 2.39 / 3.22 | 1.85 / 2.29 | |
+| hold_mtop_gate_lead_ns | -0.98 | -1.34 | -0.74 | -1.02 | -0.94 | -0.75 | |
+| hold_cboost_droop_v | 0.067 | 0.061 | 0.066 | 0.063 | 0.070 | 0.074 | |
+
+The gate now takes 1.8 ns to 3.3 ns to charge to 0.7 vdd (0.75 ns to
+1.32 ns on the schematic), mtop_gate turns off 0.74 ns to 1.34 ns after the
+gate has begun to fall (0.23 ns to 0.41 ns), and cboost droops by 61 mV to
+74 mV at the hold edge (25 mV to 33 mV). At every corner the worst terminal
+pair is still mdelay_r's drain to its gate, and the worst junction mcharge's
+vdd source into the top n-well at a hold edge.
+
+Every row but junction_forward is met at all six corners. SFDR is 11.8 dB
+lower than on the schematic at ss_hot and 5.2 dB lower at ff_cold (82.94 dB
+and 85.76 dB in the v1 run), and stress at ff_cold is within 1.2 mV of its
+limit. junction_forward misses at
+ff_cold_caplow by 10 mV and stays in signoff/pending. Bringing it back needs
+a sizing that allows for the gate's wiring, on the schematic first, and the
+settling and pedestal benches, which are not built yet, will judge the same
+block.
+
+The stress bench searched each clock edge over 5 ns until this run. On the
+extracted block at ss_hot, trk_bg carries 14.6 fF of wiring besides cbg, and
+bot leaves ground 5.45 ns after the track edge, so the bench gave no value
+there. The search now spans 10 ns (signoff/track_hold.toml). Every edge
+figure is a least or greatest over its span, or the first crossing within
+it, so a longer span can only find more. On the schematic, `make sim
+BENCH=stress` with 10 ns gave the same worst figure of each of the five rows
+as the v1 run.
+
+With cboost quartered, the fault run of the same `signoff run` gave 66.80 dB
+at ss_hot on the extracted block (73.76 dB at tt, 79.04 dB at ff_cold,
+73.98 dB at sf, 72.96 dB at fs and 76.77 dB at ff_cold_caplow), so quarter_boost_cap is still
+not caught by sfdr. Its second entry, on junction_forward, cannot catch
+anything while that row misses without the fault.
+
 ## Corners
 
 The five signoff corners are read from signoff/track_hold.limits.toml. A
