@@ -57,7 +57,7 @@ def block_cell(design, sizes, cell):
     """The whole block: every device of the block and of its sub-cells, routed flat."""
     if cell != design.block:
         raise design_mod.DesignError(f"{cell} is not the block of {design.path}")
-    devices = [d for d in design.devices.values() if d.cell == cell or d.cell in design.cells]
+    devices = list(design.devices.values())
     nets = {d.name: block_nets(design, d) for d in devices}
     mos = [d for d in devices if d.is_mos]
     mims = [d for d in devices if not d.is_mos]
@@ -123,7 +123,7 @@ def plan_groups(design, sizes, devices, nets):
     return groups
 
 
-def device_drops(instance, device, size, nets):
+def device_drops(instance, size, nets):
     """A drop for the gate and for every source and drain strip of a placed transistor."""
     gate = pin_box(instance, "g")
     contact = pin_box(instance, "gate0")
@@ -168,8 +168,7 @@ class IsoGroup:
         drops = []
         for device in self.devices:
             instance = result.design.virtual_instances[device.name]
-            drops += device_drops(instance, device, self.sizes[device.name],
-                                  self.device_nets[device.name])
+            drops += device_drops(instance, self.sizes[device.name], self.device_nets[device.name])
         drops.append(tie_drop(RING_NET, pin_box(frame, "ring_tie"), drops))
         return drops
 
@@ -242,8 +241,7 @@ class TapGroup:
             instance = result.place(self.template, self.params(device), (x + dx, y + dy), device.name)
             left, bottom, right, top = shapes.extent(("diff",))
             boxes.append((x + dx + left, y + dy + bottom, x + dx + right, y + dy + top))
-            drops += device_drops(instance, device, self.sizes[device.name],
-                                  self.device_nets[device.name])
+            drops += device_drops(instance, self.sizes[device.name], self.device_nets[device.name])
         drops.append(tie_drop(self.tap_net, pin_box(tap, "tie"), drops))
 
         # one implant over the devices and one over the tap, and the group's n-well

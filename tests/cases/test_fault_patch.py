@@ -52,7 +52,7 @@ def test_patch_reaches_the_layout_of_the_block(root, tmp_path):
                    capture_output=True)
     subprocess.run([sys.executable, "-m", "lodegrid_sizer.cli", "layout", "designs/track_hold",
                     "--out", "gds", "--cell", "track_hold"], cwd=copy, check=True, capture_output=True,
-                   env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"})
+                   env={"PYTHONPATH": str(copy)})
     layout = klayout.db.Layout()
     layout.read(str(copy / "gds" / "track_hold.gds"))
     capm = klayout.db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(89, 44))).merged()

@@ -195,27 +195,28 @@ def test_a_cell_of_mixed_devices_has_no_generator(design_dir, tmp_path):
         cells.build(d, sizes, "switch_core")
 
 
-def test_a_bulk_off_its_well_is_refused_in_the_block(design_dir, tmp_path):
+def _edited(design_dir, tmp_path, old, new):
+    """Design and sizes of a copy of the design file with one line of nets changed."""
     copy = _copy_design(design_dir, tmp_path)
     path = copy / "design.toml"
     text = path.read_text()
-    old = 'nets = { d = "trk", g = "trk_b", s = "vdd", b = "vdd" }'
     assert old in text
-    path.write_text(text.replace(old, 'nets = { d = "trk", g = "trk_b", s = "vdd", b = "top" }'))
+    path.write_text(text.replace(old, new))
     d, _, sizes = design.load(copy)
+    return d, sizes
+
+
+def test_a_bulk_off_its_well_is_refused_in_the_block(design_dir, tmp_path):
+    d, sizes = _edited(design_dir, tmp_path, 'nets = { d = "trk", g = "trk_b", s = "vdd", b = "vdd" }',
+                       'nets = { d = "trk", g = "trk_b", s = "vdd", b = "top" }')
     with pytest.raises(design.DesignError, match="nwell:vdd devices have bulks"):
         cells.build(d, sizes, "track_hold")
 
 
 def test_a_well_without_its_own_net_on_a_strip_is_refused(design_dir, tmp_path):
     """The tap of an isolated well is tied only through a source or drain on the well's net."""
-    copy = _copy_design(design_dir, tmp_path)
-    path = copy / "design.toml"
-    text = path.read_text()
-    old = 'nets = { d = "gate", g = "vdd", s = "mid", b = "mid" }'
-    assert old in text
-    path.write_text(text.replace(old, 'nets = { d = "gate", g = "vdd", s = "vss", b = "mid" }'))
-    d, _, sizes = design.load(copy)
+    d, sizes = _edited(design_dir, tmp_path, 'nets = { d = "gate", g = "vdd", s = "mid", b = "mid" }',
+                       'nets = { d = "gate", g = "vdd", s = "vss", b = "mid" }')
     with pytest.raises(design.DesignError, match="its tap has no tie"):
         cells.build(d, sizes, "track_hold")
 
