@@ -35,8 +35,8 @@ and both fault entries on the schematic at the five signoff corners and at
 ff_cold_caplow (doc/track_hold.md, Figures of v1 on the schematic). We call it
 the v1 run below. The block is now laid out, and every bench runs on its
 extracted netlist at every corner. Those figures come from ``signoff run`` on
-commit f23f7b3 with the stress bench's 10 ns edge window (doc/track_hold.md,
-Layout of the whole block), which we call the layout run.
+commit ea35d3d, whose cboost is a 23 um square (doc/track_hold.md, Layout of
+the whole block), which we call the layout run.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,8 @@ Layout of the whole block), which we call the layout run.
        cboost large.
      - high, breaks the required fault
      - The search and its rank report are not built, so cboost is sized by
-       hand (a 22 um square) between the stress row and junction_forward,
+       hand (a 23 um square since the block was laid out) between the stress
+       row and junction_forward,
        which bounds the hold-edge dip of (1 - k) vdd. The sfdr entry
        quarter_boost_cap stays listed in signoff/pending with its figure,
        and quarter_boost_cap_junction judges the same patch on
@@ -185,7 +186,10 @@ Layout of the whole block), which we call the layout run.
        schematic at every corner. In the v1 run SFDR with cboost quartered
        is 83.43 dB or more, so quarter_boost_cap is not caught, while
        quarter_boost_cap_junction is caught at every corner (0.531 V to
-       0.666 V). The rank report's SFDR at ss_hot with cboost quartered is
+       0.666 V). In the layout run, on the extracted block, SFDR with cboost
+       quartered is 67.36 dB or more (71.09 dB with the full cboost), and
+       quarter_boost_cap_junction is caught at every corner (0.76 V to
+       0.95 V). The rank report's SFDR at ss_hot with cboost quartered is
        not built yet (rows lodegrid:search and lodegrid:sensitivity).
    * - 9
      - The fault patch depended on generated text. A re-size rewrites
@@ -512,9 +516,10 @@ commit c0fe2ab, are in the same document.
        is met on the schematic: mcharge's vdd junction, the worst junction at
        every corner, is 0.24 V to 0.26 V forward at the hold edge and 0.11 V
        to 0.15 V at the track edge (0.92 V and 0.95 V in v0). On the
-       extracted block (layout run) it is 0.34 V to 0.37 V at five corners
-       and 0.410 V at ff_cold_caplow, which misses, so the row stays in
-       signoff/pending.
+       extracted block of v1 with a 22 um cboost it missed at
+       ff_cold_caplow (0.410 V), because the layout adds about 17 fF to the
+       gate. With a 23 um cboost the layout run meets it at every corner,
+       0.328 V to 0.387 V.
    * - 19
      - A failing crossing cannot join the locked corners, so a later re-size
        can bring a fixed case back unseen.

@@ -247,9 +247,12 @@ cboost >= 0.27 pF. A 15 um square (side = 300) gives 0.46 pF and k = 0.93. Then
 k vdd = 3.2 V at ff_cold, inside the 3.63 V stress limit for the settled
 gate-source and gate-body voltages. In v1 the hold-edge dip also carries what
 the pull-down draws from top (25 mV to 33 mV), and attempt 9 (a 20 um
-square) measured k = 0.90 at ff_cold_caplow, so cboost is a 22 um square
-(side = 440, 0.98 pF typical, 1.11 pF at cap high), which gives a track-edge
-dip of 0.11 V to 0.15 V and a hold-edge dip of 0.24 V to 0.26 V.
+square) measured k = 0.90 at ff_cold_caplow, so cboost was made a 22 um
+square (side = 440, 0.98 pF typical, 1.11 pF at cap high), which gives a
+track-edge dip of 0.11 V to 0.15 V and a hold-edge dip of 0.24 V to 0.26 V
+on the schematic. The wiring of the laid-out block takes more from top at
+the hold edge, so cboost is now a 23 um square (side = 460, about 1.07 pF
+typical), as Sizing for the extracted block describes.
 
 **Track-edge rule.** At the track edge the gate rises as bot + k vdd while vout
 still holds the old sample. The gate - vout pair stays within 3.63 V if bot
@@ -540,7 +543,7 @@ A new device is an entry in design.toml and lands in the group of its well.
 ![track_hold layout](track_hold_layout.png)
 
 The picture is build/pictures/track_hold.png of `make pictures` at commit
-f23f7b3, copied to doc/track_hold_layout.png.
+ea35d3d, copied to doc/track_hold_layout.png.
 
 - Row: the transistors stand in one row of groups, one group per kind of
   well, in the order in which the design file first names the well. The
@@ -562,13 +565,13 @@ f23f7b3, copied to doc/track_hold_layout.png.
   track. Every other net has a label on its track only, so that benches can
   probe it on the extracted netlist.
 
-Figures of `signoff run signoff/track_hold.toml` on commit f23f7b3 with the
-stress bench searching each clock edge over 10 ns, the configuration of the
-commit that follows it (drc, lvs and pex PASS on all three cells):
+Figures of `signoff run signoff/track_hold.toml` on commit ea35d3d, whose
+cboost is a 23 um square (see below), with drc, lvs and pex PASS on all
+three cells:
 
 | cell | size (um) | area_um2 | wiring_fF | lvs |
 |---|---|---|---|---|
-| track_hold | 70.9 x 31.75 | 2251.075 | 264.64 | 22 transistors in 28 fingers, 5 MIM capacitors, 5 ports |
+| track_hold | 70.9 x 32.25 | 2286.525 | 269.90 | 22 transistors in 28 fingers, 5 MIM capacitors, 5 ports |
 
 The area is 11 % of the locked limit and 23 % of the stretch row
 area_small. `lodegrid-sizer`'s floorplan area, which builds the same laygo2
@@ -580,9 +583,11 @@ netlists equal the sizing for all three cells (tests/cases/test_round_trip.py).
 
 With the tracks in the order of each net's leftmost drop (commit e6e9fcf),
 the first extraction gave the gate 26.6 fF of wiring capacitance, against
-4.3 fF in switch_core alone, and the rows moved as follows at
-ff_cold_caplow. The stress command was run at that corner on the extracted
-netlist of e6e9fcf with the wiring capacitors of one net deleted at a time.
+4.3 fF in switch_core alone. `signoff run` on e6e9fcf gave 3.660 V on stress
+and 0.462 V on junction_forward at ff_cold_caplow, against 3.567 V and
+0.258 V on the schematic. The stress command was then run at that corner on
+the extracted netlist of e6e9fcf with the wiring capacitors of one net
+deleted at a time.
 
 | extracted netlist | max_terminal_v (V) | max_forward_v (V) |
 |---|---|---|
@@ -608,57 +613,77 @@ figures are the wiring capacitance of each net in the netlist of
 | f23f7b3 | mid, top, pg, gate next to the row | 17.4 | 57.3 | 9.0 | 14.3 | 14.6 |
 
 Of top's wiring, 42.2 fF lies between the plates of cboost outside capm and
-adds to cboost. The chosen order gave 0.410 V at ff_cold_caplow. Four other
-orders of these nets, run the same way, gave 0.413 V to 0.429 V, and
-placing chold over the switch core first gave 0.407 V. None brought the row
-under 0.4 V.
+adds to cboost. With this order, the CI run of commit ae1d5e1 (f23f7b3 with
+the 10 ns edge window below) gave 0.410 V on junction_forward at
+ff_cold_caplow. Four other orders of these nets, run the
+same way, gave 0.413 V to 0.429 V, and placing chold over the switch core
+first gave 0.407 V. No order brought the row under 0.4 V, so the sizing
+changed instead.
 
-### Rows on the extracted block
+### The stress bench's edge window
 
-Figures of the same run, per corner:
-
-| row | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow | limit |
-|---|---|---|---|---|---|---|---|
-| sfdr (dB) | 77.59 | 71.12 | 80.60 | 77.13 | 77.35 | 77.24 | at least 60 |
-| stress (V) | 3.462 | 3.292 | 3.629 | 3.460 | 3.463 | 3.625 | at most 3.63 |
-| junction_forward (V) | 0.370 | 0.344 | 0.356 | 0.366 | 0.374 | 0.410 | at most 0.4 |
-| bot_release (ns) | 0.81 | 2.16 | 0.48 | 0.79 | 0.84 | 0.45 | at least 0 |
-| hold_edge_order (ns) | 0.142 | 0.213 | 0.135 | 0.164 | 0.128 | 0.099 | at least 0 |
-| track_coupling (V) | 0.023 | 0.022 | 0.022 | 0.024 | 0.021 | 0.022 | at most 0.1 |
-| track_gate_ns / track_release_ns | 2.41 / 3.20 | 3.31 / 5.45 | 1.82 / 2.29 | 2.43 / 3.21 | 2.39 / 3.22 | 1.85 / 2.29 | |
-| hold_mtop_gate_lead_ns | -0.98 | -1.34 | -0.74 | -1.02 | -0.94 | -0.75 | |
-| hold_cboost_droop_v | 0.067 | 0.061 | 0.066 | 0.063 | 0.070 | 0.074 | |
-
-The gate now takes 1.8 ns to 3.3 ns to charge to 0.7 vdd (0.75 ns to
-1.32 ns on the schematic), mtop_gate turns off 0.74 ns to 1.34 ns after the
-gate has begun to fall (0.23 ns to 0.41 ns), and cboost droops by 61 mV to
-74 mV at the hold edge (25 mV to 33 mV). At every corner the worst terminal
-pair is still mdelay_r's drain to its gate, and the worst junction mcharge's
-vdd source into the top n-well at a hold edge.
-
-Every row but junction_forward is met at all six corners. SFDR is 11.8 dB
-lower than on the schematic at ss_hot and 5.2 dB lower at ff_cold (82.94 dB
-and 85.76 dB in the v1 run), and stress at ff_cold is within 1.2 mV of its
-limit. junction_forward misses at
-ff_cold_caplow by 10 mV and stays in signoff/pending. Bringing it back needs
-a sizing that allows for the gate's wiring, on the schematic first, and the
-settling and pedestal benches, which are not built yet, will judge the same
-block.
-
-The stress bench searched each clock edge over 5 ns until this run. On the
-extracted block at ss_hot, trk_bg carries 14.6 fF of wiring besides cbg, and
-bot leaves ground 5.45 ns after the track edge, so the bench gave no value
-there. The search now spans 10 ns (signoff/track_hold.toml). Every edge
-figure is a least or greatest over its span, or the first crossing within
-it, so a longer span can only find more. On the schematic, `make sim
+The stress bench searched each clock edge over 5 ns until commit ae1d5e1.
+On the extracted block at ss_hot, trk_bg carries 14.6 fF of wiring besides
+cbg, and bot leaves ground 5.45 ns after the track edge, so the bench gave
+no value there. The search now spans 10 ns (signoff/track_hold.toml). Every
+edge figure is a least or greatest over its span, or the first crossing
+within it, so a longer span can only find more. On the schematic, `make sim
 BENCH=stress` with 10 ns gave the same worst figure of each of the five rows
 as the v1 run.
 
-With cboost quartered, the fault run of the same `signoff run` gave 66.80 dB
-at ss_hot on the extracted block (73.76 dB at tt, 79.04 dB at ff_cold,
-73.98 dB at sf, 72.96 dB at fs and 76.77 dB at ff_cold_caplow), so quarter_boost_cap is still
-not caught by sfdr. Its second entry, on junction_forward, cannot catch
-anything while that row misses without the fault.
+### Sizing for the extracted block
+
+One attempt was made on the extracted block, and it met the row.
+
+| commit | change | schematic, worst (make sim) | extracted block, worst (signoff run) |
+|---|---|---|---|
+| ae1d5e1 | v1 sizing, cboost a 22 um square | junction 0.262 V (ff_cold), stress 3.567 V, sfdr 81.51 dB | junction 0.410 V (ff_cold_caplow, missed), stress 3.629 V, sfdr 71.12 dB |
+| ea35d3d | cboost a 23 um square (side 460) | junction 0.252 V (ff_cold), stress 3.567 V, sfdr 81.42 dB | junction 0.387 V (ff_cold_caplow), stress 3.629 V, sfdr 71.09 dB |
+
+The schematic column of ea35d3d comes from `make sim BENCH=stress` and
+`make sim BENCH=sfdr` on its sizing, and the extracted column from
+`signoff run signoff/track_hold.toml` on it; the row of ae1d5e1 comes from
+its CI run. Before the change, the stress command on the extracted netlist
+of ae1d5e1 with cboost raised to 23 um in
+the netlist, or with mcharge doubled to 2 um, gave 0.388 V and 0.389 V at
+ff_cold_caplow. The larger cboost was chosen because it raises k for the
+whole hold edge, while a wider mcharge adds to the gate's load. It adds
+45 um2 of MIM, and 35.5 um2 to the block, because cboost is now the tallest
+capacitor and sets the block's height.
+
+### Rows on the extracted block
+
+Figures of `signoff run` on ea35d3d, per corner:
+
+| row | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow | limit |
+|---|---|---|---|---|---|---|---|
+| sfdr (dB) | 77.42 | 71.09 | 80.29 | 76.92 | 77.20 | 76.95 | at least 60 |
+| stress (V) | 3.462 | 3.292 | 3.629 | 3.459 | 3.463 | 3.625 | at most 3.63 |
+| junction_forward (V) | 0.350 | 0.328 | 0.337 | 0.346 | 0.354 | 0.387 | at most 0.4 |
+| bot_release (ns) | 0.81 | 2.15 | 0.48 | 0.79 | 0.83 | 0.46 | at least 0 |
+| hold_edge_order (ns) | 0.139 | 0.209 | 0.132 | 0.160 | 0.124 | 0.096 | at least 0 |
+| track_coupling (V) | 0.022 | 0.022 | 0.021 | 0.024 | 0.021 | 0.022 | at most 0.1 |
+| track_gate_ns / track_release_ns | 2.40 / 3.20 | 3.31 / 5.44 | 1.82 / 2.29 | 2.43 / 3.20 | 2.39 / 3.22 | 1.85 / 2.29 | |
+| hold_mtop_gate_lead_ns | -0.98 | -1.34 | -0.73 | -1.02 | -0.94 | -0.75 | |
+| hold_cboost_droop_v | 0.063 | 0.058 | 0.062 | 0.060 | 0.066 | 0.070 | |
+
+Every row is met at all six corners on the extracted block. The gate takes
+1.8 ns to 3.3 ns to charge to 0.7 vdd (0.75 ns to 1.32 ns on the schematic
+of v1), mtop_gate turns off 0.73 ns to 1.34 ns after the gate has begun to
+fall (0.23 ns to 0.41 ns), and cboost droops by 58 mV to 70 mV at the hold
+edge (25 mV to 33 mV). At every corner the worst terminal pair is still
+mdelay_r's drain to its gate, and the worst junction mcharge's vdd source
+into the top n-well at a hold edge. SFDR is 11.8 dB lower than on the
+schematic at ss_hot and 5.4 dB lower at ff_cold, stress at ff_cold is
+within 1.2 mV of its limit, and junction_forward keeps 13 mV at
+ff_cold_caplow. The settling and pedestal benches, which are not built yet,
+will judge the same block.
+
+With cboost quartered, the fault run of the same `signoff run` gave
+67.36 dB at ss_hot on the extracted block (74.33 dB at tt, 79.41 dB at
+ff_cold, 74.45 dB at sf, 73.60 dB at fs and 77.06 dB at ff_cold_caplow), so
+quarter_boost_cap is still not caught by sfdr. quarter_boost_cap_junction
+catches it, with junction_forward at 0.76 V to 0.95 V.
 
 ## Corners
 
