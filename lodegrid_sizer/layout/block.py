@@ -190,22 +190,10 @@ class TapGroup:
             raise design_mod.DesignError(f"the {key} devices have bulk {self.tap_net}")
 
         # devices from the left over the tap, as in a hole of an isolated well
-        self.tap_y = MARGIN
-        self.tap_top = self.tap_y + templates.TAP_HEIGHT
-        self.shapes = []
-        self.origins = []
-        x = MARGIN
-        top = 0
-        for device in devices:
-            built = self.build(self.params(device))
-            left, bottom, right, diff_top = built.extent(("diff",))
-            origin = (tech.snap_up(x - left), tech.snap_up(self.tap_top + Rules.DIFF_TAP - bottom))
-            self.origins.append(origin)
-            self.shapes.append(built)
-            x = origin[0] + right + Rules.DIFF_SPACE
-            outline = built.extent()
-            top = max(top, origin[1] + outline[3], origin[1] + diff_top + MARGIN)
-        self.devices_right = x - Rules.DIFF_SPACE
+        self.tap_top = MARGIN + templates.TAP_HEIGHT
+        self.shapes = [self.build(self.params(device)) for device in devices]
+        self.origins, self.devices_right = templates.row_origins(self.shapes, MARGIN, self.tap_top)
+        top = templates.row_top(self.shapes, self.origins, MARGIN)
         self.tap_length = tech.snap_up(self.devices_right + TIE_ROOM - MARGIN)
         self.width = MARGIN + self.tap_length + MARGIN
         self.height = tech.snap_up(top + MARGIN)

@@ -413,6 +413,28 @@ def mim_template():
     return user_template("cap_mim_m3_1", build)
 
 
+def row_origins(devices, left, tap_top):
+    """Grid origins of device rows set left to right over a tap, and their diffusion's right edge.
+
+    devices are normalised Shapes. Each diffusion starts left or a diffusion space after the one
+    before, and a tap-to-diffusion space above tap_top.
+    """
+    origins = []
+    x = left
+    for device in devices:
+        diff_left, diff_bottom, diff_right, _ = device.extent(("diff",))
+        origin = (tech.snap_up(x - diff_left), tech.snap_up(tap_top + Rules.DIFF_TAP - diff_bottom))
+        origins.append(origin)
+        x = origin[0] + diff_right + Rules.DIFF_SPACE
+    return origins, x - Rules.DIFF_SPACE
+
+
+def row_top(devices, origins, diff_margin):
+    """Highest edge of the placed rows: their outline, or their diffusion plus diff_margin."""
+    return max(max(origin[1] + device.extent()[3], origin[1] + device.extent(("diff",))[3] + diff_margin)
+               for device, origin in zip(devices, origins))
+
+
 def hole_layout(devices):
     """Places in one hole of an isolated well: a p-tap strip along the bottom, then the row.
 
@@ -421,18 +443,10 @@ def hole_layout(devices):
     """
     tap_y = tech.snap_up(Rules.NWELL_PTAP)
     tap_top = tap_y + TAP_HEIGHT
-    origins = []
-    x = Rules.NWELL_NDIFF
-    height = 0
-    for device in devices:
-        left, bottom, right, top = device.extent(("diff",))
-        origin = (tech.snap_up(x - left), tech.snap_up(tap_top + Rules.DIFF_TAP - bottom))
-        origins.append(origin)
-        x = origin[0] + right + Rules.DIFF_SPACE
-        outline = device.extent()
-        height = max(height, origin[1] + outline[3], origin[1] + top + Rules.NWELL_NDIFF)
+    origins, right = row_origins(devices, Rules.NWELL_NDIFF, tap_top)
+    height = row_top(devices, origins, Rules.NWELL_NDIFF)
     # Magic applies the 2 um spacing of HV n-wells across a hole as well
-    width = max(HOLE_MINIMUM, tech.snap_up(x - Rules.DIFF_SPACE + Rules.NWELL_NDIFF))
+    width = max(HOLE_MINIMUM, tech.snap_up(right + Rules.NWELL_NDIFF))
     return {"tap_y": tap_y, "tap_top": tap_top, "origins": origins, "width": width,
             "height": max(HOLE_MINIMUM, tech.snap_up(height))}
 
