@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
-.PHONY: venv build netlist layout pictures test signoff sim clean
+.PHONY: venv build netlist layout pictures test signoff sim sfdr-full clean
 
 venv: $(VENV)/installed
 
@@ -36,6 +36,10 @@ signoff: build
 BENCH ?= stress
 sim: netlist
 	signoff sim signoff/track_hold.toml $(BENCH) --schematic
+
+# the full sfdr form (N = 256, M = 127) on the extracted block at every corner, outside CI
+sfdr-full: build
+	signoff sim signoff/track_hold_full.toml sfdr_full
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
-"""PNG plots of the stress and sfdr benches, written beside each run's waveforms.
+"""PNG plots of the benches, written beside each run's waveforms.
 
-Both plots are drawn on a bare Agg canvas, so that no display and no pyplot
+Every plot is drawn on a bare Agg canvas, so that no display and no pyplot
 state is involved. A plot is written after the bench has printed its figures
 and shows the same numbers, with the waveforms or spectrum behind them.
 """
@@ -171,4 +171,125 @@ def sfdr(png, samples, fundamental, sfdr_db, spur, spectrum, limit, corner=None)
 
     where = f" at {corner}" if corner else ""
     figure.suptitle(f"track_hold sfdr{where}: SFDR {sfdr_db:.2f} dB", fontsize=13)
+    return save(figure, png)
+
+
+def settling(png, curves, limit, corner=None):
+    """log10 of |vout - vin| / step over the track phase after each step, against the limit in %."""
+    figure = Figure(figsize=(15, 6), layout="constrained")
+    first = None
+    worst = max(step.share for _, step, _, _ in curves)
+    bound = np.log10(limit / 100)
+    for column, (name, step, time, share) in enumerate(curves):
+        axes = figure.add_subplot(1, len(curves), column + 1, sharey=first)
+        first = first or axes
+
+        # a settled sample can read exactly zero
+        level = np.log10(np.maximum(share, 1e-12))
+        axes.plot(time * 1e9, level, color="tab:blue", linewidth=1.3, label="|vout - vin| / step")
+        axes.axhline(bound, color="tab:red", linestyle="--", linewidth=1.5, label=f"limit {limit:g} %")
+        end = (step.end - step.track) * 1e9
+        axes.plot([end], [np.log10(max(step.share, 1e-12))], "o", color="tab:red" if step.share == worst
+                  else "tab:green", markersize=8, label=f"at the hold edge: {step.share * 100:.4f} %")
+        axes.set_title(f"step {name}, {step.before:.3f} V to {step.after:.3f} V "
+                       f"({step.size:.3f} V), track edge at {step.track * 1e9:.2f} ns")
+        axes.set_xlabel("time from the track edge (ns)")
+        axes.set_ylabel("log10(|vout - vin| / step)")
+        axes.set_xlim(0, end * 1.02)
+        axes.legend(loc="upper right", fontsize=9, framealpha=0.9)
+        axes.grid(alpha=0.3)
+    first.set_ylim(min(bound, np.log10(max(worst, 1e-12))) - 1.5, 0.5)
+
+    where = f" at {corner}" if corner else ""
+    figure.suptitle(f"track_hold settling{where}: worst error {worst * 100:.4f} % of the step", fontsize=13)
+    return save(figure, png)
+
+
+def pedestal(png, rows, limit, corner=None):
+    """Pedestal against vin with its spread, and the turn-off and body delays after the hold edge.
+
+    rows holds vin, pedestal, turn-off, body half-fall and trk_bd rise per level, in V and s.
+    """
+    vin, level, turn_off, fall, rise = np.asarray(rows, dtype=float).T
+    level = level * 1e3
+    figure = Figure(figsize=(15, 6), layout="constrained")
+    held = figure.add_subplot(1, 2, 1)
+    delays = figure.add_subplot(1, 2, 2, sharex=held)
+
+    # pedestal and its spread
+    low, high = level.min(), level.max()
+    middle = (low + high) / 2
+    held.axhspan(low, high, color="tab:blue", alpha=0.15, label=f"spread {high - low:.3f} mV")
+    for bound in (middle - limit / 2, middle + limit / 2):
+        held.axhline(bound, color="tab:red", linestyle="--", linewidth=1.5,
+                     label=f"limit {limit:g} mV, centred on the spread" if bound < middle else None)
+    held.plot(vin, level, "o-", color="tab:blue", markersize=6, label="vout - vin, late in the last clean hold")
+    for index, colour, name in ((int(np.argmin(level)), "tab:green", "smallest"),
+                                (int(np.argmax(level)), "tab:red", "largest")):
+        held.plot([vin[index]], [level[index]], "o", color=colour, markersize=10,
+                  label=f"{name}, {level[index]:.3f} mV at {vin[index]:.3f} V")
+    held.set_xlabel("vin (V)")
+    held.set_ylabel("pedestal (mV)")
+    held.set_title("hold pedestal per level")
+    held.set_ylim(middle - max(limit, high - low), middle + max(limit, high - low))
+    held.legend(loc="upper right", fontsize=9, framealpha=0.9)
+    held.grid(alpha=0.3)
+
+    # edges after the hold edge
+    ground = np.maximum(fall, rise)
+    delays.plot(vin, turn_off * 1e9, "o-", color="tab:blue", label="turn-off: gate - vout through vt")
+    delays.plot(vin, fall * 1e9, "s:", color="tab:orange", markersize=4, label="body through half its level")
+    delays.plot(vin, rise * 1e9, "^:", color="tab:purple", markersize=4, label="trk_bd through vdd/2")
+    delays.plot(vin, ground * 1e9, "o-", color="tab:red", label="body grounded, the later of the two")
+    delays.set_xlabel("vin (V)")
+    delays.set_ylabel("time after the hold edge (ns)")
+    delays.set_ylim(min(0.0, turn_off.min() * 1e9 * 1.3), ground.max() * 1e9 * 1.3)
+    delays.set_title(f"body grounded at least {(ground - turn_off).min() * 1e9:.3f} ns after turn-off")
+    delays.legend(loc="lower right", fontsize=9, framealpha=0.9)
+    delays.grid(alpha=0.3)
+
+    where = f" at {corner}" if corner else ""
+    figure.suptitle(f"track_hold pedestal{where}: variation {high - low:.3f} mV over "
+                    f"{vin.min():.3f} V to {vin.max():.3f} V", fontsize=13)
+    return save(figure, png)
+
+
+def noise(png, power, quiet_power, fundamental, harmonics, snr_db, quiet_db, limit, corner=None):
+    """Power spectrum of the noisy and quiet held samples in dBc, harmonic bins marked, and the noise floor."""
+    figure = Figure(figsize=(12, 7), layout="constrained")
+    axes = figure.add_subplot(1, 1, 1)
+    index = np.arange(len(power))
+    with np.errstate(divide="ignore"):
+        level = np.maximum(10 * np.log10(power / power[fundamental]), LEVEL_FLOOR_DBC)
+        quiet = np.maximum(10 * np.log10(quiet_power / quiet_power[fundamental]), LEVEL_FLOOR_DBC)
+    counted = np.ones(len(power), dtype=bool)
+    counted[[0, fundamental, *harmonics.values()]] = False
+    floor = 10 * np.log10(power[counted].mean() / power[fundamental])
+
+    bottom = LEVEL_FLOOR_DBC
+    axes.vlines(index, bottom, level, color="tab:blue", linewidth=2)
+    axes.plot(index[counted], level[counted], "o", color="tab:blue", markersize=4, label="noise bins, counted")
+    axes.plot(index, quiet, "_", color="tab:gray", markersize=10, markeredgewidth=2, label="quiet run")
+    axes.plot([0], [level[0]], "o", color="tab:gray", markersize=7, label="DC, not counted")
+    axes.plot([fundamental], [level[fundamental]], "o", color="tab:green", markersize=7,
+              label=f"fundamental, bin {fundamental}")
+    orders = sorted(harmonics)
+    axes.plot([harmonics[order] for order in orders], [level[harmonics[order]] for order in orders], "s",
+              color="tab:orange", markersize=8, label="harmonics, not counted")
+    for order in orders:
+        axes.annotate(f"H{order}", (harmonics[order], level[harmonics[order]]), textcoords="offset points",
+                      xytext=(0, 8), ha="center", fontsize=9, color="tab:orange")
+    axes.axhline(floor, color="tab:purple", linestyle="-.", linewidth=1.5,
+                 label=f"noise floor, mean counted bin: {floor:.1f} dBc")
+    axes.set_xlim(-0.7, len(power) - 0.3)
+    axes.set_ylim(bottom, max(10.0, level.max() + 5))
+    axes.set_xlabel("bin (multiples of fs / N)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_title(f"held samples, no window: SNR {snr_db:.2f} dB with noise, {quiet_db:.2f} dB quiet, "
+                   f"limit {limit:g} dB")
+    axes.legend(loc="upper center", fontsize=9, framealpha=0.9, ncol=2)
+    axes.grid(alpha=0.3)
+
+    where = f" at {corner}" if corner else ""
+    figure.suptitle(f"track_hold noise{where}: SNR {snr_db:.2f} dB", fontsize=13)
     return save(figure, png)

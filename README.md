@@ -28,9 +28,12 @@ make build       # cells/*.spice and build/gds/*.gds from designs/track_hold
 make pictures    # build/pictures/*.png of the layouts, to look at
 make signoff     # build, then signoff run signoff/track_hold.toml
 make sim BENCH=stress   # one bench on the schematic at every corner
+make sfdr-full   # the full sfdr form (N = 256, M = 127) on the extracted block, outside CI
 ```
 
-Each bench leaves its deck, log, waveforms and a plot (stress.png, sfdr.png) in
+The benches are sfdr, settling, pedestal, noise and stress (benches/, and
+doc/track_hold.md, Benches). Each bench leaves its deck, log, waveforms and a
+plot (BENCH.png) in
 build/signoff/track_hold.sim.BENCH/spec/BENCH/CORNER/ (`make sim`) or
 build/signoff/track_hold/spec/BENCH/CORNER/ (`make signoff`).
 
