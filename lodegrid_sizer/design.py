@@ -49,6 +49,7 @@ class Design:
     cells: dict
     devices: dict = field(default_factory=dict)
     sensitive: list = field(default_factory=list)
+    shielded: list = field(default_factory=list)
 
     def cell_devices(self, cell):
         return [d for d in self.devices.values() if d.cell == cell]
@@ -140,7 +141,7 @@ def load_design(directory):
 
     # layout hints
     layout = data.get("layout", {})
-    unknown = sorted(set(layout) - {"sensitive"})
+    unknown = sorted(set(layout) - {"sensitive", "shielded"})
     if unknown:
         raise DesignError(f"design file {path}: [layout] has unknown keys {unknown}")
     sensitive = list(layout.get("sensitive", []))
@@ -150,7 +151,23 @@ def load_design(directory):
         raise DesignError(f"design file {path}: [layout] sensitive names {strange or sensitive}, "
                           "which are not distinct nets of its devices")
     design.sensitive = sensitive
+    design.shielded = shielded_pairs(layout.get("shielded", []), nets, sensitive, path)
     return design
+
+
+def shielded_pairs(entries, nets, sensitive, path):
+    """[[net, shield], ...] of the [layout] shielded hint, each a pair of distinct nets."""
+    if not isinstance(entries, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in entries):
+        raise DesignError(f"design file {path}: [layout] shielded must be a list of [net, shield] pairs")
+    named = [net for pair in entries for net in pair]
+    strange = [net for net in named if net not in nets]
+    if strange or len(set(named)) != len(named):
+        raise DesignError(f"design file {path}: [layout] shielded names {strange or named}, "
+                          "which are not distinct nets of its devices")
+    both = [net for net in named if net in sensitive]
+    if both:
+        raise DesignError(f"design file {path}: [layout] names {both} both shielded and sensitive")
+    return [list(pair) for pair in entries]
 
 
 def load_sizing(path, design):

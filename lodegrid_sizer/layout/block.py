@@ -73,7 +73,7 @@ def block_cell(design, sizes, cell):
         drops += group.draw(result, x, row_y)
         x += group.width + GROUP_SPACE
 
-    tracks = track_order(drops, mims, nets, design.sensitive)
+    tracks = track_order(drops, mims, nets, design.sensitive, design.shielded)
     track_y = {net: CHANNEL_MARGIN + index * TRACK_PITCH for index, net in enumerate(tracks)}
     for drop in drops:
         drop.track_y = track_y[drop.net]
@@ -254,11 +254,13 @@ class TapGroup:
 
 # channel and routing
 
-def track_order(drops, mims, nets, sensitive=()):
-    """Nets from the bottom of the channel up: by leftmost drop, then the sensitive nets.
+def track_order(drops, mims, nets, sensitive=(), shielded=()):
+    """Nets from the bottom of the channel up: the shielded pairs, by leftmost drop, the sensitive nets.
 
     A sensitive net's track lies next to the row, where its drops are short and few others
-    cross it; the last one named lies closest.
+    cross it; the last one named lies closest. Each shielded net lies under the track of its
+    shield, a quiet net, the first pair at the bottom of the channel, so that no switching
+    track runs beside it.
     """
     first = {}
     for drop in drops:
@@ -269,7 +271,9 @@ def track_order(drops, mims, nets, sensitive=()):
             net = nets[device.name][terminal]
             if net not in order:
                 order.append(net)
-    return [net for net in order if net not in sensitive] + [net for net in sensitive if net in order]
+    bottom = [net for pair in shielded for net in pair if net in order]
+    middle = [net for net in order if net not in sensitive and net not in bottom]
+    return bottom + middle + [net for net in sensitive if net in order]
 
 
 def place_caps(result, sizes, mims, nets, drops, track_y, row_y):

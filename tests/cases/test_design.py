@@ -122,5 +122,27 @@ def test_a_bad_layout_hint_is_refused(tmp_path, design_dir, line, message):
         design.load_design(target)
 
 
+@pytest.mark.parametrize("line, message", [
+    ('shielded = [["vout", "nonet"]]', r"\['nonet'\]"),
+    ('shielded = [["vout", "vss"], ["vss", "vdd"]]', "not distinct nets"),
+    ('shielded = [["vout", "vss", "vdd"]]', r"\[net, shield\] pairs"),
+    ('shielded = ["vout", "vss"]', r"\[net, shield\] pairs"),
+    ('shielded = [["gate", "vss"]]', r"\['gate'\] both shielded and sensitive"),
+])
+def test_a_bad_shield_hint_is_refused(tmp_path, design_dir, line, message):
+    target = copy_design(tmp_path, design_dir)
+    path = target / "design.toml"
+    text = path.read_text()
+    old = 'shielded = [["vout", "vss"], ["trk_bd", "vdd"]]'
+    assert old in text
+    path.write_text(text.replace(old, line))
+    with pytest.raises(design.DesignError, match=message):
+        design.load_design(target)
+
+
+def test_the_shield_hint_is_read(design_dir):
+    assert design.load_design(design_dir).shielded == [["vout", "vss"], ["trk_bd", "vdd"]]
+
+
 def test_the_layout_hint_is_read(design_dir):
     assert design.load_design(design_dir).sensitive == ["mid", "top", "pg", "gate"]

@@ -275,3 +275,21 @@ def test_the_track_order_follows_the_hint_and_not_the_names():
     assert block.track_order(drops, [], {}, ["a", "b"]) == ["c", "a", "b"]
     assert block.track_order(drops, [], {}, ["b", "a"]) == ["c", "b", "a"]
     assert block.track_order(drops, [], {}) == ["b", "a", "c"]
+
+
+def test_shielded_nets_lie_at_the_bottom_under_their_shields():
+    from lodegrid_sizer.layout import block
+    drops = [block.Drop(net, x, 0, "y") for x, net in enumerate(["b", "a", "q", "c", "s", "t", "u"])]
+    order = block.track_order(drops, [], {}, ["c"], [["q", "s"], ["u", "t"]])
+    assert order == ["q", "s", "u", "t", "b", "a", "c"]
+    # the pairs in the other order swap places, and the rest keeps its order
+    order = block.track_order(drops, [], {}, ["c"], [["u", "t"], ["q", "s"]])
+    assert order == ["u", "t", "q", "s", "b", "a", "c"]
+
+
+def test_the_block_lays_its_shielded_nets_under_their_shields(written, design_dir):
+    d = design.load_design(design_dir)
+    heights = _track_heights(written["track_hold"])
+    ranked = sorted(heights, key=heights.get)
+    pairs = [net for pair in d.shielded for net in pair]
+    assert pairs and ranked[:len(pairs)] == pairs

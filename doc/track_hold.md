@@ -557,7 +557,11 @@ ea35d3d, copied to doc/track_hold_layout.png.
   the device straight down to its net's track. The tracks of the nets named
   `sensitive` under `[layout]` in the design file lie next to the row, the
   last one closest, so that their drops are short and few others cross them.
-- Capacitors: the five MIM capacitors lie on met3 and met4 over the row, left
+  Each pair `[net, shield]` named `shielded` under `[layout]` lies at the
+  bottom of the channel, the net under its shield, a quiet supply track, so
+  that no switching track runs beside it: vout under vss and trk_bd under
+  vdd since the first attempt of the benches issue (see Attempts below).
+- Capacitors: the MIM capacitors lie on met3 and met4 over the row, left
   to right in the order of the design file. Each plate comes down to its
   track on a 0.6 um tab (met4 from the top plate, met3 from the bottom plate)
   to a via stack, at a column where no drop passes within 0.45 um.
