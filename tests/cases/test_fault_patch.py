@@ -58,7 +58,9 @@ def test_patch_reaches_the_layout_of_the_block(root, tmp_path):
     capm = klayout.db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(89, 44))).merged()
     sides = sorted(box.width() for box in (p.bbox() for p in capm.each()))
     from lodegrid_sizer import design
-    _, _, sizes = design.load(root / "designs" / "track_hold")
+    d, _, sizes = design.load(root / "designs" / "track_hold")
+    caps = [name for name, device in d.devices.items() if device.kind == "cap_mim_m3_1"]
+    assert "cboost" in caps and len(caps) == 6
     expected = sorted(round(sizes[name].side * 1000) // (2 if name == "cboost" else 1)
-                      for name in ("cboost", "chold", "cbody", "cbg", "cbd"))
+                      for name in caps)
     assert sides == expected

@@ -45,7 +45,7 @@ def test_cell_ports_match_design(design_dir, tmp_path):
     # the two isolated wells of the switch core stay apart
     sizes = netlist.read_sizes(text)
     assert set(sizes) == {"msw", "mbody_on", "mbot_in", "mpg_follow"}
-    assert " bot bot sky130_fd_pr__nfet" in text and "vout body sky130_fd_pr__nfet" in text
+    assert " bot bot sky130_fd_pr__nfet" in text and "Xmsw vout gate vin body sky130_fd_pr__nfet" in text
 
 
 def test_diffusion_areas_follow_fingers():

@@ -31,9 +31,9 @@ by up to 2.4 V, and with the deep n-well and vout's n+ it forms an NPN that
 Magic does not extract. In a well tied to bot, every n+ diffusion of the two
 devices (vin, pg and bot) stays at or above the well.
 
-The block has 22 transistors and five MIM capacitors (cboost, chold, and the
-three small loads cbody, cbg and cbd). The clock stages and the order in which
-they move the bootstrap are described next.
+The block has 22 transistors and six MIM capacitors (cboost, chold, and the
+four small loads cbody, cbg, cbd and cbsrc). The clock stages and the order
+in which they move the bootstrap are described next.
 
 ## The edge order
 
@@ -50,7 +50,7 @@ stages and three small loads, and retimes the rest.
 |---|---|---|---|---|---|
 | trk_b | mtrkb_n (0.45 um), mtrkb_p (2 um) | clk | falls, slowly through the narrow NMOS | rises | mgate_off, the trk inverter |
 | trk | mtrk_n, mtrk_p | trk_b | rises one stage later | falls one stage later | mpg_on, mgate_dummy, the trk_bd stage |
-| trk_bd | mdelay_n; mdelay_p in series with the long mdelay_r; load cbd | trk | falls at once | rises late, through mdelay_r into cbd | mbody_off |
+| trk_bd | mdelay_n; mdelay_p in series with the long mdelay_r; load cbd, and cbsrc from bd_src to vdd | trk | falls at once | rises late, through mdelay_r into cbd | mbody_off |
 | trk_bg | mbg_p; the long mbg_n; load cbg | clk | falls late, through mbg_n out of cbg | rises just after trk_b, through mbg_p into cbg | mbot_gnd |
 
 Delays from the clk mid-swing to each net's mid-swing, in ns, from the
@@ -295,10 +295,11 @@ couple the fall of pg into the gate at the track edge, and mbody_off is 2 um.
 
 ## Benches
 
-Two benches run today, both on the schematic until the block is laid out.
-signoff runs each of them at the five signoff corners and at the project's
-own corner ff_cold_caplow (ff, -40 C, 3.465 V, res and cap low), which has
-the smallest k and the widest pedestal spread. Both use the plan's stimulus:
+Five benches run in CI, on the extracted block: sfdr, stress, settling,
+pedestal and noise. signoff runs each of them at the five signoff corners and
+at the project's own corner ff_cold_caplow (ff, -40 C, 3.465 V, res and cap
+low), which has the smallest k and the widest pedestal spread. All use the
+plan's stimulus:
 an ideal input behind 50 ohm, a 0 to vdd clock with 0.5 ns edges (high for
 track, 100 ns period), and 50 fF on vout. Every simulation runs with gear
 integration and reltol 1e-5 (`[spice]` of signoff/track_hold.toml), because
@@ -358,6 +359,62 @@ values at the same edges, within 2 ps and 1 mV. max_terminal_v is the locked
 stress row, and max_forward_v, track_release_margin_ns, hold_bg_lag_ns and
 track_coupling_v are the project's own rows junction_forward, bot_release,
 hold_edge_order and track_coupling.
+
+**settling** (benches/settling.sp, `python3 -m lodegrid_sizer.measure
+settling`) holds 0.9 V for three cycles, steps vin to 2.4 V 10 ns into the
+third hold phase, holds 2.4 V for five cycles and steps back to 0.9 V 10 ns
+into the fifth hold phase after it. A step is a hold phase in which vin moves
+by more than 1 V; its error is abs(vout - vin) at the hold
+edge that ends the track phase after it, as a share of the step that vin
+made. The post script prints error_up_pct, error_down_pct and error_pct, the
+worse of the two, which is the settling row. tests/cases/test_settling.py
+checks the post script on an RC step against exp(-t/RC) by hand, and
+tests/cases/test_settling_pedestal_second_simulation.py runs the deck at tt
+with ngspice `.meas` at the same instants and compares both errors.
+
+**pedestal** (benches/pedestal.sp, `python3 -m lodegrid_sizer.measure
+pedestal`) steps vin through nine DC levels, 0.9 V to 2.4 V in 0.1875 V
+steps, each applied 10 ns into a hold phase and held for four clock periods,
+so that three whole track and hold cycles follow it (the first level stands
+one period longer, while chold charges from 0 V). A hold is clean when vin
+stays within 1 mV from its track edge to its late-hold instant, 2 ns before
+the next track edge, leaving out 20 ns after each clock edge, where the
+switch's charge still moves vin through the 50 ohm source. The pedestal of a
+level is vout - vin at the late-hold instant of its last clean hold;
+variation_mv, the largest minus the smallest over the nine levels, is the
+locked pedestal row (ten mismatch samples at tt) and the own row
+pedestal_every_corner (every corner, no mismatch). At each level the script
+also prints the turn-off instant (gate - vout through 0.75 V, as for sfdr)
+and the instant at which trk_bd grounds the body (trk_bd through vdd/2), and
+body_after_turnoff_ns, the least time between the two; drift_mv is the
+largest change of vout over a level's clean holds. The settle time was 8 ns
+until the extracted block at ss_hot, whose gate charges 3.3 ns after the
+track edge, left vin 1.3 mV away from its level 8 ns after the edge and
+0.07 mV at 15 ns, so that only four levels were clean.
+
+**noise** (benches/noise.sp, `python3 -m lodegrid_sizer.measure noise`)
+runs the sfdr stimulus twice. The first, quiet run also drives 210 fC into
+vout in the first, warm-up hold phase and divides it by the step of vout,
+which gives the capacitance that holds vout (chold, the 50 fF load and the
+wiring), and from it and the simulated temperature sqrt(kT/C). The second
+run adds Gaussian noise of that rms in series with vin through ngspice's
+trrandom, with a new value every period in mid-hold, so that each track
+phase settles onto one value and each held sample carries variance kT/C
+(trnoise does not repeat under signoff's seed). snr_db is the fundamental over
+every bin other than DC, the fundamental and harmonics 2 to 5; it is the
+stretch row snr. The script also prints snr_quiet_db, the held noise that
+remains after the quiet samples are taken off, its ratio to kT/C, and the
+hold capacitance; a ratio under 0.01, noise that never reached the held
+output, is an error.
+tests/cases/test_noise.py checks the SNR of a synthetic sine with white
+noise of known rms by hand, and tests/cases/test_noise_simulation.py runs the
+deck at tt, compares the held noise with kT/C and the hold capacitance with
+chold, the load and the wiring by hand.
+
+**sfdr_full** (benches/sfdr_full.sp, `make sfdr-full`) is the full form of
+the sfdr row, N = 256 samples at M = 127, on the extracted block at every
+corner, through signoff/track_hold_full.toml. It takes about an hour of
+simulation at each corner and runs outside CI.
 
 ## Figures of v1 on the schematic
 
