@@ -36,7 +36,11 @@ ff_cold_caplow (doc/track_hold.md, Figures of v1 on the schematic). We call it
 the v1 run below. The block is now laid out, and every bench runs on its
 extracted netlist at every corner. Those figures come from ``signoff run`` on
 commit ea35d3d, whose cboost is a 23 um square (doc/track_hold.md, Layout of
-the whole block), which we call the layout run.
+the whole block), which we call the layout run. The settling, pedestal and
+noise benches came after it, and the figures of the benches run come from
+``signoff run signoff/track_hold.toml`` on a clean worktree of commit
+ec258e5, which ran every bench on the extracted block at every corner and the
+pedestal row at ten mismatch samples (doc/track_hold.md, Datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +70,9 @@ the whole block), which we call the layout run.
        compares the bench's figure with ngspice ``.meas`` at tt. No bench
        reads the ratio of bot's and vout's time constants. In the layout run,
        on the extracted block, the row is met at every corner (3.629 V at
-       ff_cold, 3.625 V at ff_cold_caplow).
+       ff_cold, 3.625 V at ff_cold_caplow), and in the benches run too
+       (3.608 V at ff_cold, 3.612 V at ff_cold_caplow, where the worst pair
+       is now trk on mgate_dummy's gate against its body).
    * - 2
      - Forward-biased vout junction. At the track edge mbody_on lifts the
        isolated body well to vin while vout can still be up to 1.5 V lower,
@@ -85,7 +91,9 @@ the whole block), which we call the layout run.
        and ``tests/cases/test_stress_second_simulation.py::test_forward_bias_agrees``
        compares the figure with ngspice ``.meas`` at tt. In the v1 run the
        row is 0.262 V at most, and msw's vout junction is not the worst at
-       any corner.
+       any corner. In the benches run, on the extracted block, the row is
+       0.383 V at most (ff_cold_caplow), and the worst junction is
+       mcharge's vdd source into the top n-well at every corner.
    * - 3
      - pg does not follow vin. mpg_on, with its gate at vdd and its body at
        vss, stops pg about a threshold below vdd when vin is 2.4 V, so top
@@ -98,7 +106,8 @@ the whole block), which we call the layout run.
        of mtop_gate. The row is met in the v1 run.
        ``tests/cases/test_netlist.py::test_cell_ports_match_design`` finds
        mpg_follow in switch_core, and lvs of switch_core under
-       ``signoff run`` matches its well tie. The crossing ss, -40 C,
+       ``signoff run`` matches its well tie. The row is also met on the
+       extracted block in the benches run. The crossing ss, -40 C,
        3.465 V is not built yet (row lodegrid:study:crossings).
    * - 4
      - mtop_gate stays on into hold. With pg pulled only to vdd, mtop_gate
@@ -115,7 +124,12 @@ the whole block), which we call the layout run.
        ``tests/cases/test_sfdr.py::test_turn_off_spread_against_hand_calculation``
        and ``tests/cases/test_sfdr.py::test_equal_slopes_give_no_spread``.
        In the v1 run SFDR is 82.94 dB at ss_hot and 85.76 dB at ff_cold, and
-       the spread is 15.9 ps/V to 20.4 ps/V over the six corners.
+       the spread is 15.9 ps/V to 20.4 ps/V over the six corners. In the
+       benches run, on the extracted block, SFDR is 71.04 dB at ss_hot and
+       80.90 dB at ff_cold, and the spread 26.0 ps/V to 32.8 ps/V; the
+       pedestal bench prints the turn-off instant at each of its nine levels.
+       The full form of the row (N = 256) is ``make sfdr-full``, outside CI,
+       and has not been run on ec258e5.
    * - 5
      - pg overshoot at the trk edge. In the reviewer's probe at ff_cold, pg
        rose above vdd through the overlap of its drivers into a node of a
@@ -126,8 +140,10 @@ the whole block), which we call the layout run.
        ff_cold and the other corners before layout.
      - Stress bench on the schematic at every corner. Every terminal pair of
        pg's devices counts in the stress row, which the v1 run meets
-       (3.566 V at ff_cold). No figure reads pg's overshoot or the coupling
-       from trk into pg, so the rule of about 3 % of vdd has no test.
+       (3.566 V at ff_cold), and so does the benches run on the extracted
+       block (3.612 V at most). No figure reads pg's overshoot or the
+       coupling from trk into pg, so the rule of about 3 % of vdd has no
+       test.
    * - 6
      - Hold-edge pull-downs fight. mgate_off drags mid down while the gate
        is still high, so mgate_casc sees most of the boosted gate, mbody_off
@@ -147,9 +163,12 @@ the whole block), which we call the layout run.
        ``tests/cases/test_stress.py::test_hold_lag_either_side``) is met at
        every corner, and the sfdr bench gives a gate slew of 10.9 V/ns or
        faster at turn-off. The stress bench prints trk_bd's delay at the
-       hold edge (1.73 ns to 4.52 ns) and the sfdr bench the turn-off delay,
-       but no row compares the two, and no figure reads mid against the
-       gate.
+       hold edge (1.73 ns to 4.52 ns) and the sfdr bench the turn-off delay.
+       The pedestal bench now prints, at each of its nine levels, the
+       turn-off instant and the instant at which trk_bd grounds the body,
+       and their least difference: 3.25 ns or more on the extracted block
+       in the benches run (ff_cold_caplow least). No row bounds it, and no
+       figure reads mid against the gate.
    * - 7
      - The stress bench counted parasitic capacitors. Extraction adds
        capacitors from ``gate`` and ``top`` to vss, which see the boosted
@@ -168,7 +187,9 @@ the whole block), which we call the layout run.
        and ``tests/cases/test_stress.py::test_fingers_split_and_swapped_count_once``.
        In the layout run the bench read the extracted block at every
        corner: 33 kit instances merged to the schematic's 22 MOSFETs and
-       5 MIM capacitors, and 91 wiring capacitors skipped.
+       5 MIM capacitors, and 91 wiring capacitors skipped. In the benches
+       run, 34 instances merged to 22 MOSFETs and 6 MIM capacitors (cbsrc
+       added), and 96 wiring capacitors were skipped.
    * - 8
      - The quartered boost capacitor does not fail SFDR. In the reviewer's
        probe, quartering cboost raised SFDR at ss_hot, and SFDR fell below
@@ -217,9 +238,20 @@ the whole block), which we call the layout run.
      - msw's width is bounded by hand with the plan's pedestal rule per um
        of width and pF of chold, at cap low (doc/track_hold.md, Hand
        calculation of the sizes), and msw is two fingers of 2.5 um.
-     - Not built yet. The pedestal bench and its own row
-       pedestal_every_corner wait on row track_hold:spec:pedestal, and the
-       ranges test against the hand figure on row lodegrid:ranges.
+     - Pedestal bench (benches/pedestal.sp, nine DC levels from 0.9 V to
+       2.4 V), the locked row pedestal at tt with ten mismatch samples and
+       the own row pedestal_every_corner at every corner, under
+       ``signoff run``. Its post script is tested on synthetic levels by
+       hand (``tests/cases/test_pedestal.py``) and against ngspice
+       ``.meas`` at tt
+       (``tests/cases/test_settling_pedestal_second_simulation.py``). The
+       extracted block of c3ff071 missed both rows (9.94 mV at tt, 11.00 mV
+       at ff_cold_caplow) because of vout's wiring and msw's vout junction
+       to the body well; two attempts (doc/track_hold.md, Attempts at the
+       pedestal on the extracted block) gave 3.96 mV at tt and 4.52 mV at
+       ff_cold_caplow in the benches run. The body step's share, which grows
+       with vin, is what halving vout's junction reduced. The ranges test
+       against the hand figure is not built yet (row lodegrid:ranges).
    * - 11
      - Sizes outside the model bins. Every 5 V bin starts at L = 0.5 um
        (0.9 um for the native device) and W = 0.42 um, so a 3 % Richardson
@@ -263,6 +295,10 @@ the whole block), which we call the layout run.
        ``tests/cases/test_sfdr.py::test_largest_spur_wins_in_both_orders``,
        ``tests/cases/test_sfdr.py::test_spur_at_nyquist_has_its_own_scale``
        and ``tests/cases/test_sfdr.py::test_wrong_fundamental_bin_is_refused``.
+       The noise bench's SNR leaves out DC, the fundamental and harmonics 2
+       to 5 in the same way; ``tests/cases/test_noise.py`` checks it on a
+       synthetic sine with a DC offset and white noise of known rms by
+       hand.
    * - 14
      - The table grids stopped short. VGS ended at 3.45 V, VDS at 3.25 V
        and VSB at 2 V, while gates reach 3.465 V and mpg_on sits at VSB up
@@ -584,7 +620,10 @@ commit c0fe2ab, are in the same document.
        25 mV to 33 mV from cboost. Five attempts at the plan's order failed
        (doc/track_hold.md, Attempts at the edge order), and
        ``test_mtop_gate_is_off_before_the_gate_falls`` keeps the rule as a
-       listed miss.
+       listed miss. In the benches run, on the extracted block, trk_bg rises
+       0.107 ns to 0.228 ns after trk_b, mtop_gate turns off 0.74 ns to
+       1.35 ns after the gate has begun to fall, the edge draws 58 mV to
+       70 mV from cboost, and junction_forward is 0.383 V at most.
    * - 24
      - With body switching, quartering cboost costs only 1.5 dB to 2.6 dB of
        SFDR, so the planted fault is not caught by an honest design with
@@ -599,8 +638,12 @@ commit c0fe2ab, are in the same document.
        not caught and stays in signoff/pending. The second entry,
        quarter_boost_cap_junction, judges the same patch on junction_forward,
        which it fails at every corner (0.53 V to 0.67 V), so the planted
-       fault is caught by the (1 - k) vdd dip. The rank report is not built
-       yet.
+       fault is caught by the (1 - k) vdd dip. In the benches run, on the
+       extracted block of ec258e5, SFDR with cboost quartered is 67.46 dB at
+       ss_hot and 73.65 dB to 79.51 dB elsewhere, so the sfdr entry is still
+       not caught and stays in signoff/pending with these figures, while
+       quarter_boost_cap_junction fails at every corner (0.76 V to 0.96 V).
+       The rank report is not built yet.
    * - 25
      - Clock coupling at the track edge: the gate undershoots to -0.155 V and
        top rises to 3.505 V at ff_cold, so top - gate reaches 3.657 V.
@@ -612,6 +655,8 @@ commit c0fe2ab, are in the same document.
        0.032 V: mgate_dummy takes back the charge that mgate_off and the
        falling pg couple out of the gate, and the narrow mtrkb_n lets
        mgate_off go slowly (the gate undershot by 0.14 V to 0.15 V in v0).
+       In the benches run, on the extracted block, it is 0.022 V to
+       0.025 V.
    * - 26
      - A ``samples`` row is judged at the typical corner only, so the locked
        pedestal row never reaches a kept crossing, and the 0.4 V junction
@@ -620,10 +665,14 @@ commit c0fe2ab, are in the same document.
      - high
      - Own rows pedestal_every_corner and junction_forward; every sizer step
        reads the resolved configuration, with a test against signoff's.
-     - junction_forward is in signoff/track_hold.toml and ``signoff run``
-       holds it at all six corners. pedestal_every_corner waits for the
-       pedestal bench, and the configuration test for the sizer steps, which
-       are not built yet.
+     - junction_forward and pedestal_every_corner are in
+       signoff/track_hold.toml, and ``signoff run`` holds both at all six
+       corners on the extracted block: in the benches run
+       pedestal_every_corner is 3.55 mV to 4.52 mV (ff_cold_caplow worst),
+       against 3.96 mV for the locked row at tt with ten samples. The
+       crossings other than ff_cold_caplow have not run (row
+       lodegrid:study:crossings), and the configuration test for the sizer
+       steps, which are not built yet, is not built either.
 
 Fresh review of the edge-order change
 -------------------------------------

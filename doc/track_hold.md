@@ -600,7 +600,7 @@ A new device is an entry in design.toml and lands in the group of its well.
 ![track_hold layout](track_hold_layout.png)
 
 The picture is build/pictures/track_hold.png of `make pictures` at commit
-ea35d3d, copied to doc/track_hold_layout.png.
+ec258e5, copied to doc/track_hold_layout.png.
 
 - Row: the transistors stand in one row of groups, one group per kind of
   well, in the order in which the design file first names the well. The
@@ -626,13 +626,17 @@ ea35d3d, copied to doc/track_hold_layout.png.
   track. Every other net has a label on its track only, so that benches can
   probe it on the extracted netlist.
 
-Figures of `signoff run signoff/track_hold.toml` on commit ea35d3d, whose
-cboost is a 23 um square (see below), with drc, lvs and pex PASS on all
-three cells:
+Figures of `signoff run signoff/track_hold.toml` on commit ec258e5 (the
+second attempt below), with drc, lvs and pex PASS on all three cells:
 
 | cell | size (um) | area_um2 | wiring_fF | lvs |
 |---|---|---|---|---|
-| track_hold | 70.9 x 32.25 | 2286.525 | 269.90 | 22 transistors in 28 fingers, 5 MIM capacitors, 5 ports |
+| track_hold | 70.9 x 32.25 | 2286.525 | 274.87 | 28 devices (22 transistors, 6 MIM capacitors), 5 ports |
+| switch_core | | 105.735 | 26.21 | 4 devices, 7 ports |
+| hold_cap | | 519.84 | 56.95 | 1 device, 2 ports |
+
+On ea35d3d, with five MIM capacitors, track_hold had the same size and
+269.90 fF of wiring.
 
 The area is 11 % of the locked limit and 23 % of the stretch row
 area_small. `lodegrid-sizer`'s floorplan area, which builds the same laygo2
@@ -712,7 +716,7 @@ whole hold edge, while a wider mcharge adds to the gate's load. It adds
 45 um2 of MIM, and 35.5 um2 to the block, because cboost is now the tallest
 capacitor and sets the block's height.
 
-### Rows on the extracted block
+### Rows on the extracted block of ea35d3d
 
 Figures of `signoff run` on ea35d3d, per corner:
 
@@ -737,14 +741,128 @@ mdelay_r's drain to its gate, and the worst junction mcharge's vdd source
 into the top n-well at a hold edge. SFDR is 11.8 dB lower than on the
 schematic at ss_hot and 5.4 dB lower at ff_cold, stress at ff_cold is
 within 1.2 mV of its limit, and junction_forward keeps 13 mV at
-ff_cold_caplow. The settling and pedestal benches, which are not built yet,
-will judge the same block.
+ff_cold_caplow. The settling, pedestal and noise benches judged the same
+design first on commit c3ff071, before the attempts below.
 
 With cboost quartered, the fault run of the same `signoff run` gave
 67.36 dB at ss_hot on the extracted block (74.33 dB at tt, 79.41 dB at
 ff_cold, 74.45 dB at sf, 73.60 dB at fs and 77.06 dB at ff_cold_caplow), so
 quarter_boost_cap is still not caught by sfdr. quarter_boost_cap_junction
 catches it, with junction_forward at 0.76 V to 0.95 V.
+
+### Attempts at the pedestal on the extracted block
+
+The benches of the settling, pedestal and noise issue first ran on commit
+c3ff071, whose design is that of ea35d3d. Every row was met at every corner
+but the pedestal: 9.94 mV at tt with ten mismatch samples and 8.78 mV to
+11.00 mV at the six corners without mismatch, against 4.05 mV and 3.38 mV to
+4.45 mV on the schematic. The channel of that layout ran vout's track beside
+switching tracks, and cboost, the first capacitor of the design file, lay
+with its swinging plates (top and bot) over msw's vout diffusion. Two
+attempts followed, and the second met the row at every corner.
+
+| commit | change | schematic, worst (make sim) | extracted block, worst (signoff run) |
+|---|---|---|---|
+| c3ff071 | before: the design of ea35d3d with the new benches | pedestal 4.05 mV (tt, ten samples), pedestal_every_corner 4.45 mV (fs), stress 3.567 V (ff_cold_caplow), junction 0.252 V (ff_cold), sfdr 81.42 dB (ff_cold_caplow), settling 0.0050 % (ff_cold_caplow) | pedestal 9.94 mV (tt, missed), pedestal_every_corner 11.00 mV (ff_cold_caplow, missed), stress 3.629 V (ff_cold), junction 0.387 V (ff_cold_caplow), sfdr 71.09 dB (ss_hot), settling 0.0033 % (ff_cold_caplow) |
+| 2e4dd85 | attempt 1, layout only: the `shielded` hint puts vout under vss and trk_bd under vdd at the bottom of the channel, and chold is the first capacitor, over the switch's wells | the same netlist as c3ff071 but for the order of its lines | pedestal 6.23 mV (tt, missed), pedestal_every_corner 6.82 mV (ff_cold_caplow, missed), stress 3.649 V (ff_cold, missed), junction 0.383 V (ff_cold_caplow), sfdr 70.76 dB (ss_hot) |
+| ec258e5 | attempt 2, circuit: msw's drain on vout, the inner strip of its two fingers; cbsrc, a 3 um MIM square from bd_src to vdd; cbd from 3 um to 4 um | pedestal 2.83 mV (tt, ten samples), pedestal_every_corner 3.20 mV (ff_cold_caplow), stress 3.547 V (ff_cold_caplow), junction 0.252 V (ff_cold), sfdr 82.06 dB (ff_cold_caplow), settling 0.0051 % (ff_cold_caplow) | pedestal 3.96 mV (tt), pedestal_every_corner 4.52 mV (ff_cold_caplow), stress 3.612 V (ff_cold_caplow), junction 0.383 V (ff_cold_caplow), sfdr 71.04 dB (ss_hot), settling 0.0031 % (fs and ff_cold_caplow) |
+
+Each extracted column comes from `make venv`, `make build` and `signoff run
+signoff/track_hold.toml` on a clean worktree of the named commit. The
+schematic columns come from `make sim BENCH=pedestal`, `settling`, `stress`
+and `sfdr` on the same worktrees of c3ff071 and ec258e5.
+
+Attempt 1 took the pedestal at tt from 9.94 mV to 6.23 mV, but it moved
+trk_bd's track and cbd, and the stress row then missed at ff_cold: the
+worst pair was mdelay_r's drain (bd_src) to its gate (vss), 3.649 V at the
+first track edge, where trk, rising, couples through mdelay_p into bd_src
+and trk_bd (trk_bd fell to -0.097 V). Attempt 2 answers both, on the
+schematic first. cbsrc holds bd_src at vdd and the larger cbd loads trk_bd,
+so that the coupling from trk moves neither past the rails; on the extracted
+block mdelay_r is no longer the worst pair, and the worst is trk against
+vss on mgate_dummy's gate and body (3.608 V at ff_cold, 3.612 V at
+ff_cold_caplow), where trk rises about 0.14 V above vdd at a hold edge
+before it falls. msw's two fingers have two outer source strips and one
+inner drain strip, which has half the junction of the two outer ones (0.7
+um2 and 5.56 um against 1.425 um2 and 11.14 um in the netlist). With vout on
+the inner strip, the body well's step from vin to ground, which comes 3.25 ns
+or more after turn-off when trk_bd grounds the body, couples half as much
+charge into vout, and that charge is the part of the pedestal that grows
+with vin (from -15.3 mV at 0.9 V to -19.3 mV at 2.4 V at tt on the
+extracted block of ec258e5). The two changes were made together, and no run
+separates their shares of the pedestal; cbsrc and cbd touch only the
+trk_bd stage, and on the schematic, where the layout plays no part, the
+pedestal fell from 4.05 mV to 2.83 mV. cbsrc fits beside the other small
+capacitors, so the area is unchanged at 2286.525 um2.
+
+A third attempt, chold from 22.5 um to 25 um, was not made: ec258e5 meets
+the row with 0.48 mV to spare at ff_cold_caplow, and a larger chold costs
+area and the track time constant.
+
+## Datasheet
+
+Every row of signoff/track_hold.toml at every corner on the extracted block,
+from spec/table.md and spec/values.csv of `signoff run
+signoff/track_hold.toml` on a clean worktree of commit ec258e5 (after `make
+venv` and `make build`), with drc, lvs and pex PASS on all three cells. The
+locked rows come first, the own rows after them, and the stretch rows stand
+beside the binding rows that they tighten. The locked pedestal row is judged
+at tt with ten mismatch samples; every other row at every corner, without
+mismatch. The netlist is the extraction without wire resistance.
+
+| row | limit | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow | worst |
+|---|---|---|---|---|---|---|---|---|
+| sfdr (dB) | at least 60 | 77.67 | 71.04 | 80.90 | 77.08 | 77.54 | 77.55 | 71.04, ss_hot |
+| settling (%) | at most 0.1 | 0.00234 | 0.00182 | 0.00200 | 0.00155 | 0.00313 | 0.00313 | 0.00313, fs |
+| pedestal (mV), ten samples | at most 5 | 3.941 to 3.960 | | | | | | 3.960, tt sample 1 |
+| stress (V) | at most 3.63 | 3.461 | 3.318 | 3.608 | 3.447 | 3.476 | 3.612 | 3.612, ff_cold_caplow |
+| area (um2) | at most 20000 | 2286.5 | | | | | | 2286.5 |
+| snr (dB), stretch beside sfdr | at least 74 | 80.78 | 80.04 | 82.34 | 80.80 | 80.77 | 81.41 | 80.04, ss_hot |
+| area_small (um2), stretch beside area | at most 10000 | 2286.5 | | | | | | 2286.5 |
+| pedestal_every_corner (mV) | at most 5 | 3.953 | 3.550 | 3.567 | 3.835 | 4.078 | 4.520 | 4.520, ff_cold_caplow |
+| junction_forward (V) | at most 0.4 | 0.342 | 0.317 | 0.330 | 0.337 | 0.349 | 0.383 | 0.383, ff_cold_caplow |
+| bot_release (ns) | at least 0 | 0.877 | 2.322 | 0.518 | 0.856 | 0.913 | 0.481 | 0.481, ff_cold_caplow |
+| hold_edge_order (ns) | at least 0 | 0.153 | 0.228 | 0.145 | 0.180 | 0.135 | 0.107 | 0.107, ff_cold_caplow |
+| track_coupling (V) | at most 0.1 | 0.023 | 0.023 | 0.022 | 0.025 | 0.022 | 0.023 | 0.025, sf |
+
+Other figures of the same run, printed by the benches and judged by no row:
+
+| figure | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow |
+|---|---|---|---|---|---|---|
+| settling error up / down (%) | 0.00234 / 0.00225 | 0.00182 / 0.00180 | 0.00200 / 0.00186 | 0.00155 / 0.00146 | 0.00313 / 0.00306 | 0.00313 / 0.00298 |
+| pedestal at 0.9 V / 2.4 V (mV) | -15.30 / -19.26 | -12.93 / -16.48 | -15.01 / -18.58 | -15.46 / -19.30 | -15.12 / -19.20 | -18.26 / -22.78 |
+| body grounded after turn-off, least (ns) | 5.08 | 7.84 | 3.83 | 5.61 | 4.62 | 3.25 |
+| pedestal drift over a level (mV) | 0.0008 | 0.0001 | 0.0006 | 0.0003 | 0.0007 | 0.0008 |
+| turn-off spread (ps/V) | 29.1 | 32.8 | 26.0 | 29.1 | 29.9 | 29.9 |
+| gate slew at turn-off (V/ns) | 7.76 | 5.83 | 9.45 | 8.05 | 7.55 | 9.51 |
+| track_gate_ns / track_release_ns | 2.40 / 3.27 | 3.30 / 5.61 | 1.82 / 2.32 | 2.43 / 3.27 | 2.38 / 3.29 | 1.85 / 2.29 |
+| hold_mtop_gate_lead_ns | -0.98 | -1.35 | -0.74 | -1.03 | -0.94 | -0.75 |
+| hold_cboost_droop_v | 0.063 | 0.058 | 0.062 | 0.060 | 0.067 | 0.070 |
+| trk_bd max / min (V) | 3.346 / -0.075 | 3.174 / -0.066 | 3.508 / -0.065 | 3.340 / -0.079 | 3.351 / -0.071 | 3.517 / -0.077 |
+| hold capacitance (pF) | 1.133 | 1.260 | 1.260 | 1.132 | 1.133 | 1.012 |
+| kT/C (uV rms) / held noise (uV rms) | 60.49 / 54.38 | 66.04 / 59.42 | 50.54 / 45.47 | 60.50 / 54.45 | 60.49 / 54.32 | 56.41 / 50.74 |
+| SNR of the quiet run (dB) | 118.2 | 114.1 | 120.8 | 120.2 | 115.2 | 118.6 |
+
+The worst terminal pair is mgate_dummy's gate (trk) to its body (vss) at a
+hold edge at every corner, and the worst junction mcharge's vdd source into
+the top n-well at a hold edge. The hold capacitance is that of the noise
+bench's charge step; it is largest at ss_hot and ff_cold, whose passives
+are at the kit's cap high corner, and least at ff_cold_caplow. The held
+noise is 0.899 to 0.900 of kT/C at every corner. That is what the same 64
+draws of the fixed seed would give if they reached the held samples whole
+at every corner, since the rms of 64 Gaussian draws scatters by about 9 %
+(1/sqrt(128)) around the set value; no run here printed the draws
+themselves.
+
+Rows that no run here judges: the full sfdr form (`make sfdr-full`, outside
+CI, not run on ec258e5), the crossings of the operating range other than
+ff_cold_caplow, and the extraction with wire resistance (both of the
+crossings issue). The planted fault quarter_boost_cap is still not caught by
+sfdr: with cboost quartered the extracted block of ec258e5 gives 74.39 dB at
+tt, 67.46 dB at ss_hot, 79.51 dB at ff_cold, 74.46 dB at sf, 73.65 dB at fs
+and 77.29 dB at ff_cold_caplow, while quarter_boost_cap_junction catches the
+same patch with junction_forward at 0.76 V to 0.96 V. The sfdr entry
+stands in signoff/pending with these figures.
 
 ## Corners
 
