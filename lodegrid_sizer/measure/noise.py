@@ -86,15 +86,9 @@ def bin_powers(samples):
 
 def snr_db(samples, fundamental, orders):
     """Fundamental over every bin other than DC, the fundamental and the harmonics; powers and bins."""
-    samples = np.asarray(samples, dtype=float)
-    if len(samples) < 8:
-        raise MeasureError(f"{len(samples)} samples are too few for a spectrum")
+    samples = sfdr.enough_samples(samples)
     power = bin_powers(samples)
-    if not 0 < fundamental < len(power):
-        raise MeasureError(f"bin {fundamental} is not a signal bin of {len(samples)} samples")
-    largest = int(np.argmax(power[1:])) + 1
-    if largest != fundamental:
-        raise MeasureError(f"the largest bin is {largest}, not the input's bin {fundamental}")
+    sfdr.check_fundamental(power, fundamental, len(samples))
     harmonics = harmonic_bins(fundamental, len(samples), orders)
     counted = np.ones(len(power), dtype=bool)
     counted[[0, fundamental, *harmonics.values()]] = False

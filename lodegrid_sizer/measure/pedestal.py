@@ -126,12 +126,7 @@ def analyse(waves, args):
 
 
 def run(args):
-    data = args.data
-    if data is None:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise MeasureError("no --data and no SIGNOFF_DIR: nothing to read")
-        data = Path(directory) / "pedestal.txt"
+    data = waves_mod.data_path(args.data, "pedestal.txt")
     waves = waves_mod.read(data, needs=(VOUT, VIN, CLOCK, GATE, BODY, BODY_OFF))
     rows, drifts = analyse(waves, args)
     vin, pedestals, turn_off, fall, rise = rows.T

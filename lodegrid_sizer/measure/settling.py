@@ -94,12 +94,7 @@ def curve(waves, step):
 
 
 def run(args):
-    data = args.data
-    if data is None:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise MeasureError("no --data and no SIGNOFF_DIR: nothing to read")
-        data = Path(directory) / "settling.txt"
+    data = waves_mod.data_path(args.data, "settling.txt")
     waves = waves_mod.read(data, needs=(VOUT, VIN, CLOCK))
     up, down = full_scale(find_steps(waves, args.step), args.step, waves.path)
     print(f"error_up_pct = {up.share * 100:.6f}")

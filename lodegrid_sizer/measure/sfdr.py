@@ -60,17 +60,28 @@ def amplitude_spectrum(samples):
     return spectrum
 
 
-def sfdr_db(samples, fundamental):
-    """Fundamental over the largest bin other than DC and the fundamental."""
+def enough_samples(samples):
+    """The held samples as floats; refuse too few for a spectrum."""
     samples = np.asarray(samples, dtype=float)
     if len(samples) < 8:
         raise MeasureError(f"{len(samples)} samples are too few for a spectrum")
-    spectrum = amplitude_spectrum(samples)
-    if not 0 < fundamental < len(spectrum):
-        raise MeasureError(f"bin {fundamental} is not a signal bin of {len(samples)} samples")
-    largest = int(np.argmax(spectrum[1:])) + 1
+    return samples
+
+
+def check_fundamental(bins, fundamental, count):
+    """Refuse a fundamental outside the signal bins, or a spectrum whose largest bin is another."""
+    if not 0 < fundamental < len(bins):
+        raise MeasureError(f"bin {fundamental} is not a signal bin of {count} samples")
+    largest = int(np.argmax(bins[1:])) + 1
     if largest != fundamental:
         raise MeasureError(f"the largest bin is {largest}, not the input's bin {fundamental}")
+
+
+def sfdr_db(samples, fundamental):
+    """Fundamental over the largest bin other than DC and the fundamental."""
+    samples = enough_samples(samples)
+    spectrum = amplitude_spectrum(samples)
+    check_fundamental(spectrum, fundamental, len(samples))
     spurs = spectrum.copy()
     spurs[[0, fundamental]] = 0.0
     spur = int(np.argmax(spurs))
@@ -113,12 +124,7 @@ def spread_ps_per_v(delays, levels):
 
 
 def run(args):
-    data = args.data
-    if data is None:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise MeasureError("no --data and no SIGNOFF_DIR: nothing to read")
-        data = Path(directory) / "sfdr.txt"
+    data = waves_mod.data_path(args.data, "sfdr.txt")
     waves = waves_mod.read(data, needs=(VOUT, CLOCK, GATE))
     samples = held_samples(waves, args.warmup, args.samples, args.before)
     sfdr, spur = sfdr_db(samples, args.bin)

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 import math
+import os
 
 import numpy as np
 
@@ -28,6 +29,16 @@ class Waves:
             raise MeasureError(f"{self.path}: instant outside the simulated "
                                f"{self.time[0]:g} s to {self.time[-1]:g} s")
         return np.interp(instants, self.time, self[name])
+
+
+def data_path(given, name):
+    """The wrdata file of a post script: --data when given, else name in $SIGNOFF_DIR."""
+    if given is not None:
+        return given
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("no --data and no SIGNOFF_DIR: nothing to read")
+    return Path(directory) / name
 
 
 def read(path, needs=(), until=None):

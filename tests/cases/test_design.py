@@ -106,34 +106,24 @@ def test_cli_reports_error(tmp_path, design_dir, capsys):
     assert not (tmp_path / "cells").exists()
 
 
-@pytest.mark.parametrize("line, message", [
-    ('sensitive = ["gate", "nonet"]', r"\['nonet'\]"),
-    ('sensitive = ["gate", "gate"]', "not distinct nets"),
-    ('sensitve = ["gate"]', "unknown keys"),
+SENSITIVE = 'sensitive = ["mid", "top", "pg", "gate"]'
+SHIELDED = 'shielded = [["vout", "vss"], ["trk_bd", "vdd"]]'
+
+
+@pytest.mark.parametrize("old, line, message", [
+    (SENSITIVE, 'sensitive = ["gate", "nonet"]', r"\['nonet'\]"),
+    (SENSITIVE, 'sensitive = ["gate", "gate"]', "not distinct nets"),
+    (SENSITIVE, 'sensitve = ["gate"]', "unknown keys"),
+    (SHIELDED, 'shielded = [["vout", "nonet"]]', r"\['nonet'\]"),
+    (SHIELDED, 'shielded = [["vout", "vss"], ["vss", "vdd"]]', "not distinct nets"),
+    (SHIELDED, 'shielded = [["vout", "vss", "vdd"]]', r"\[net, shield\] pairs"),
+    (SHIELDED, 'shielded = ["vout", "vss"]', r"\[net, shield\] pairs"),
+    (SHIELDED, 'shielded = [["gate", "vss"]]', r"\['gate'\] both shielded and sensitive"),
 ])
-def test_a_bad_layout_hint_is_refused(tmp_path, design_dir, line, message):
+def test_a_bad_layout_hint_is_refused(tmp_path, design_dir, old, line, message):
     target = copy_design(tmp_path, design_dir)
     path = target / "design.toml"
     text = path.read_text()
-    old = 'sensitive = ["mid", "top", "pg", "gate"]'
-    assert old in text
-    path.write_text(text.replace(old, line))
-    with pytest.raises(design.DesignError, match=message):
-        design.load_design(target)
-
-
-@pytest.mark.parametrize("line, message", [
-    ('shielded = [["vout", "nonet"]]', r"\['nonet'\]"),
-    ('shielded = [["vout", "vss"], ["vss", "vdd"]]', "not distinct nets"),
-    ('shielded = [["vout", "vss", "vdd"]]', r"\[net, shield\] pairs"),
-    ('shielded = ["vout", "vss"]', r"\[net, shield\] pairs"),
-    ('shielded = [["gate", "vss"]]', r"\['gate'\] both shielded and sensitive"),
-])
-def test_a_bad_shield_hint_is_refused(tmp_path, design_dir, line, message):
-    target = copy_design(tmp_path, design_dir)
-    path = target / "design.toml"
-    text = path.read_text()
-    old = 'shielded = [["vout", "vss"], ["trk_bd", "vdd"]]'
     assert old in text
     path.write_text(text.replace(old, line))
     with pytest.raises(design.DesignError, match=message):
