@@ -368,7 +368,7 @@ by more than 1 V; its error is abs(vout - vin) at the hold
 edge that ends the track phase after it, as a share of the step that vin
 made. The post script prints error_up_pct, error_down_pct and error_pct, the
 worse of the two, which is the settling row. tests/cases/test_settling.py
-checks the post script on an RC step against exp(-t/RC) by hand, and
+checks the post script on an RC step against the closed form exp(-t/RC), and
 tests/cases/test_settling_pedestal_second_simulation.py runs the deck at tt
 with ngspice `.meas` at the same instants and compares both errors.
 
@@ -407,9 +407,11 @@ remains after the quiet samples are taken off, its ratio to kT/C, and the
 hold capacitance; a ratio under 0.01, noise that never reached the held
 output, is an error.
 tests/cases/test_noise.py checks the SNR of a synthetic sine with white
-noise of known rms by hand, and tests/cases/test_noise_simulation.py runs the
-deck at tt, compares the held noise with kT/C and the hold capacitance with
-chold, the load and the wiring by hand.
+noise of known rms against its closed form, and
+tests/cases/test_noise_simulation.py runs the deck at tt on the schematic and
+compares the held noise with kT/C, and the hold capacitance with the kit's
+MIM area coefficient times chold's area (its side grown by the kit's dw)
+plus the 50 fF load, within 3 %.
 
 **sfdr_full** (benches/sfdr_full.sp, `make sfdr-full`) is the full form of
 the sfdr row, N = 256 samples at M = 127, on the extracted block at every
