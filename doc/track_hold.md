@@ -385,9 +385,10 @@ variation_mv, the largest minus the smallest over the nine levels, is the
 locked pedestal row (ten mismatch samples at tt) and the own row
 pedestal_every_corner (every corner, no mismatch). At each level the script
 also prints the turn-off instant (gate - vout through 0.75 V, as for sfdr)
-and the instant at which trk_bd grounds the body (trk_bd through vdd/2), and
+and the instant at which the body is grounded (the later of trk_bd rising
+through vdd/2 and the body falling through half its level), and
 body_after_turnoff_ns, the least time between the two; drift_mv is the
-largest change of vout over a level's clean holds. The settle time was 8 ns
+largest change of the pedestal between a level's last two clean holds. The settle time was 8 ns
 until the extracted block at ss_hot, whose gate charges 3.3 ns after the
 track edge, left vin 1.3 mV away from its level 8 ns after the edge and
 0.07 mV at 15 ns, so that only four levels were clean.
@@ -834,7 +835,7 @@ Other figures of the same run, printed by the benches and judged by no row:
 | settling error up / down (%) | 0.00234 / 0.00225 | 0.00182 / 0.00180 | 0.00200 / 0.00186 | 0.00155 / 0.00146 | 0.00313 / 0.00306 | 0.00313 / 0.00298 |
 | pedestal at 0.9 V / 2.4 V (mV) | -15.30 / -19.26 | -12.93 / -16.48 | -15.01 / -18.58 | -15.46 / -19.30 | -15.12 / -19.20 | -18.26 / -22.78 |
 | body grounded after turn-off, least (ns) | 5.08 | 7.84 | 3.83 | 5.61 | 4.62 | 3.25 |
-| pedestal drift over a level (mV) | 0.0008 | 0.0001 | 0.0006 | 0.0003 | 0.0007 | 0.0008 |
+| pedestal drift between the last two clean holds of a level (mV) | 0.0008 | 0.0001 | 0.0006 | 0.0003 | 0.0007 | 0.0008 |
 | turn-off spread (ps/V) | 29.1 | 32.8 | 26.0 | 29.1 | 29.9 | 29.9 |
 | gate slew at turn-off (V/ns) | 7.76 | 5.83 | 9.45 | 8.05 | 7.55 | 9.51 |
 | track_gate_ns / track_release_ns | 2.40 / 3.27 | 3.30 / 5.61 | 1.82 / 2.32 | 2.43 / 3.27 | 2.38 / 3.29 | 1.85 / 2.29 |
