@@ -6,15 +6,18 @@ finger width, and a MIM capacitor as one device with its top plate first. Each
 extracted device is matched to the design file's device of the same kind and
 terminal nets, and the fingers of a transistor are counted. The wiring
 capacitors and the substrate's resistors carry no gene and are passed over.
+With wire resistance, each terminal sits on a piece of its net, which is
+taken back to the net through the resistors (see lodegrid_sizer.pieces).
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 import math
 from pathlib import Path
 import re
 
 from . import design as design_mod
 from . import grid
+from . import pieces
 
 PREFIX = "sky130_fd_pr__"
 
@@ -85,6 +88,7 @@ def parse(text, source="netlist"):
     header = None
     ended = False
     elements = []
+    nodes, resistors = set(), []
     for number, statement in _statements(text, source):
         tokens = statement.split()
         first = tokens[0].lower()
@@ -102,10 +106,13 @@ def parse(text, source="netlist"):
         if header is None or ended:
             raise ExtractedError(f"{source} line {number}: {statement!r} stands outside the .subckt")
 
-        # wiring capacitors and the substrate's resistors
+        # wiring capacitors, and the resistors of the wires and the substrate
         if first[0] in "cr":
             if len(tokens) != 4 or not _NUMBER.fullmatch(tokens[3]):
                 raise ExtractedError(f"{source} line {number}: cannot read {statement!r}")
+            nodes.update(node.lower() for node in tokens[1:3])
+            if first[0] == "r":
+                resistors.append((tokens[1].lower(), tokens[2].lower()))
             continue
         if first[0] == "x":
             elements.append(_device(number, tokens, source))
@@ -116,6 +123,16 @@ def parse(text, source="netlist"):
         raise ExtractedError(f"{source} holds no .subckt")
     if not ended:
         raise ExtractedError(f"{source}: .subckt {header[0]} has no .ends")
+
+    # terminals on pieces of their nets
+    nodes.update(header[1])
+    for element in elements:
+        nodes.update(element.nets)
+    try:
+        wiring = pieces.Wiring(nodes, resistors)
+        elements = [replace(element, nets=tuple(map(wiring.net, element.nets))) for element in elements]
+    except pieces.PieceError as error:
+        raise ExtractedError(f"{source}: {error}") from None
     return header[0], header[1], elements
 
 

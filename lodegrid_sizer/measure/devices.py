@@ -1,10 +1,12 @@
 """Kit devices of a SPICE netlist, flattened below the bench's instance of a cell.
 
 A schematic is hierarchical, while an extracted netlist is flat, carries
-parasitics and may split a multi-finger device into parallel instances. Both
-are reduced to the same list of MOSFETs and MIM capacitors, with their nets
-named as ngspice names them (xdut.net, xdut.xsub.net), so that the two device
-counts can be compared and every terminal can be probed.
+parasitics and may split a multi-finger device into parallel instances. With
+wire resistance, each terminal of each instance sits on its own piece of its
+net (see lodegrid_sizer.pieces). Both are reduced to the same list of MOSFETs
+and MIM capacitors, with their nets named as ngspice names them (xdut.net,
+xdut.xsub.net), so that the two device counts can be compared, and every
+instance keeps the pieces on which its terminals are probed.
 """
 
 from collections import Counter
@@ -12,6 +14,7 @@ from dataclasses import dataclass
 import re
 
 from . import MeasureError
+from .. import pieces
 
 KIT = "sky130_fd_pr__"
 MIMS = ("cap_mim_m3_1", "cap_mim_m3_2")
@@ -31,10 +34,16 @@ def number(text):
 
 @dataclass
 class Device:
+    """A kit device instance; nets are the pieces that its terminals sit on, joined their nets."""
     path: str
     model: str
     nets: dict
     length: object = None
+    joined: dict = None
+
+    def __post_init__(self):
+        if self.joined is None:
+            self.joined = dict(self.nets)
 
     @property
     def kind(self):
@@ -50,17 +59,24 @@ class Device:
 
 @dataclass
 class Netlist:
+    """devices: one for each set of parallel instances; fingers: every instance."""
     devices: list
-    instances: int
+    fingers: list
     skipped: Counter
     prefix: str
+
+    @property
+    def instances(self):
+        return len(self.fingers)
 
     def count(self):
         mosfets = sum(device.kind != "mim" for device in self.devices)
         return mosfets, len(self.devices) - mosfets
 
     def nets(self):
-        return sorted({net for device in self.devices for net in device.nets.values()} - {"0"})
+        """Every piece and every net of a terminal, ground left out."""
+        return sorted({net for device in self.fingers
+                       for nets in (device.nets, device.joined) for net in nets.values()} - {"0"})
 
 
 def statements(text):
@@ -105,14 +121,49 @@ def split(text):
     return cells, top
 
 
+def nodes_of(words):
+    """The nodes of an element: those before the model of a subcircuit instance or MOSFET, the two
+    of a resistor, capacitor, inductor or diode, and none of any other kind."""
+    nodes = [w for w in words[1:] if "=" not in w]
+    kind = words[0][0]
+    if kind == "x":
+        return nodes[:-1]
+    if kind == "m":
+        return nodes[:4]
+    if kind in "rcld":
+        return nodes[:2]
+    return []
+
+
+def wiring(cell, ports, body):
+    """The pieces of a subcircuit body and the resistors that join them."""
+    resistors = [nodes_of(words)[:2] for words in body
+                 if words[0].startswith("r") and len(nodes_of(words)) >= 2]
+    nodes = set(ports)
+    for words in body:
+        if not words[0].startswith("."):
+            nodes.update(nodes_of(words))
+    try:
+        return pieces.Wiring(nodes, resistors)
+    except pieces.PieceError as error:
+        raise MeasureError(f"subcircuit {cell}: {error}") from None
+
+
 def flatten(cells, cell, prefix, ports, found, skipped):
     """Append the kit devices below one instance of cell to found, counting the rest in skipped."""
     body = cells[cell][1]
+    pieces_of = wiring(cell, cells[cell][0], body)
 
     def net(name):
         if name in GROUND:
             return "0"
         return ports.get(name, f"{prefix}.{name}")
+
+    def joined(name):
+        try:
+            return net(pieces_of.net(name))
+        except pieces.PieceError as error:
+            raise MeasureError(f"subcircuit {cell}: {error}") from None
 
     for words in body:
         name = words[0]
@@ -153,20 +204,26 @@ def flatten(cells, cell, prefix, ports, found, skipped):
                 length = number(length)
             except MeasureError:
                 pass
-            found.append(Device(path, model, dict(zip("dgsb", map(net, terminals))), length))
+            found.append(Device(path, model, dict(zip("dgsb", map(net, terminals))), length,
+                                dict(zip("dgsb", map(joined, terminals)))))
         elif kind in MIMS:
             if len(terminals) != 2:
                 raise MeasureError(f"{path}: a MIM capacitor with {len(terminals)} nets")
-            found.append(Device(path, model, dict(zip(("top", "bottom"), map(net, terminals)))))
+            names = ("top", "bottom")
+            found.append(Device(path, model, dict(zip(names, map(net, terminals))), None,
+                                dict(zip(names, map(joined, terminals)))))
         else:
             skipped[model] += 1
 
 
 def merge(instances):
-    """One device for each set of parallel fingers or plates, the first instance standing for all."""
+    """One device for each set of parallel fingers or plates, the first instance standing for all.
+
+    Instances are parallel when their terminals are on the same nets, whichever pieces they sit on.
+    """
     merged = {}
     for device in instances:
-        nets = device.nets
+        nets = device.joined
         if device.kind == "mim":
             key = (device.model, nets["top"], nets["bottom"])
         else:
@@ -195,4 +252,4 @@ def read(text, bench, cell="track_hold"):
     # devices below it
     found, skipped = [], Counter()
     flatten(cells, cell, words[0], dict(zip(ports, terminals)), found, skipped)
-    return Netlist(merge(found), len(found), skipped, words[0])
+    return Netlist(merge(found), found, skipped, words[0])

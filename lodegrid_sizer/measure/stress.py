@@ -81,32 +81,53 @@ def worst(time, volts, pairs, absolute):
 
 
 def terminal_pairs(found):
+    """Every terminal pair of every instance, on the pieces that the terminals sit on.
+
+    Parallel fingers on the same pieces, as in an extraction without wire resistance,
+    give their pairs once.
+    """
+    seen = set()
     for device in found:
         names = (("top", "bottom"),) if device.kind == "mim" else MOS_PAIRS
         for a, b in names:
-            yield device.label, TERMINALS[a], device.nets[a], TERMINALS[b], device.nets[b]
+            key = (device.model, a, device.nets[a], b, device.nets[b])
+            if key not in seen:
+                seen.add(key)
+                yield device.label, TERMINALS[a], device.nets[a], TERMINALS[b], device.nets[b]
 
 
 def junctions(found, substrate, deep_nwell):
-    """Every junction as (who, anode name, anode net, cathode name, cathode net)."""
-    pwells, nwells = set(), set()
+    """Every junction as (who, anode name, anode net, cathode name, cathode net).
+
+    A well is told by the net of its body terminals, and each piece of that net on which
+    a body terminal sits is judged against the deep n-well or the substrate.
+    """
+    pwells, nwells, seen = {}, {}, set()
     for device in found:
-        nets = device.nets
+        nets, joined = device.nets, device.joined
         if device.kind == "nmos":
-            for side in "ds":
-                yield device.label, "body", nets["b"], TERMINALS[side], nets[side]
-            if nets["b"] != substrate:
-                pwells.add(nets["b"])
+            if joined["b"] != substrate:
+                pwells.setdefault(joined["b"], set()).add(nets["b"])
         elif device.kind == "pmos":
-            for side in "ds":
-                yield device.label, TERMINALS[side], nets[side], "body", nets["b"]
-            nwells.add(nets["b"])
+            nwells.setdefault(joined["b"], set()).add(nets["b"])
+        else:
+            continue
+        for side in "ds":
+            if device.kind == "nmos":
+                junction = (device.label, "body", nets["b"], TERMINALS[side], nets[side])
+            else:
+                junction = (device.label, TERMINALS[side], nets[side], "body", nets["b"])
+            if junction[1:] not in seen:
+                seen.add(junction[1:])
+                yield junction
 
     # wells
     for net in sorted(pwells):
-        yield "isolated p-well", "p-well", net, "deep n-well", deep_nwell
+        for piece in sorted(pwells[net]):
+            yield "isolated p-well", "p-well", piece, "deep n-well", deep_nwell
     for net in sorted(nwells):
-        yield "n-well", "substrate", substrate, "n-well", net
+        for piece in sorted(nwells[net]):
+            yield "n-well", "substrate", substrate, "n-well", piece
     if pwells:
         yield "deep n-well", "substrate", substrate, "deep n-well", deep_nwell
 
@@ -271,7 +292,7 @@ def analyse(time, volts, found, vdd, prefix="xdut", substrate="vss", deep_nwell=
     figures.update(edge_figures(time, volts, vdd, window, prefix))
     figures.update(edge_order(time, volts, vdd, window, prefix))
 
-    nets = {net for device in found for net in device.nets.values()}
+    nets = {net for device in found for net in device.joined.values()}
     for net in clock_nets(sorted(nets), prefix):
         name = re.sub(r"\W", "_", net.removeprefix(f"{prefix}."))
         figures[f"max_{name}"] = float(level(volts, net).max())
@@ -374,7 +395,7 @@ def run(args):
     time, volts = load(folder / WAVES, nets, until)
 
     # figures
-    figures, stress, forward = analyse(time, volts, netlist.devices, vdd, prefix,
+    figures, stress, forward = analyse(time, volts, netlist.fingers, vdd, prefix,
                                        args.substrate, args.deep_nwell, args.window)
     print(f"worst terminal pair: {stress[0].describe()}")
     print(f"worst junction: {forward[0].describe()}")

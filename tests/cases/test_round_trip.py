@@ -137,6 +137,32 @@ def test_fingers_counted_and_parasitics_passed_over(track_hold, design_dir):
     assert extracted.read_text(HOLD_CAP, track_hold, "hold_cap") == {"chold": genes["chold"]}
 
 
+# switch_core as with parasitics "rc": msw's two fingers sit on pieces of vin and gate
+SWITCH_CORE_RC = SWITCH_CORE.replace(
+    "X1 vout gate vin body", "X1 vout gate__label1xt0 vin__label2xt0 body").replace(
+    "X3 vin gate vout body", "X3 vin__label2xt1 gate__label1xt1 vout body").replace(
+    "Cw0 body bot", "Rw0 gate gate__label1xt0 120.5\nRw1 gate__label1xt0 gate__label1xt1 80\n"
+                    "Rw2 vin vin__label2xt0 4.2\nRw3 vin vin__label2xt1 3.9\nCw0 body bot")
+
+
+def test_pieces_of_a_net_are_read_as_the_net(track_hold, design_dir):
+    _, genes, _ = design.load(design_dir)
+    assert "vin__label2xt1" in SWITCH_CORE_RC
+    assert extracted.read_text(SWITCH_CORE_RC, track_hold, "switch_core") == {
+        name: genes[name] for name in ("msw", "mbody_on", "mbot_in", "mpg_follow")}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Rw1 gate__label1xt0 gate__label1xt1 80", "Rw1 vout gate__label1xt1 80",
+     "gate__label1xt1 is not joined by resistors to net gate"),
+    ("X3 vin__label2xt1", "X3 vim__label2xt1", "vim__label2xt1 belongs to no net"),
+])
+def test_piece_that_belongs_to_no_net_refused(track_hold, old, new, message):
+    assert old in SWITCH_CORE_RC
+    with pytest.raises(extracted.ExtractedError, match=message):
+        extracted.read_text(SWITCH_CORE_RC.replace(old, new), track_hold, "switch_core")
+
+
 def test_inner_net_of_a_sub_cell_in_the_block(tmp_path):
     d = small_design(tmp_path, second_drain="vss")
     assert extracted.read_text(PAIR.format(second_drain="vss"), d, "pair") == {
