@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
-.PHONY: venv build netlist layout pictures test signoff sim sfdr-full clean
+.PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings clean
 
 venv: $(VENV)/installed
 
@@ -40,6 +40,13 @@ sim: netlist
 # the full sfdr form (N = 256, M = 127) on the extracted block at every corner, outside CI
 sfdr-full: build
 	signoff sim signoff/track_hold_full.toml sfdr_full
+
+# every bench once at every crossing of the operating range that is no corner of
+# signoff/track_hold.toml, on the extracted block, outside CI; signoff sim gives each run
+# its own folder and shares the cores; the table lands in build/crossings/table.md
+crossings: build
+	$(RUN) -m lodegrid_sizer.cli crossings run
+	$(RUN) -m lodegrid_sizer.cli crossings report --write build/crossings/table.md
 
 clean:
 	rm -rf build

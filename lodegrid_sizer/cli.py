@@ -61,10 +61,13 @@ def main(argv=None):
     sub.add_argument("--sizing")
     sub.set_defaults(run=_genes)
 
+    from . import crossings
+    crossings.add_arguments(commands)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design_mod.DesignError, grid.SizeError) as error:
+    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError) as error:
         print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
         return 2
     return 0
