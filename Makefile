@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
-.PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings clean
+.PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings slew clean
 
 venv: $(VENV)/installed
 
@@ -47,6 +47,18 @@ sfdr-full: build
 crossings: build
 	$(RUN) -m lodegrid_sizer.cli crossings run
 	$(RUN) -m lodegrid_sizer.cli crossings report --write build/crossings/table.md
+
+# full-scale input ramps that end at a hold edge, at four slews, on the extracted block,
+# outside CI; each corner's printout lands in build/slew/CORNER.txt
+SLEWS ?= 0.1,0.3,1,3
+SLEW_CORNERS ?= ff_cold ss_hot
+slew: build
+	mkdir -p build/slew
+	for corner in $(SLEW_CORNERS); do \
+	  signoff sim signoff/track_hold_full.toml slew --corner $$corner --at slew=$(SLEWS) \
+	    > build/slew/$$corner.txt 2>&1 || { cat build/slew/$$corner.txt; exit 1; }; \
+	  grep "^slew " build/slew/$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -165,11 +165,12 @@ def run(args):
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                            capture_output=True, text=True).stdout.strip()
-    record = {"commit": commit + ("+changes" if dirty else ""), "started": datetime.datetime.now().isoformat(
+    record = {"commit": commit + ("+changes" if dirty else ""),
+              "netlist": "schematic" if args.schematic else "extracted", "started": datetime.datetime.now().isoformat(
         timespec="seconds"), "corners": len(known) + len(points), "crossings": len(points), "benches": {}}
     failed = []
     for index, bench in enumerate(names, start=1):
-        command = ["signoff", "sim", str(relative), bench]
+        command = ["signoff", "sim", str(relative), bench] + (["--schematic"] if args.schematic else [])
         started = time.monotonic()
         print(f"[{index}/{len(names)}] {shlex.join(command)}", flush=True)
         result = subprocess.run(command, cwd=root, capture_output=True, text=True)
@@ -278,7 +279,8 @@ def report(args):
                      f"{at_corner[0]} | {misses} |")
     header = (f"Made by `{' '.join(run_record['benches'][b]['command'] for b in list(run_record['benches'])[:1])}` "
               f"and the other benches, at commit {run_record['commit']}, {run_record['started']} to "
-              f"{run_record['finished']}; {len(points)} crossings and {len(known)} sign-off corners.")
+              f"{run_record['finished']}, on the {run_record.get('netlist', 'extracted')} netlist; "
+              f"{len(points)} crossings and {len(known)} sign-off corners.")
     text = header + "\n\n" + "\n".join(lines) + "\n"
     if args.write:
         Path(args.write).write_text(text)
@@ -299,6 +301,8 @@ def add_arguments(commands):
         parser.add_argument("--out", default="build/crossings")
         if action == "run":
             parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
+            parser.add_argument("--schematic", action="store_true",
+                                help="run on the schematic netlist and not the extracted block")
         if action == "report":
             parser.add_argument("--write", help="write the table here and not to stdout")
         parser.set_defaults(run=function)
