@@ -16,7 +16,7 @@ def copy_design(tmp_path, design_dir):
 def test_every_device_has_genes(design_dir):
     d, genes, sizes = design.load(design_dir)
     assert len([x for x in d.devices.values() if x.is_mos]) == 22
-    assert len([x for x in d.devices.values() if not x.is_mos]) == 6
+    assert len([x for x in d.devices.values() if not x.is_mos]) == 7
     assert {name for name, _, _ in d.genes()} == set(d.devices)
     assert all(role for _, _, role in d.genes())
 
