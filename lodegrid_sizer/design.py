@@ -50,6 +50,7 @@ class Design:
     devices: dict = field(default_factory=dict)
     sensitive: list = field(default_factory=list)
     shielded: list = field(default_factory=list)
+    apart: list = field(default_factory=list)
 
     def cell_devices(self, cell):
         return [d for d in self.devices.values() if d.cell == cell]
@@ -141,7 +142,7 @@ def load_design(directory):
 
     # layout hints
     layout = data.get("layout", {})
-    unknown = sorted(set(layout) - {"sensitive", "shielded"})
+    unknown = sorted(set(layout) - {"sensitive", "shielded", "apart"})
     if unknown:
         raise DesignError(f"design file {path}: [layout] has unknown keys {unknown}")
     sensitive = list(layout.get("sensitive", []))
@@ -152,7 +153,20 @@ def load_design(directory):
                           "which are not distinct nets of its devices")
     design.sensitive = sensitive
     design.shielded = shielded_pairs(layout.get("shielded", []), nets, sensitive, path)
+    design.apart = apart_pairs(layout.get("apart", []), nets, path)
     return design
+
+
+def apart_pairs(entries, nets, path):
+    """[[net, net], ...] of the [layout] apart hint: nets whose channel tracks must not be neighbours."""
+    if not isinstance(entries, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in entries):
+        raise DesignError(f"design file {path}: [layout] apart must be a list of [net, net] pairs")
+    strange = sorted({net for pair in entries for net in pair if net not in nets})
+    same = [pair for pair in entries if pair[0] == pair[1]]
+    if strange or same:
+        raise DesignError(f"design file {path}: [layout] apart names {strange or same[0]}, "
+                          "which are not two distinct nets of its devices")
+    return [list(pair) for pair in entries]
 
 
 def shielded_pairs(entries, nets, sensitive, path):

@@ -73,7 +73,7 @@ def block_cell(design, sizes, cell):
         drops += group.draw(result, x, row_y)
         x += group.width + GROUP_SPACE
 
-    tracks = track_order(drops, mims, nets, design.sensitive, design.shielded)
+    tracks = track_order(drops, mims, nets, design.sensitive, design.shielded, design.apart)
     track_y = {net: CHANNEL_MARGIN + index * TRACK_PITCH for index, net in enumerate(tracks)}
     for drop in drops:
         drop.track_y = track_y[drop.net]
@@ -254,13 +254,15 @@ class TapGroup:
 
 # channel and routing
 
-def track_order(drops, mims, nets, sensitive=(), shielded=()):
+def track_order(drops, mims, nets, sensitive=(), shielded=(), apart=()):
     """Nets from the bottom of the channel up: the shielded pairs, by leftmost drop, the sensitive nets.
 
     A sensitive net's track lies next to the row, where its drops are short and few others
     cross it; the last one named lies closest. Each shielded net lies under the track of its
     shield, a quiet net, the first pair at the bottom of the channel, so that no switching
-    track runs beside it.
+    track runs beside it. Two nets named apart are never neighbours: the nets between the
+    shielded and the sensitive ones take the first order, by leftmost drop, that has no two
+    partners side by side.
     """
     first = {}
     for drop in drops:
@@ -273,7 +275,31 @@ def track_order(drops, mims, nets, sensitive=(), shielded=()):
                 order.append(net)
     bottom = [net for pair in shielded for net in pair if net in order]
     middle = [net for net in order if net not in sensitive and net not in bottom]
-    return bottom + middle + [net for net in sensitive if net in order]
+    top = [net for net in sensitive if net in order]
+
+    partners = {}
+    for a, b in apart:
+        partners.setdefault(a, set()).add(b)
+        partners.setdefault(b, set()).add(a)
+
+    def arrange(rest, below):
+        """The rest in the first order, by leftmost drop, with no two partners side by side."""
+        if not rest:
+            return [] if not (top and top[0] in partners.get(below, ())) else None
+        for net in rest:
+            if below in partners.get(net, ()):
+                continue
+            tail = arrange([other for other in rest if other != net], net)
+            if tail is not None:
+                return [net] + tail
+        return None
+
+    spread = arrange(middle, bottom[-1] if bottom else None) if partners else middle
+    if spread is None:
+        pairs = "; ".join(f"{a} and {b}" for a, b in apart)
+        raise design_mod.DesignError(f"the channel cannot keep {pairs} apart, as the [layout] apart "
+                                     "hint asks")
+    return bottom + spread + top
 
 
 def place_caps(result, sizes, mims, nets, drops, track_y, row_y):

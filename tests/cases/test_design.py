@@ -16,7 +16,7 @@ def copy_design(tmp_path, design_dir):
 def test_every_device_has_genes(design_dir):
     d, genes, sizes = design.load(design_dir)
     assert len([x for x in d.devices.values() if x.is_mos]) == 22
-    assert len([x for x in d.devices.values() if not x.is_mos]) == 7
+    assert len([x for x in d.devices.values() if not x.is_mos]) == 6
     assert {name for name, _, _ in d.genes()} == set(d.devices)
     assert all(role for _, _, role in d.genes())
 
@@ -108,6 +108,7 @@ def test_cli_reports_error(tmp_path, design_dir, capsys):
 
 SENSITIVE = 'sensitive = ["mid", "top", "pg", "gate"]'
 SHIELDED = 'shielded = [["vout", "vss"], ["trk_bd", "vdd"]]'
+APART = 'apart = [["trk", "trk_b"], ["trk", "trk_bg"]]'
 
 
 @pytest.mark.parametrize("old, line, message", [
@@ -119,6 +120,10 @@ SHIELDED = 'shielded = [["vout", "vss"], ["trk_bd", "vdd"]]'
     (SHIELDED, 'shielded = [["vout", "vss", "vdd"]]', r"\[net, shield\] pairs"),
     (SHIELDED, 'shielded = ["vout", "vss"]', r"\[net, shield\] pairs"),
     (SHIELDED, 'shielded = [["gate", "vss"]]', r"\['gate'\] both shielded and sensitive"),
+    (APART, 'apart = [["trk", "nonet"]]', r"\['nonet'\]"),
+    (APART, 'apart = [["trk", "trk"]]', "not two distinct nets"),
+    (APART, 'apart = [["trk", "trk_b", "trk_bg"]]', r"\[net, net\] pairs"),
+    (APART, 'apart = "trk"', r"\[net, net\] pairs"),
 ])
 def test_a_bad_layout_hint_is_refused(tmp_path, design_dir, old, line, message):
     target = copy_design(tmp_path, design_dir)

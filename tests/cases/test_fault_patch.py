@@ -60,7 +60,7 @@ def test_patch_reaches_the_layout_of_the_block(root, tmp_path):
     from lodegrid_sizer import design
     d, _, sizes = design.load(root / "designs" / "track_hold")
     caps = [name for name, device in d.devices.items() if device.kind == "cap_mim_m3_1"]
-    assert "cboost" in caps and len(caps) == 7
+    assert "cboost" in caps and len(caps) == 6
     expected = sorted(round(sizes[name].side * 1000) // (2 if name == "cboost" else 1)
                       for name in caps)
     assert sides == expected

@@ -287,6 +287,28 @@ def test_shielded_nets_lie_at_the_bottom_under_their_shields():
     assert order == ["u", "t", "q", "s", "b", "a", "c"]
 
 
+def test_nets_apart_are_never_neighbours():
+    from lodegrid_sizer.layout import block
+    drops = [block.Drop(net, x, 0, "y") for x, net in enumerate(["v", "a", "t", "b", "c", "d", "g"])]
+    assert block.track_order(drops, [], {}, ["g"], [["v", "d"]]) == ["v", "d", "a", "t", "b", "c", "g"]
+    order = block.track_order(drops, [], {}, ["g"], [["v", "d"]], [["t", "a"], ["t", "b"]])
+    assert order == ["v", "d", "a", "b", "c", "t", "g"]
+    # a partner of the last shielded net, or of the first sensitive one, moves up
+    order = block.track_order(drops, [], {}, ["g"], [["v", "d"]], [["a", "d"], ["c", "g"]])
+    assert order == ["v", "d", "t", "a", "c", "b", "g"]
+    with pytest.raises(design.DesignError, match="cannot keep v and a apart"):
+        block.track_order(drops[:2], [], {}, [], [], [["v", "a"]])
+
+
+def test_the_block_keeps_its_nets_apart(written, design_dir):
+    d = design.load_design(design_dir)
+    heights = _track_heights(written["track_hold"])
+    ranked = sorted(heights, key=heights.get)
+    assert d.apart
+    for a, b in d.apart:
+        assert abs(ranked.index(a) - ranked.index(b)) > 1
+
+
 def test_the_block_lays_its_shielded_nets_under_their_shields(written, design_dir):
     d = design.load_design(design_dir)
     heights = _track_heights(written["track_hold"])
