@@ -108,7 +108,7 @@ def test_cli_reports_error(tmp_path, design_dir, capsys):
 
 SENSITIVE = 'sensitive = ["mid", "top", "pg", "gate"]'
 SHIELDED = 'shielded = [["vout", "vss"], ["trk_bd", "vdd"]]'
-APART = 'apart = [["trk", "trk_b"], ["trk", "trk_bg"]]'
+APART = 'apart = [["trk", "trk_b"], ["trk", "trk_bg"], ["trk_b", "clk"], ["clk", "mid"]]'
 
 
 @pytest.mark.parametrize("old, line, message", [

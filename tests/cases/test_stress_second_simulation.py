@@ -263,8 +263,11 @@ def test_hold_edge_mtop_gate_and_droop_agree(runs):
     assert record["droop"] == pytest.approx(measured["boost_start"] - measured["boost_low"], abs=TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the plan turns mtop_gate off before the hold-edge "
-                   "pull-down draws charge from top; the v1 circuit lets the gate fall first and pulls "
-                   "bot down with it (doc/track_hold.md, The edge order)")
+@pytest.mark.xfail(strict=True, reason="listed miss on a withdrawn rule: the plan once asked mtop_gate to be "
+                   "off before the hold-edge pull-down draws charge from top, and no longer does, since that "
+                   "order puts top on mpg_on's drain with its gate and body at 0 (design review, finding 32); "
+                   "the built circuit lets the gate fall first and pulls bot down with it (doc/track_hold.md, "
+                   "The edge order), and junction_forward bounds the dip of top")
 def test_mtop_gate_is_off_before_the_gate_falls(runs):
-    assert runs["figures"]["hold_mtop_gate_lead_ns"] >= 0
+    lead = runs["figures"]["hold_mtop_gate_lead_ns"]
+    assert lead >= 0, f"mtop_gate turns off {-lead:.3f} ns after the gate has begun to fall, at tt"
