@@ -49,9 +49,10 @@ crossings: build
 	$(RUN) -m lodegrid_sizer.cli crossings report --write build/crossings/table.md
 
 # full-scale input ramps that end at a hold edge, at four slews, on the extracted block,
-# outside CI; each corner's printout lands in build/slew/CORNER.txt
+# outside CI, at ff_cold, ss_hot and the kept crossing nearest a limit of stress or
+# junction_forward; each corner's printout lands in build/slew/CORNER.txt
 SLEWS ?= 0.1,0.3,1,3
-SLEW_CORNERS ?= ff_cold ss_hot
+SLEW_CORNERS ?= ff_cold ss_hot fs_hot_3v465_low
 slew: build
 	mkdir -p build/slew
 	for corner in $(SLEW_CORNERS); do \

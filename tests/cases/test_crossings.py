@@ -9,8 +9,13 @@ from lodegrid_sizer import crossings
 
 # By hand: 5 processes x 2 temperatures x 2 supplies x 2 passive corners = 40 combinations.
 # Of the corners of signoff/track_hold.toml, these are such combinations (tt, sf and fs sit
-# at 27 C and 3.3 V with nominal passives and are none):
-HAND_CORNERS_ON_THE_GRID = {"ss_hot", "ff_cold", "ff_cold_caplow"}
+# at 27 C and 3.3 V with nominal passives and are none): the two locked extremes, the first
+# own corner, and the twelve crossings kept by the crossings study.
+HAND_CORNERS_ON_THE_GRID = {
+    "ss_hot", "ff_cold", "ff_cold_caplow",
+    "ss_hot_3v465_low", "ss_cold_3v465_low", "ss_hot_3v465_high", "ss_cold_3v465_high",
+    "fs_hot_3v465_low", "fs_cold_3v465_low", "fs_hot_3v465_high", "fs_cold_3v465_high",
+    "sf_hot_3v465_high", "ff_hot_3v465_low", "tt_hot_3v465_low", "sf_hot_3v465_low"}
 HAND_COUNT = 40 - len(HAND_CORNERS_ON_THE_GRID)
 
 LOCKED = """
