@@ -563,9 +563,10 @@ commit c0fe2ab, are in the same document.
      - A failing crossing becomes an own ``[[corner]]`` of the project's
        configuration, which ``signoff run`` holds in CI; the search's final
        check reads the same corners.
-     - ff_cold_caplow is the first own corner, and every ``signoff run``
-       holds it. The crossings study and the search's final check are not
-       built yet (row lodegrid:study:crossings).
+     - ff_cold_caplow is the first own corner, and the crossings study has
+       kept twelve more (findings 27 and 36); every ``signoff run`` holds
+       them. The search's final check, which is to read the same corners, is
+       not built yet.
    * - 20
      - bot floats at the track edge: mbot_gnd releases it before the gate has
        taken its charge, so bot sinks to about -0.7 V and mpg_on sees 4.0 V
@@ -643,7 +644,10 @@ commit c0fe2ab, are in the same document.
        ss_hot and 73.65 dB to 79.51 dB elsewhere, so the sfdr entry is still
        not caught and stays in signoff/pending with these figures, while
        quarter_boost_cap_junction fails at every corner (0.76 V to 0.96 V).
-       The rank report is not built yet.
+       With wire resistance and the twelve kept crossings (commit 60fd770,
+       doc/track_hold.md, Datasheet) sfdr with cboost quartered is 67.93 dB
+       at worst (ss_hot), still not caught, and the junction entry fails at
+       every corner (0.72 V to 0.91 V). The rank report is not built yet.
    * - 25
      - Clock coupling at the track edge: the gate undershoots to -0.155 V and
        top rises to 3.505 V at ff_cold, so top - gate reaches 3.657 V.
@@ -670,8 +674,9 @@ commit c0fe2ab, are in the same document.
        corners on the extracted block: in the benches run
        pedestal_every_corner is 3.55 mV to 4.52 mV (ff_cold_caplow worst),
        against 3.96 mV for the locked row at tt with ten samples. The
-       crossings other than ff_cold_caplow have not run (row
-       lodegrid:study:crossings), and the configuration test for the sizer
+       crossings study has since run every bench at every crossing, and
+       pedestal_every_corner holds at the twelve kept crossings too
+       (findings 27 to 36 below). The configuration test for the sizer
        steps, which are not built yet, is not built either.
 
 Fresh review of the edge-order change
@@ -786,8 +791,9 @@ case is named, which was the reviewer's deck re-run on the v1 schematic.
      - low
      - Not kept as an own corner, because the block meets every row there;
        a crossing is kept when it misses one.
-     - The reviewer's level decks; the crossings study is still open
-       (lodegrid:study:crossings in signoff/pending).
+     - The reviewer's level decks, and the crossings study (findings 27
+       and 36): fs_hot_3v465_low is now kept as an own corner, for its
+       junction_forward figure within 20 mV of the limit.
    * - 9
      - At cold, cap-low corners bot is released with the gate about 95 %
        charged (top - gate 0.15 V to 0.18 V at release).
@@ -796,3 +802,149 @@ case is named, which was the reviewer's deck re-run on the v1 schematic.
        ff_cold_caplow rose from 0.27 ns to 0.41 ns.
      - Own row bot_release on track_release_margin_ns at every corner
        (0.41 ns to 2.23 ns).
+
+Findings on the extracted block (27 to 36)
+------------------------------------------
+
+Once the block was laid out whole, its extracted netlist of commit 5f03236
+was run outside the project (findings 27 to 31), and a fresh reviewer then
+worked cases by hand through the plan that judges every search individual on
+its own extracted layout (32 to 36). The plan took the fixes below. The last
+column names what covers each finding in the project now and says plainly
+what is not built yet. Figures there come from these runs, each on a clean
+worktree of the named commit after ``make venv`` and ``make build``:
+
+- the baseline crossings run, ``make crossings`` on commit acd915a (the
+  design of ec258e5, extracted with wire resistance);
+- the stress runs of the three attempts, ``lodegrid-sizer crossings run
+  --bench stress`` on commits 0189b4f, 01fbf2f and b8d9348
+  (doc/track_hold.md, Attempts at the crossings);
+- the final crossings run, ``make crossings`` on commit b8d9348, whose table
+  is doc/crossings.md;
+- ``signoff run signoff/track_hold.toml`` on commit 788014f, the first with
+  wire resistance, and the sign-off run named in doc/track_hold.md,
+  Datasheet;
+- ``make slew`` on commit 60fd770 (doc/track_hold.md, Input slew).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - 27
+     - Crossings miss rows on the extracted block: stress 3.6314 V to
+       3.6435 V at sf, fs and ss at -40 C, 3.465 V with passives low, and
+       junction_forward 0.4138 V at ff, 125 C, 3.465 V, passives low.
+     - high
+     - The crossings study runs every bench at every crossing, mends each
+       miss on the schematic first, and keeps it as an own corner.
+     - ``make crossings`` (lodegrid_sizer/crossings.py, with
+       tests/cases/test_crossings.py checking the list against a hand count).
+       The baseline run found 9 of 37 crossings over the stress limit, all at
+       3.465 V (worst 3.6451 V at ss_hot_3v465_low), and junction_forward at
+       0.3985 V at most (fs_hot_3v465_low); every other row was met at every
+       crossing. The schematic met stress at every crossing (3.5595 V at
+       most), so the misses were the wiring's. Attempt 3, a layout change,
+       meets stress at every crossing (3.611 V at most). The nine crossings
+       and the three more within 20 mV of the junction limit are own
+       corners of signoff/track_hold.toml, which every ``signoff run`` holds.
+   * - 28
+     - The stress bench could not read an extraction with wire resistance:
+       28 MOSFETs against the schematic's 22, so the block was signed off
+       without wire resistance.
+     - medium
+     - track_hold is signed off with parasitics "rc"; the stress bench reads
+       each terminal on its own piece of the net.
+     - ``parasitics = "rc"`` for track_hold in signoff/track_hold.toml, so CI
+       and every bench run on it. The stress bench and the gene reader take
+       each piece back to its net through the resistors
+       (lodegrid_sizer/pieces.py), merge parallel fingers by their nets,
+       check the device count against the schematic, and judge each finger
+       on its own pieces. Tests: tests/cases/test_stress_rc.py on the
+       hand-written rc netlist tests/cases/rc_pieces.spice (two pieces of
+       one net on two fingers, read by hand; a piece that belongs to no net,
+       or is cut off from it, refused) and the piece cases of
+       tests/cases/test_round_trip.py. On commit 788014f the rc extraction
+       gave sfdr 71.027 dB at ss_hot against 71.04 dB without wire
+       resistance on ec258e5, and stress 3.6175 V against 3.612 V.
+   * - 29
+     - A full-scale input step at 1.5 V/ns that meets the hold edge
+       forward-biases the body well into msw's and mbody_on's diffusions by
+       0.54 V to 0.60 V.
+     - medium
+     - The datasheet states the fastest input slew at the hold edge for which
+       stress and junction_forward hold, measured with ramps at several
+       slews.
+     - The slew bench (benches/slew.sp, run by the stress command) under
+       ``make slew`` at ff_cold, ss_hot and fs_hot_3v465_low, at 0.1, 0.3, 1
+       and 3 V/ns, outside CI; doc/track_hold.md, Input slew, gives the
+       figures and the datasheet the slew. No row gates it in CI.
+   * - 30
+     - The locked pending list held rows already met, so a regression could
+       be listed instead of failing CI.
+     - medium
+     - The locked list is narrowed at each review to the items not yet met
+       or built.
+     - ``signoff lock`` in every ``signoff run`` of CI (the lock check).
+   * - 31
+     - The pedestal spread doubles after extraction (8.8 mV to 11.3 mV
+       against 5 mV), from the wiring of body, top, bot and gate to vout.
+     - high, breaks pedestal
+     - Every search individual is judged on its own extracted layout; vout
+       is routed away from the nets that swing by vin; the pedestal bench
+       runs on the extracted block at every corner.
+     - The pedestal bench under ``signoff run`` at every corner and kept
+       crossing, with the own row pedestal_every_corner, and at every
+       crossing in ``make crossings`` (doc/crossings.md). vout lies under vss
+       at the bottom of the channel (the shielded hint). The search, and so
+       its evaluation on extracted netlists, is not built yet.
+   * - 32
+     - The plan's hold-edge order (mtop_gate off first) puts top on mpg_on's
+       drain with its gate and body at 0: 3.97 V to 5.47 V at ff_cold.
+     - high, breaks stress if followed
+     - The order is no longer required; junction_forward bounds the dip.
+     - The stress bench at every corner and kept crossing. The listed miss
+       ``test_mtop_gate_is_off_before_the_gate_falls`` keeps its case and
+       its figure (hold_mtop_gate_lead_ns at tt on the schematic), and its
+       reason now says that it records a withdrawn rule.
+   * - 33
+     - A candidate whose layout or extraction fails has no exit from the
+       search, and a stale netlist can be judged in its place.
+     - medium
+     - Delete the previous views per individual; infeasible on any failure;
+       DRC and LVS on the final candidates, with fall-through.
+     - Not built yet: the search and its runner belong to the search issue
+       (lodegrid:search in signoff/pending).
+   * - 34
+     - pg also swings by vin at the hold edge, and 10 um of pg beside vout
+       would add about 1.3 mV of spread.
+     - medium
+     - vout is kept away from body, bot, top, gate and pg, with a vss track
+       where one must pass.
+     - The shielded hint puts vout under vss at the bottom of the channel
+       (tests/cases/test_layout.py). The rc extraction of b8d9348 puts
+       0.79 fF from gate, 0.10 fF from body and none from pg, top or bot
+       on vout (doc/track_hold.md, Datasheet); the pedestal bench judges the
+       result at every corner and kept crossing.
+   * - 35
+     - The sensitivity objective inside the search was costed at 11 s a run;
+       at 30 s a corner it alone is about 6 CPU-hours.
+     - medium
+     - The second objective is the smallest normalised margin; the
+       Richardson sensitivity is taken in the rank step.
+     - Not built yet: the search and the rank step (lodegrid:search and
+       lodegrid:sensitivity in signoff/pending).
+   * - 36
+     - A kept crossing that misses a row cannot be listed, because the locked
+       pending list names only the items not yet met or built.
+     - low
+     - A crossing is kept as an own corner only once every row holds there;
+       until then its miss stands under lodegrid:study:crossings.
+     - The twelve crossings were kept once attempt 3 met every row there, in
+       the final crossings run. No miss stands now, so
+       lodegrid:study:crossings has left signoff/pending; the search's final
+       check, which is to read the same corners, is not built yet.

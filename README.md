@@ -29,6 +29,9 @@ make pictures    # build/pictures/*.png of the layouts, to look at
 make signoff     # build, then signoff run signoff/track_hold.toml
 make sim BENCH=stress   # one bench on the schematic at every corner
 make sfdr-full   # the full sfdr form (N = 256, M = 127) on the extracted block, outside CI
+make crossings   # every bench at every crossing of the operating range that is no corner,
+                 # on the extracted block, outside CI; table in build/crossings/table.md
+make slew        # full-scale input ramps that end at a hold edge, at four slews, outside CI
 ```
 
 The benches are sfdr, settling, pedestal, noise and stress (benches/, and

@@ -802,33 +802,169 @@ A third attempt, chold from 22.5 um to 25 um, was not made: ec258e5 meets
 the row with 0.48 mV to spare at ff_cold_caplow, and a larger chold costs
 area and the track time constant.
 
+### Attempts at the crossings
+
+From commit 788014f, track_hold is extracted with wire resistance
+(parasitics "rc"), and the stress bench reads each device terminal on its own
+piece of its net. The crossings study (doc/crossings.md) then ran every bench
+at the 37 crossings of the operating range that were no corner, with `make
+crossings` on a clean worktree of acd915a, whose design is that of ec258e5.
+Every row was met at every crossing but stress, which missed at nine, all at
+3.465 V: ss and fs at both temperatures and both passive corners, and sf at
+125 C with passives high (3.6451 V at ss_hot_3v465_low, the worst). The
+schematic met stress at every crossing, 3.5595 V at most, in the run
+`lodegrid-sizer crossings run --schematic --bench stress` on a worktree of
+fb6898b (the same design) with the `--schematic` option that commit 1ef8154
+added.
+
+Two pairs made the misses. At most of them it was mdelay_n's gate (trk) to
+its body (vss): at the hold edge trk_b rises before mtrk_n has turned on, and
+trk is kicked 0.16 V to 0.18 V above vdd through the overlap of the trk stage
+and through the wiring, whose tracks put trk between trk_bg and trk_b
+(3.25 fF from trk_b and 2.14 fF from trk_bg, of 15.35 fF on trk). At
+sf_hot_3v465_high it was mgate_off's drain (mid) to its gate (trk_b): mid
+sits about 65 mV above vdd in track at 125 C, and clk, falling, pulls trk_b
+0.13 V below ground before mtrkb_p lifts it (2.77 fF of wiring from clk to
+trk_b on acd915a, 2.86 fF on 01fbf2f). Three attempts followed. Each row of the table gives the worst figure
+at the 43 corners of the stress run (the 37 crossings and the six sign-off
+corners), from `lodegrid-sizer crossings run --bench stress` on a clean
+worktree of the commit after `make venv` and `make build`; the schematic
+column of attempt 1 comes from `lodegrid-sizer crossings run --schematic` on
+the same commit.
+
+| commit | change | schematic, worst | extracted block, worst |
+|---|---|---|---|
+| acd915a | before: the design of ec258e5, extracted with rc | stress 3.5595 V (ss_cold_3v465_low), junction 0.2622 V (fs_cold_3v465_high) | stress 3.6451 V (ss_hot_3v465_low, 9 misses), junction 0.3985 V (fs_hot_3v465_low), bot_release 0.4814 ns, track_coupling 0.0268 V |
+| 0189b4f | attempt 1, circuit: ctrk, a 4 um MIM square from trk to vss | stress 3.5693 V (ss_cold_3v465_high, msw's gate to body at the first track edge), junction 0.2685 V, bot_release 0.2788 ns (ff_cold_caplow), track_coupling 0.0625 V | stress 3.6361 V (sf_hot_3v465_high, 1 miss), junction 0.4074 V (ff_hot_3v465_low, 3 misses), bot_release 0.4849 ns, track_coupling 0.0412 V |
+| 01fbf2f | attempt 2, layout: ctrk taken out; the apart hint keeps trk's track away from trk_b's and trk_bg's | as acd915a (the same netlist) | stress 3.6399 V (sf_hot_3v465_high, 1 miss), junction 0.3954 V, bot_release 0.4837 ns, track_coupling 0.0253 V |
+| b8d9348 | attempt 3, layout: trk_b's track also apart from clk's, and clk's from mid's | as acd915a | stress 3.611 V (sf_hot_3v465_high), junction 0.3950 V (fs_hot_3v465_low), bot_release 0.4851 ns, track_coupling 0.0256 V |
+
+Attempt 1 loaded trk. It took trk's kick down to 0.11 V at
+ss_hot_3v465_low in a probe of the extracted netlist with the capacitor
+added by hand, but it slowed trk's rise at the track edge as well: on the
+schematic mgate_dummy then draws its charge from mid late, the gate
+undershoots more (track_coupling from 0.027 V to 0.062 V at
+ss_cold_3v465_high) and bot is released with less margin. On the extracted
+block it left the miss at sf_hot_3v465_high, whose pair it does not touch,
+and pushed junction_forward over its limit at three hot crossings. Since the
+schematic had met stress everywhere, the cause was the wiring, and attempts 2
+and 3 mend it in the layout alone, through a design-file hint: `apart` names
+pairs of nets whose channel tracks must not be neighbours, and the generator
+takes the first track order, by leftmost drop, that keeps them apart. The
+order is now vout, vss, trk_bd, vdd, vin, body, bot, trk_bg, trk_b, bd_src,
+clk, trk, mid, top, pg, gate, from the bottom of the channel; trk's wiring to
+trk_b and trk_bg fell from 5.39 fF to 1.60 fF and trk_b's to clk from
+2.86 fF to 2.04 fF, the rest being where drops cross. The circuit, the area
+(2286.525 um2) and the schematic are those of ec258e5.
+
+After attempt 3 every row is met at every crossing in the full run of `make
+crossings` on b8d9348 (doc/crossings.md). The nine crossings that missed, and
+the three more within 20 mV of the junction_forward limit (ff, tt and sf at
+125 C, 3.465 V, passives low), are own corners of signoff/track_hold.toml
+from commit 60fd770, so that CI holds them; no crossing is within 10 mV of the
+stress limit.
+
+### Input slew
+
+The rows hold for inputs that move no faster than a stated slew at the hold
+edge. The slew bench (benches/slew.sp) ramps the input over the full scale,
+0.9 V to 2.4 V and back, so that each ramp arrives at a hold edge (clk at
+vdd/2); the stress command judges it as it judges the stress bench, on the
+extracted block. `make slew` ran it on a clean worktree of commit 60fd770 at
+0.1, 0.3, 1 and 3 V/ns, and `make slew SLEWS=0.15,0.2` on the same worktree
+at two slews between, at ff_cold, ss_hot and fs_hot_3v465_low, the kept
+crossing nearest a limit (junction_forward 0.3950 V in the crossings run).
+
+| slew (V/ns) | ff_cold stress / junction (V) | ss_hot stress / junction (V) | fs_hot_3v465_low stress / junction (V) |
+|---|---|---|---|
+| 0.1 | 3.5563 / 0.3213 | 3.2440 / 0.3063 | 3.5690 / 0.3950 |
+| 0.15 | 3.5563 / 0.3214 | 3.2439 / 0.3105 | 3.5690 / 0.3950 |
+| 0.2 | 3.5563 / 0.3214 | 3.2628 / 0.3733 | 3.5690 / 0.3950 |
+| 0.3 | 3.5612 / 0.3213 | 3.3738 / **0.4345** | 3.5885 / **0.4167** |
+| 1 | **3.7795** / **0.5731** | 3.6080 / **0.5912** | **3.8473** / **0.5911** |
+| 3 | **4.0668** / **0.8575** | **3.7304** / **0.6625** | **3.9796** / **0.6638** |
+
+Figures in bold miss the stress limit (3.63 V) or the junction_forward
+limit (0.4 V). Both rows hold at 0.2 V/ns and slower at all three corners,
+and junction_forward misses first, at 0.3 V/ns, at ss_hot and
+fs_hot_3v465_low. At fs_hot_3v465_low, the one corner whose run folders
+were kept, the worst pair from 0.3 V/ns up is mbody_on's drain (vin) to its
+gate, and the worst junction mbot_in's bot well into its vin diffusion, both
+at the hold edge that ends the falling ramp. The bot well follows vin
+through mbot_in, 2 um long, and the body through mbody_on, 4 um long, so that
+they rise no faster than vout at the track edge, and both lag a fast ramp;
+no run here printed that lag. At 0.2 V/ns and
+slower the worst junction there is mcharge's vdd source into the top n-well
+at a hold edge, as in the stress bench, so the slew adds nothing. The
+specification's sine moves at 23 mV/ns at most (0.75 V at 4.84 MHz), and its
+steps come in hold. No CI row gates the slew; the datasheet states it.
+
 ## Datasheet
 
-Every row of signoff/track_hold.toml at every corner on the extracted block,
-from spec/table.md and spec/values.csv of `signoff run
-signoff/track_hold.toml` on a clean worktree of commit ec258e5 (after `make
-venv` and `make build`), with drc, lvs and pex PASS on all three cells. The
-locked rows come first, the own rows after them, and the stretch rows stand
-beside the binding rows that they tighten. The locked pedestal row is judged
-at tt with ten mismatch samples; every other row at every corner, without
-mismatch. The netlist is the extraction without wire resistance.
+Every row of signoff/track_hold.toml at every corner on the block extracted
+with wire resistance, from spec/values.csv of `signoff run
+signoff/track_hold.toml` on a clean worktree of commit 60fd770 (after `make
+venv` and `make build`), with drc, lvs and pex PASS on all three cells. Its
+circuit and layout are those of attempt 3 (b8d9348), and its corners the six
+sign-off corners and the twelve kept crossings. The locked pedestal row is
+judged at tt with ten mismatch samples: 3.939 mV to 3.953 mV, at most 5 mV.
+The area is 2286.525 um2 (at most 20,000 um2, and 10,000 um2 for the
+stretch row area_small). Every other row is judged at every corner, without
+mismatch; snr is a stretch row beside sfdr.
 
-| row | limit | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow | worst |
-|---|---|---|---|---|---|---|---|---|
-| sfdr (dB) | at least 60 | 77.67 | 71.04 | 80.90 | 77.08 | 77.54 | 77.55 | 71.04, ss_hot |
-| settling (%) | at most 0.1 | 0.00234 | 0.00182 | 0.00200 | 0.00155 | 0.00313 | 0.00313 | 0.00313, fs |
-| pedestal (mV), ten samples | at most 5 | 3.941 to 3.960 | | | | | | 3.960, tt sample 1 |
-| stress (V) | at most 3.63 | 3.461 | 3.318 | 3.608 | 3.447 | 3.476 | 3.612 | 3.612, ff_cold_caplow |
-| area (um2) | at most 20000 | 2286.5 | | | | | | 2286.5 |
-| snr (dB), stretch beside sfdr | at least 74 | 80.78 | 80.04 | 82.34 | 80.80 | 80.77 | 81.41 | 80.04, ss_hot |
-| area_small (um2), stretch beside area | at most 10000 | 2286.5 | | | | | | 2286.5 |
-| pedestal_every_corner (mV) | at most 5 | 3.953 | 3.550 | 3.567 | 3.835 | 4.078 | 4.520 | 4.520, ff_cold_caplow |
-| junction_forward (V) | at most 0.4 | 0.342 | 0.317 | 0.330 | 0.337 | 0.349 | 0.383 | 0.383, ff_cold_caplow |
-| bot_release (ns) | at least 0 | 0.877 | 2.322 | 0.518 | 0.856 | 0.913 | 0.481 | 0.481, ff_cold_caplow |
-| hold_edge_order (ns) | at least 0 | 0.153 | 0.228 | 0.145 | 0.180 | 0.135 | 0.107 | 0.107, ff_cold_caplow |
-| track_coupling (V) | at most 0.1 | 0.023 | 0.023 | 0.022 | 0.025 | 0.022 | 0.023 | 0.025, sf |
+| row | limit |
+|---|---|
+| sfdr (dB) | at least 60 |
+| settling (%) | at most 0.1 |
+| stress (V) | at most 3.63 |
+| snr (dB), stretch | at least 74 |
+| pedestal_every_corner (mV) | at most 5 |
+| junction_forward (V) | at most 0.4 |
+| bot_release (ns) | at least 0 |
+| hold_edge_order (ns) | at least 0 |
+| track_coupling (V) | at most 0.1 |
 
-Other figures of the same run, printed by the benches and judged by no row:
+| corner | sfdr (dB) | settling (%) | stress (V) | snr (dB) | pedestal_every_corner (mV) | junction_forward (V) | bot_release (ns) | hold_edge_order (ns) | track_coupling (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 77.67 | 0.001846 | 3.396 | 80.77 | 3.949 | 0.3308 | 0.7829 | 0.1452 | 0.0239 |
+| ss_hot | 71.18 | 0.000929 | 3.243 | 80.05 | 3.55 | 0.3058 | 2.005 | 0.2146 | 0.0232 |
+| ff_cold | 80.67 | 0.004072 | 3.556 | 82.34 | 3.555 | 0.3213 | 0.4851 | 0.1384 | 0.0231 |
+| sf | 76.98 | 0.001419 | 3.395 | 80.78 | 3.822 | 0.327 | 0.7743 | 0.1671 | 0.0251 |
+| fs | 77.7 | 0.002392 | 3.396 | 80.78 | 4.077 | 0.3358 | 0.8013 | 0.1308 | 0.0226 |
+| ff_cold_caplow | 77.71 | 0.002151 | 3.586 | 81.4 | 4.49 | 0.3701 | 0.5217 | 0.1028 | 0.0235 |
+| ss_hot_3v465_low | 71.43 | 0.000304 | 3.572 | 79.09 | 4.53 | 0.3836 | 1.348 | 0.1435 | 0.0241 |
+| ss_cold_3v465_low | 79.38 | 0.001251 | 3.594 | 81.41 | 4.466 | 0.3573 | 0.6411 | 0.1142 | 0.0229 |
+| ss_hot_3v465_high | 72.18 | 0.002106 | 3.572 | 80.04 | 3.607 | 0.3372 | 1.796 | 0.1947 | 0.0239 |
+| ss_cold_3v465_high | 82.21 | 0.002892 | 3.557 | 82.33 | 3.551 | 0.3094 | 0.5753 | 0.1551 | 0.0226 |
+| fs_hot_3v465_low | 71.73 | 0.001812 | 3.569 | 79.11 | 4.662 | 0.395 | 1.226 | 0.1206 | 0.0232 |
+| fs_cold_3v465_low | 79.34 | 0.002236 | 3.583 | 81.39 | 4.605 | 0.3688 | 0.5837 | 0.0994 | 0.0218 |
+| fs_hot_3v465_high | 72.61 | 0.003925 | 3.569 | 80.04 | 3.717 | 0.3466 | 1.634 | 0.1632 | 0.023 |
+| fs_cold_3v465_high | 82.25 | 0.004403 | 3.558 | 82.34 | 3.665 | 0.3201 | 0.5349 | 0.1333 | 0.0215 |
+| sf_hot_3v465_high | 71.82 | 0.002402 | 3.611 | 80.06 | 3.497 | 0.3378 | 1.593 | 0.2005 | 0.0254 |
+| ff_hot_3v465_low | 71.09 | 0.001544 | 3.565 | 79.09 | 4.543 | 0.3948 | 1.135 | 0.1245 | 0.025 |
+| tt_hot_3v465_low | 71.42 | 0.001137 | 3.569 | 79.09 | 4.536 | 0.3891 | 1.226 | 0.1324 | 0.0245 |
+| sf_hot_3v465_low | 70.64 | 0.000608 | 3.597 | 79.1 | 4.412 | 0.3845 | 1.233 | 0.1504 | 0.0256 |
+
+The worst of each row: sfdr 70.64 dB at sf_hot_3v465_low, settling
+0.0044 % at fs_cold_3v465_high, stress 3.611 V at sf_hot_3v465_high
+(mgate_off's drain, mid, to its gate, trk_b, at a hold edge), snr 79.09 dB,
+pedestal_every_corner 4.662 mV at fs_hot_3v465_low, junction_forward
+0.3950 V at fs_hot_3v465_low (mcharge's vdd source into the top n-well at a
+hold edge), bot_release 0.485 ns at ff_cold, hold_edge_order 0.099 ns at
+fs_cold_3v465_low, track_coupling 0.0256 V at sf_hot_3v465_low. The kept
+crossings at 125 C, 3.465 V and passives low set most of the worst figures;
+the six sign-off corners alone would give sfdr 71.18 dB, stress 3.586 V and
+junction_forward 0.3701 V. On this extraction vout has 0.79 fF of wiring to
+the gate, 0.10 fF to the body and none to pg, top or bot.
+
+Input slew: stress and junction_forward hold for full-scale input ramps of
+0.2 V/ns or slower that arrive at a hold edge, and junction_forward misses
+from 0.3 V/ns (Input slew above). Clock edges: 0.5 ns, as in every bench.
+
+The full sfdr form (`make sfdr-full`) was not run on this commit.
+
+Other figures of the earlier `signoff run` on a clean worktree of ec258e5, extracted
+without wire resistance, printed by the benches and judged by no row:
 
 | figure | tt | ss_hot | ff_cold | sf | fs | ff_cold_caplow |
 |---|---|---|---|---|---|---|
@@ -846,8 +982,8 @@ Other figures of the same run, printed by the benches and judged by no row:
 | kT/C (uV rms) / held noise (uV rms) | 60.49 / 54.38 | 66.04 / 59.42 | 50.54 / 45.47 | 60.50 / 54.45 | 60.49 / 54.32 | 56.41 / 50.74 |
 | SNR of the quiet run (dB) | 118.2 | 114.1 | 120.8 | 120.2 | 115.2 | 118.6 |
 
-The worst terminal pair is mgate_dummy's gate (trk) to its body (vss) at a
-hold edge at every corner, and the worst junction mcharge's vdd source into
+In that run the worst terminal pair was mgate_dummy's gate (trk) to its
+body (vss) at a hold edge at every corner, and the worst junction mcharge's vdd source into
 the top n-well at a hold edge. The hold capacitance is that of the noise
 bench's charge step; it is largest at ss_hot and ff_cold, whose passives
 are at the kit's cap high corner, and least at ff_cold_caplow. The held
@@ -857,15 +993,12 @@ at every corner, since the rms of 64 Gaussian draws scatters by about 9 %
 (1/sqrt(128)) around the set value; no run here printed the draws
 themselves.
 
-Rows that no run here judges: the full sfdr form (`make sfdr-full`, outside
-CI, not run on ec258e5), the crossings of the operating range other than
-ff_cold_caplow, and the extraction with wire resistance (both of the
-crossings issue). The planted fault quarter_boost_cap is still not caught by
-sfdr: with cboost quartered the extracted block of ec258e5 gives 74.39 dB at
-tt, 67.46 dB at ss_hot, 79.51 dB at ff_cold, 74.46 dB at sf, 73.65 dB at fs
-and 77.29 dB at ff_cold_caplow, while quarter_boost_cap_junction catches the
-same patch with junction_forward at 0.76 V to 0.96 V. The sfdr entry
-stands in signoff/pending with these figures.
+The planted fault quarter_boost_cap is still not caught by sfdr: in the same
+run, with cboost quartered, sfdr is 67.93 dB at ss_hot, 68.85 dB to
+70.17 dB at the kept crossings at 125 C, and 74.03 dB to 79.78 dB at the
+other corners, while quarter_boost_cap_junction catches the same patch with
+junction_forward at 0.72 V to 0.91 V at every corner. The sfdr entry stands
+in signoff/pending with these figures.
 
 ## Corners
 
@@ -873,9 +1006,20 @@ The five signoff corners are read from signoff/track_hold.limits.toml. A
 crossing of the operating range that no signoff corner covers is kept as an
 own `[[corner]]` of signoff/track_hold.toml, which adds to the locked corners,
 so that `signoff run` holds it in every CI run and a later re-size cannot bring
-back a case that was fixed by hand. The first is ff_cold_caplow (ff, -40 C,
+back a case that was fixed by hand. The first was ff_cold_caplow (ff, -40 C,
 3.465 V, res and cap low), the crossing with the smallest k and the widest
-pedestal spread. The other crossings (ss at -40 C and 3.465 V, and the rest of
-the crossings study) have not been run, the search's final check does not read
-the corners yet, and the lodegrid:study:crossings row of signoff/pending says
-so.
+pedestal spread. The crossings study (doc/crossings.md) then ran every bench
+at every other crossing and kept twelve more: the nine that missed the stress
+row before attempt 3 (Attempts at the crossings), ss and fs at 3.465 V at both
+temperatures and both passive corners and sf at 125 C, 3.465 V, passives
+high, and the three more within 20 mV of the junction_forward limit, ff, tt
+and sf at 125 C, 3.465 V, passives low. No crossing came within 10 mV of the
+stress limit after attempt 3. `make crossings` lists the crossings from the
+configuration, so a kept corner leaves the list, and a test checks the count
+against a hand count (25 crossings now). The search's final check, which is
+to read the same corners, is not built yet.
+
+Each kept corner adds every bench and both fault entries to CI. The
+`signoff run` of 60fd770, with eighteen corners, took 6,687 CPU-seconds
+(26.8 minutes on 8 cores while `make crossings` shared them), against
+2,465 CPU-seconds for six corners on 788014f.
