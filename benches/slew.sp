@@ -1,14 +1,12 @@
-* track_hold input-slew bench: full-scale input ramps that end at a hold edge
-* The stress command wraps this fragment; signoff sets slew (V/ns) with --at slew=...
-* The input rests at 0.9 V, ramps to 2.4 V so that it arrives at the hold edge at
-* 350.25 ns (clk at vdd/2), rests at 2.4 V, and ramps back to 0.9 V to arrive at the
-* hold edge at 650.25 ns.
+* track_hold input-slew bench, judged by the stress command
 .param ramp={1.5/slew*1e-9}
 
 Xdut vin vout clk vdd vss track_hold
 Vss vss 0 0
 Vdd vdd 0 {vdd}
 
+* full-scale ramps at slew V/ns (set by --at slew=...), each arriving at a hold edge:
+* up to 2.4 V at 350.25 ns and back to 0.9 V at 650.25 ns, where clk crosses vdd/2
 Vsrc src 0 pwl(0 0.9 {350.25e-9-ramp} 0.9 350.25e-9 2.4 {650.25e-9-ramp} 2.4 650.25e-9 0.9)
 Rsrc src vin 50
 

@@ -866,8 +866,9 @@ worktree of the named commit after ``make venv`` and ``make build``:
        check the device count against the schematic, and judge each finger
        on its own pieces. Tests: tests/cases/test_stress_rc.py on the
        hand-written rc netlist tests/cases/rc_pieces.spice (two pieces of
-       one net on two fingers, read by hand; a piece that belongs to no net,
-       or is cut off from it, refused) and the piece cases of
+       one net on two fingers, with the expected reading written out, and a
+       piece that belongs to no net, or is cut off from it, refused) and the
+       piece cases of
        tests/cases/test_round_trip.py. On commit 788014f the rc extraction
        gave sfdr 71.027 dB at ss_hot against 71.04 dB without wire
        resistance on ec258e5, and stress 3.6175 V against 3.612 V.

@@ -7,7 +7,7 @@ import pytest
 
 from lodegrid_sizer import crossings
 
-# By hand: 5 processes x 2 temperatures x 2 supplies x 2 passive corners = 40 combinations.
+# Counted without the code: 5 processes x 2 temperatures x 2 supplies x 2 passive corners = 40 combinations.
 # Of the corners of signoff/track_hold.toml, these are such combinations (tt, sf and fs sit
 # at 27 C and 3.3 V with nominal passives and are none): the two locked extremes, the first
 # own corner, and the twelve crossings kept by the crossings study.

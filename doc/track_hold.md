@@ -841,7 +841,7 @@ the same commit.
 
 Attempt 1 loaded trk. It took trk's kick down to 0.11 V at
 ss_hot_3v465_low in a probe of the extracted netlist with the capacitor
-added by hand, but it slowed trk's rise at the track edge as well: on the
+added to its text, but it slowed trk's rise at the track edge as well: on the
 schematic mgate_dummy then draws its charge from mid late, the gate
 undershoots more (track_coupling from 0.027 V to 0.062 V at
 ss_cold_3v465_high) and bot is released with less margin. On the extracted
