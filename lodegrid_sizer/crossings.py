@@ -171,12 +171,15 @@ def run(args):
     failed = []
     for index, bench in enumerate(names, start=1):
         command = ["signoff", "sim", str(relative), bench] + (["--schematic"] if args.schematic else [])
+        values = root / "build" / "signoff" / f"{project}.sim.{bench}" / "spec" / "values.csv"
+        # a table left by an earlier run must not stand for this one
+        values.unlink(missing_ok=True)
+        (out / f"{bench}.csv").unlink(missing_ok=True)
         started = time.monotonic()
         print(f"[{index}/{len(names)}] {shlex.join(command)}", flush=True)
         result = subprocess.run(command, cwd=root, capture_output=True, text=True)
         seconds = time.monotonic() - started
         (out / f"{bench}.txt").write_text(result.stdout + result.stderr)
-        values = root / "build" / "signoff" / f"{project}.sim.{bench}" / "spec" / "values.csv"
         if result.returncode not in (0, 1) or not values.is_file():
             failed.append(f"{bench}: signoff sim exited {result.returncode}, see {out / (bench + '.txt')}")
             print(f"[{index}/{len(names)}] {bench} failed after {seconds:.0f} s", flush=True)
@@ -195,9 +198,8 @@ def run(args):
 
 
 def specs(tables):
-    """Rows of the configuration: name -> (figure, min, max, unit, stretch, samples)."""
+    """Rows of the configuration, {name: its [[spec]] table}, the included rows first."""
     found = {}
-    # the included (locked) rows first
     for data in reversed(tables):
         for entry in data.get("spec", []):
             found[entry["name"]] = entry

@@ -1,6 +1,7 @@
 """The list of crossings of the operating range and the table of their figures."""
 
 import argparse
+import os
 import textwrap
 
 import pytest
@@ -229,3 +230,39 @@ def test_report_of_a_stale_run_fails(tmp_path):
     (root / "own.toml").write_text(OWN + kept)
     with pytest.raises(crossings.CrossingError, match="does not hold the crossings"):
         crossings.report(args)
+
+
+def fake_signoff(tmp_path, monkeypatch, body):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "signoff"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def run_args(root):
+    return argparse.Namespace(root=str(root), config="own.toml", out="out", bench=None, schematic=False)
+
+
+def test_a_bench_that_leaves_no_table_fails(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    # a stale table of an earlier run stands where signoff writes
+    stale = root / "build" / "signoff" / "own.sim.ac" / "spec" / "values.csv"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("row,where,value\ngain,tt,60\n")
+    fake_signoff(tmp_path, monkeypatch, "echo crashed; exit 1\n")
+    with pytest.raises(crossings.CrossingError, match="ac: signoff sim exited 1"):
+        crossings.run(run_args(root))
+    assert not (root / "out" / "ac.csv").exists()
+
+
+def test_a_bench_run_is_kept_with_its_table(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    table = root / "build" / "signoff" / "own.sim.ac" / "spec" / "values.csv"
+    fake_signoff(tmp_path, monkeypatch,
+                 f'mkdir -p {table.parent}\nprintf "row,where,value\\ngain,tt,61\\n" > {table}\n')
+    crossings.run(run_args(root))
+    assert (root / "out" / "ac.csv").read_text() == "row,where,value\ngain,tt,61\n"
+    assert 'command = "signoff sim out/crossings.toml ac"' in (root / "out" / "run.toml").read_text()
+    assert (root / "out" / "crossings.toml").read_text().count("[[corner]]") == 38
