@@ -34,7 +34,10 @@ def number(text):
 
 @dataclass
 class Device:
-    """A kit device instance; nets are the pieces that its terminals sit on, joined their nets."""
+    """A kit device instance.
+
+    nets are the pieces that its terminals sit on, and joined the nets of those pieces.
+    """
     path: str
     model: str
     nets: dict
@@ -137,12 +140,14 @@ def nodes_of(words):
 
 def wiring(cell, ports, body):
     """The pieces of a subcircuit body and the resistors that join them."""
-    resistors = [nodes_of(words)[:2] for words in body
-                 if words[0].startswith("r") and len(nodes_of(words)) >= 2]
-    nodes = set(ports)
+    nodes, resistors = set(ports), []
     for words in body:
-        if not words[0].startswith("."):
-            nodes.update(nodes_of(words))
+        if words[0].startswith("."):
+            continue
+        ends = nodes_of(words)
+        nodes.update(ends)
+        if words[0].startswith("r") and len(ends) == 2:
+            resistors.append(ends)
     try:
         return pieces.Wiring(nodes, resistors)
     except pieces.PieceError as error:
