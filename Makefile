@@ -6,7 +6,8 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
-.PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings slew clean
+.PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings slew tables tables-check \
+	tables-fixture clean
 
 venv: $(VENV)/installed
 
@@ -60,6 +61,26 @@ slew: build
 	    > build/slew/$$corner.txt 2>&1 || { cat build/slew/$$corner.txt; exit 1; }; \
 	  grep "^slew " build/slew/$$corner.txt; \
 	done
+
+# the gm/ID tables of the three 5 V devices at every corner of the limits file, outside CI:
+# build/tables/DEVICE__CORNER.npz, build.toml with the time and cores, and the charts
+JOBS ?= $(shell nproc)
+tables: venv
+	$(RUN) -m lodegrid_sizer.cli tables --jobs $(JOBS)
+	$(RUN) -m lodegrid_sizer.cli tables plot
+
+# lookups of the built tables against direct operating points: the test samples, then
+# 400 samples drawn with seed 1 inside the region of the tolerances
+tables-check: tables
+	$(RUN) -m lodegrid_sizer.cli tables check tests/cases/tables/samples.toml --jobs $(JOBS) \
+	  --write build/tables/check/samples.md
+	$(RUN) -m lodegrid_sizer.cli tables check --random 400 --seed 1 --jobs $(JOBS) \
+	  --write build/tables/check/random.md
+
+# the small tables that the tests read, rebuilt with the command they name
+tables-fixture: venv
+	$(RUN) -m lodegrid_sizer.cli tables --grid tests/cases/tables/grid.toml --out tests/cases/tables \
+	  --runs build/tables/fixture-runs --jobs $(JOBS)
 
 clean:
 	rm -rf build

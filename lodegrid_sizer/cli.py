@@ -63,14 +63,18 @@ def main(argv=None):
 
     from . import crossings
     crossings.add_arguments(commands)
+    from .tables import cli as tables_cli
+    from .tables import table
+    tables_cli.add_arguments(commands)
 
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
-        args.run(args)
-    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError) as error:
+        status = args.run(args)
+    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError, table.TableError) as error:
         print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,309 @@
+"""Table lookups against direct ngspice operating points.
+
+Each sample is a device of nf fingers at one bias, simulated on its own with an
+operating-point analysis and compared with the table's per-width value times the
+total width. The samples of one device and corner share a deck, with sources of
+their own, and the decks run in the same pool of one-thread workers as the sweeps.
+"""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+import math
+import os
+import random
+from pathlib import Path
+import re
+import subprocess
+import tomllib
+
+from ..layout import geometry
+from . import build, sweep, table
+
+# Relative tolerance of each quantity, and the floor below which a difference
+# counts as zero, as a share of the scale named beside it
+TOLERANCE = {"id": 0.02, "gm": 0.02, "gds": 0.05, "gmb": 0.03, "vth": 0.003,
+             "cgg": 0.02, "cgs": 0.03, "cgd": 0.05, "cdd": 0.05, "terminal": 0.02}
+# (vth: 3 mV, or 0.3 % above 1 V, since the native device's vth crosses zero)
+FLOOR = {"id": ("id", 1e-6), "gm": ("gm", 1e-6), "gds": ("gm", 0.01), "gmb": ("gm", 0.01),
+         "vth": (None, 1.0), "cgg": ("cgg", 0.0), "cgs": ("cgg", 0.02), "cgd": ("cgg", 0.02),
+         "cdd": ("cgg", 0.02), "terminal": ("id", 1e-6)}
+SAMPLE_KEYS = {"device", "corner", "length", "finger_width", "fingers", "vgs", "vds", "vsb", "note"}
+
+# The tolerances hold in strong inversion away from the knee of the output curve,
+# where linear interpolation over the grid's 25 mV and 0.25 V steps stays close.
+MIN_OVERDRIVE = 0.2
+TRIODE_VDS = 0.1
+PAST_KNEE = 1.0
+# Above this the drain terminal also carries the impact-ionisation current to the
+# body, which ID leaves out, so the terminal current is compared only up to it.
+TERMINAL_MAX_VDS = 2.5
+
+
+@dataclass(frozen=True)
+class Sample:
+    device: str
+    corner: str
+    length: float
+    finger_width: float
+    fingers: int
+    vgs: float
+    vds: float
+    vsb: float
+    note: str = ""
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+    def label(self):
+        return (f"{self.device} {self.corner} L={self.length:g} W={self.fingers}x{self.finger_width:g} "
+                f"VGS={self.vgs:g} VDS={self.vds:g} VSB={self.vsb:g}")
+
+
+@dataclass(frozen=True)
+class Result:
+    sample: Sample
+    quantity: str
+    table: float
+    direct: float
+    tolerance: float
+    floor: float
+
+    @property
+    def error(self):
+        """Relative difference, with the floor keeping near-zero values from dividing."""
+        return abs(self.table - self.direct) / max(abs(self.direct), self.floor)
+
+    @property
+    def passed(self):
+        return math.isfinite(self.table) and math.isfinite(self.direct) and self.error <= self.tolerance
+
+
+def read_samples(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise table.TableError(f"samples {path}: {error}") from None
+    samples = []
+    for number, entry in enumerate(data.get("sample", []), 1):
+        unknown = set(entry) - SAMPLE_KEYS
+        if unknown:
+            raise table.TableError(f"samples {path}, entry {number}: unknown keys {sorted(unknown)}")
+        try:
+            sample = Sample(str(entry["device"]), str(entry["corner"]), float(entry["length"]),
+                            float(entry["finger_width"]), int(entry["fingers"]), float(entry["vgs"]),
+                            float(entry["vds"]), float(entry["vsb"]), str(entry.get("note", "")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise table.TableError(f"samples {path}, entry {number}: {error!r}") from None
+        if sample.device not in sweep.DEVICES:
+            raise table.TableError(f"samples {path}, entry {number}: unknown device {sample.device!r}")
+        if sample.fingers < 1:
+            raise table.TableError(f"samples {path}, entry {number}: fingers must be 1 or more")
+        samples.append(sample)
+    if not samples:
+        raise table.TableError(f"samples {path} holds no [[sample]]")
+    return samples
+
+
+def _instance(device, index):
+    return f"m.xs{index}.m{device.model}"
+
+
+def deck(device, corner, samples):
+    params, files = sweep.model_files(corner.process)
+    root = sweep.pdk_root()
+    sign = device.sign
+    lines = [f"* direct operating points: {device.name} at {corner.name}", ""]
+    lines += params + [f".include {root / path}" for path in files]
+    lines += [f".temp {corner.temp:g}", ""]
+    for index, sample in enumerate(samples):
+        ad, as_, pd, ps = geometry.mos_diffusion(sample.finger_width, sample.fingers)
+        lines += [f"vg{index} g{index} 0 {sign * sample.vgs:.6g}",
+                  f"vd{index} d{index} 0 {sign * sample.vds:.6g}",
+                  f"vb{index} b{index} 0 {-sign * sample.vsb:.6g}",
+                  f"Xs{index} d{index} g{index} 0 b{index} {device.model} L={sample.length:.6g} "
+                  f"W={sample.width:.6g} nf={sample.fingers} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} "
+                  f"ps={ps:.6g} sa=0 sb=0 sd=0"]
+    lines += ["", ".control", "op"]
+    for index in range(len(samples)):
+        for quantity in table.QUANTITIES:
+            lines.append(f"print @{_instance(device, index)}[{build.OP_NAMES[quantity]}]")
+        lines.append(f"print i(vd{index})")
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+_PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def parse(text, device, samples):
+    """{index: {quantity: value}} from the printout of a direct deck; every value must be there."""
+    printed = {}
+    for line in text.splitlines():
+        match = _PRINTED.match(line)
+        if match:
+            try:
+                printed[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    values = {}
+    for index in range(len(samples)):
+        entry = {}
+        for quantity in table.QUANTITIES:
+            key = f"@{_instance(device, index)}[{build.OP_NAMES[quantity]}]".lower()
+            if key not in printed:
+                raise table.TableError(f"direct run of {device.name}: no value of {key}")
+            entry[quantity] = printed[key]
+        key = f"i(vd{index})"
+        if key not in printed:
+            raise table.TableError(f"direct run of {device.name}: no value of {key}")
+        # the source's current flows into its + node, out of the drain of an NMOS
+        entry["terminal"] = -device.sign * printed[key]
+        values[index] = entry
+    return values
+
+
+def run_direct(device, corner, samples, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "direct.sp").write_text(deck(device, corner, samples))
+    (folder / ".spiceinit").write_text(build.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "direct.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise table.TableError(f"direct run of {device.name} at {corner.name} exited with "
+                               f"{result.returncode}; deck {folder / 'direct.sp'}")
+    return parse(result.stdout, device, samples)
+
+
+def in_region(sample, vth, vds_nodes):
+    """True where the tolerances hold: VGS - vth of 0.2 V or more, and VDS on a node,
+    at 0.1 V or below, or 1 V or more beyond VGS - vth."""
+    overdrive = sample.vgs - vth
+    if overdrive < MIN_OVERDRIVE:
+        return False
+    on_node = any(abs(sample.vds - node) <= table.TOLERANCE for node in vds_nodes)
+    return on_node or sample.vds <= TRIODE_VDS + table.TOLERANCE or sample.vds >= overdrive + PAST_KNEE
+
+
+def compare(samples, tables_folder, out, jobs, config="signoff/track_hold.limits.toml", drop_outside=False):
+    """Results of every quantity of every sample, the table against the direct run.
+
+    A sample outside the region of the tolerances is refused, or left out when
+    drop_outside is set (for drawn samples, whose vth is known only afterwards).
+    """
+    corners = {corner.name: corner for corner in sweep.corners_of(config)}
+    groups = {}
+    for sample in samples:
+        if sample.corner not in corners:
+            raise table.TableError(f"sample {sample.label()}: no corner {sample.corner} in {config}")
+        groups.setdefault((sample.device, sample.corner), []).append(sample)
+    tables = table.Tables(tables_folder)
+    looked_up = {}
+    for key, members in groups.items():
+        entry = tables.get(*key)
+        for sample in members:
+            looked_up[sample] = {quantity: entry.lookup(quantity, sample.length, sample.finger_width,
+                                                        sample.vgs, sample.vds, sample.vsb, sample.fingers)
+                                 for quantity in table.QUANTITIES}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(run_direct, sweep.DEVICES[key[0]], corners[key[1]], members,
+                                    Path(out) / f"{key[0]}__{key[1]}")
+                   for key, members in groups.items()}
+        direct = {key: future.result() for key, future in futures.items()}
+    outside, dropped = [], set()
+    for key, members in groups.items():
+        nodes = tables.get(*key).grids["vds"]
+        for index, sample in enumerate(members):
+            if not in_region(sample, direct[key][index]["vth"], nodes):
+                outside.append(f"{sample.label()} (vth {direct[key][index]['vth']:.3f} V)")
+                dropped.add(sample)
+    if outside and not drop_outside:
+        raise table.TableError("outside the region where the tolerances hold (VGS - vth >= 0.2 V; VDS on a "
+                               "grid node, <= 0.1 V or >= VGS - vth + 1 V): " + "; ".join(outside))
+    results = []
+    for key, members in groups.items():
+        for index, sample in enumerate(members):
+            if sample in dropped:
+                continue
+            measured = direct[key][index]
+            scaled = {quantity: value * (1 if quantity == "vth" else sample.width)
+                      for quantity, value in looked_up[sample].items()}
+            scaled["terminal"] = scaled["id"]
+            compared = table.QUANTITIES + (("terminal",) if sample.vds <= TERMINAL_MAX_VDS else ())
+            for quantity in compared:
+                scale, share = FLOOR[quantity]
+                floor = share if scale is None else max(share * abs(measured[scale]), 1e-30)
+                results.append(Result(sample, quantity, scaled[quantity], measured[quantity],
+                                      TOLERANCE[quantity], floor))
+    return results
+
+
+def random_samples(tables_folder, corners, count, seed):
+    """count samples drawn with a fixed seed inside every table's grid and the region of the tolerances.
+
+    Sizes lie on the 50 nm placement grid; VGS is drawn above the table's own vth.
+    """
+    generator = random.Random(seed)
+    tables = table.Tables(tables_folder)
+    samples = []
+    while len(samples) < count:
+        device = generator.choice(sorted(sweep.DEVICES))
+        corner = generator.choice(corners)
+        entry = tables.get(device, corner)
+        grids = entry.grids
+        length = _on_pitch(generator.uniform(grids["length"][0], grids["length"][-1]))
+        width = _on_pitch(generator.uniform(grids["width"][0], grids["width"][-1]))
+        length = min(max(length, grids["length"][0]), grids["length"][-1])
+        width = min(max(width, grids["width"][0]), grids["width"][-1])
+        vsb = round(generator.uniform(grids["vsb"][0], grids["vsb"][-1]), 3)
+        top_vgs = grids["vgs"][-1]
+        vth = entry.lookup("vth", length, width, top_vgs, grids["vds"][0], vsb)
+        if vth + MIN_OVERDRIVE + 0.1 > top_vgs:
+            continue
+        vgs = round(generator.uniform(vth + MIN_OVERDRIVE + 0.05, top_vgs), 3)
+        kind = generator.choice(("node", "triode", "saturation"))
+        if kind == "node":
+            vds = float(generator.choice(list(grids["vds"])))
+        elif kind == "triode":
+            vds = round(generator.uniform(grids["vds"][0], TRIODE_VDS), 3)
+        else:
+            low = vgs - vth + PAST_KNEE + 0.05
+            if low >= grids["vds"][-1]:
+                continue
+            vds = round(generator.uniform(low, grids["vds"][-1]), 3)
+        samples.append(Sample(device, corner, length, width, generator.choice((2, 3, 4)), vgs, vds, vsb,
+                              f"random, seed {seed}"))
+    return samples
+
+
+def _on_pitch(value):
+    return round(value / 0.05) * 0.05
+
+
+def worst(results):
+    """The largest error of each quantity, with its sample."""
+    found = {}
+    for result in results:
+        if result.quantity not in found or result.error > found[result.quantity].error:
+            found[result.quantity] = result
+    return found
+
+
+def report(results, markdown=False):
+    lines = []
+    if markdown:
+        lines += ["| sample | quantity | table | direct | error | tolerance |", "|---|---|---|---|---|---|"]
+    for result in results:
+        verdict = "" if result.passed else "  MISS"
+        if markdown:
+            lines.append(f"| {result.sample.label()} | {result.quantity} | {result.table:.5g} | "
+                         f"{result.direct:.5g} | {100 * result.error:.2f} % | "
+                         f"{100 * result.tolerance:g} %{' miss' if verdict else ''} |")
+        else:
+            lines.append(f"{result.sample.label():70s} {result.quantity:8s} {result.table:12.5g} "
+                         f"{result.direct:12.5g} {100 * result.error:7.2f} % (<= {100 * result.tolerance:g} %)"
+                         f"{verdict}")
+    return "\n".join(lines)

@@ -1,0 +1,505 @@
+import json
+import math
+import os
+from pathlib import Path
+import stat
+import subprocess
+
+import numpy as np
+import pytest
+
+from lodegrid_sizer import cli
+from lodegrid_sizer.tables import build, direct, plot, sweep, table
+
+ROOT = Path(__file__).resolve().parents[2]
+FIXTURE = Path(__file__).parent / "tables"
+LIMITS = ROOT / "signoff" / "track_hold.limits.toml"
+NFET_TT = FIXTURE / "nfet_g5v0d10v5__tt.npz"
+
+
+def synthetic(function, shift=0.0):
+    """A table whose quantities all equal function(L, 1/W, VSB, VDS, VGS)."""
+    grids = {"length": (0.5, 1.0, 2.0), "width": (0.5, 1.0, 4.0), "vsb": (0.0, 1.0), "vds": (0.1, 1.0, 2.0),
+             "vgs": (0.0, 1.0, 2.0, 3.0), "total_width": (0.5, 1.0, 4.0, 20.0)}
+    mesh = list(np.meshgrid(*(np.array(grids[axis]) for axis in table.AXES), indexing="ij"))
+    mesh[1] = 1 / mesh[1]
+    values = function(*mesh)
+    data = {quantity: values for quantity in table.QUANTITIES}
+    data["delvto"] = shift / np.array(grids["total_width"])[None, :] * np.ones((3, 1))
+    header = {"device": "nfet_g5v0d10v5", "corner": "tt", "polarity": "n", "format": table.FORMAT}
+    return table.Table(header, {k: np.array(v, dtype=float) for k, v in grids.items()}, data)
+
+
+def test_lookup_is_multilinear_in_length_inverse_width_and_bias():
+    entry = synthetic(lambda l, w, vsb, vds, vgs: 1 + 2 * l + 3 * w + 5 * vsb + 7 * vds + 11 * vgs)
+    expected = 1 + 2 * 0.7 + 3 / 2.5 + 5 * 0.4 + 7 * 1.3 + 11 * 2.2
+    assert entry.lookup("gm", 0.7, 2.5, 2.2, 1.3, 0.4) == pytest.approx(expected, rel=1e-12)
+
+
+def test_width_interpolation_is_in_inverse_width_not_width():
+    entry = synthetic(lambda l, w, vsb, vds, vgs: w + 0 * l)
+    # 1/W between 1 and 4 um: exact at 2 um; linear in W would give 0.667
+    assert entry.lookup("id", 1.0, 2.0, 1.0, 1.0, 0.0) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_threshold_shift_of_several_fingers_moves_vgs():
+    # delvto = 0.1 V um / W: one 1 um finger 0.1 V, four fingers 0.025 V, so VGS moves by 0.075 V
+    entry = synthetic(lambda l, w, vsb, vds, vgs: vgs + 0 * l, shift=0.1)
+    assert entry.lookup("id", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(2.075, rel=1e-12)
+    # the stored vth at the moved VGS, moved back by the same shift
+    assert entry.lookup("vth", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(2.0, rel=1e-12)
+    entry.header["polarity"] = "p"
+    assert entry.lookup("id", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(1.925, rel=1e-12)
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, True])
+def test_finger_count_must_be_a_positive_integer(fingers):
+    entry = synthetic(lambda l, w, vsb, vds, vgs: vgs + 0 * l)
+    with pytest.raises(table.TableError, match="fingers"):
+        entry.lookup("id", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=fingers)
+
+
+@pytest.fixture(scope="module")
+def nfet_tt():
+    return table.load(NFET_TT, "nfet_g5v0d10v5", "tt")
+
+
+# the fixture spans L 0.5 to 0.55, W 0.45 to 0.55, VSB 0 to 0.25, VDS 0.05 to 0.1 and VGS 0 to 3.5
+@pytest.mark.parametrize("axis, outside, inside", [
+    ("length", 0.499, 0.5), ("length", 0.551, 0.55), ("width", 0.449, 0.45), ("width", 0.551, 0.55),
+    ("vsb", -0.001, 0.0), ("vsb", 0.251, 0.25), ("vds", 0.049, 0.05), ("vds", 0.101, 0.1),
+    ("vgs", -0.001, 0.0), ("vgs", 3.501, 3.5)])
+def test_query_just_outside_each_axis_is_refused(nfet_tt, axis, outside, inside):
+    point = {"length": 0.5, "width": 0.45, "vgs": 2.0, "vds": 0.05, "vsb": 0.0}
+    nfet_tt.lookup("id", **dict(point, **{axis: inside}))
+    with pytest.raises(table.TableError, match=f"{axis} = .* outside the table"):
+        nfet_tt.lookup("id", **dict(point, **{axis: outside}))
+
+
+def test_query_across_a_model_bin_edge_refused():
+    # nfet_g5v0d10v5 at ff_cold holds L 3.95 um (bin 2 to 4 um) and 4 um (bin 4 to 8 um)
+    entry = table.load(FIXTURE / "nfet_g5v0d10v5__ff_cold.npz")
+    assert entry.header["length_edges"] == [4.0]
+    entry.lookup("id", 4.0, 0.45, 2.0, 1.5, 1.0)
+    entry.lookup("id", 3.95, 0.45, 2.0, 1.5, 1.0)
+    with pytest.raises(table.TableError, match="across the model-bin edge at 4 um"):
+        entry.lookup("id", 3.975, 0.45, 2.0, 1.5, 1.0)
+
+
+def test_fixture_grid_brackets_each_sample():
+    grids = sweep.grid_file(FIXTURE / "grid.toml")
+    for sample in direct.read_samples(FIXTURE / "samples.toml"):
+        full = sweep.default_grid(sweep.DEVICES[sample.device])
+        fixture = grids[(sample.device, sample.corner)]
+        for axis, value in (("lengths", sample.length), ("widths", sample.finger_width), ("vsb", sample.vsb),
+                            ("vds", sample.vds)):
+            low, high = getattr(fixture, axis)
+            nodes = list(getattr(full, axis))
+            assert low in nodes and nodes.index(high) == nodes.index(low) + 1, (sample.label(), axis)
+            assert low - 1e-9 <= value <= high + 1e-9, (sample.label(), axis)
+        start, stop, _ = fixture.vgs
+        assert start + 0.075 <= sample.vgs <= stop - 0.075 or stop == 3.5, sample.label()
+
+
+def test_unknown_quantity_refused(nfet_tt):
+    with pytest.raises(table.TableError, match="no quantity 'ids'"):
+        nfet_tt.lookup("ids", 0.5, 0.45, 2.0, 0.05, 0.0)
+
+
+def test_wrong_device_and_corner_refused():
+    with pytest.raises(table.TableError, match="not of 'pfet_g5v0d10v5'"):
+        table.load(NFET_TT, "pfet_g5v0d10v5", "tt")
+    with pytest.raises(table.TableError, match="not at 'ss_hot'"):
+        table.load(NFET_TT, "nfet_g5v0d10v5", "ss_hot")
+
+
+def test_truncated_file_refused(tmp_path):
+    content = NFET_TT.read_bytes()
+    broken = tmp_path / "nfet_g5v0d10v5__tt.npz"
+    broken.write_bytes(content[: len(content) // 2])
+    with pytest.raises(table.TableError, match="truncated"):
+        table.load(broken, "nfet_g5v0d10v5", "tt")
+
+
+def _rewrite(tmp_path, change):
+    with np.load(NFET_TT) as archive:
+        contents = {key: archive[key] for key in archive.files}
+    change(contents)
+    path = tmp_path / "changed.npz"
+    np.savez(path, **contents)
+    return path
+
+
+def test_nan_in_a_quantity_refused(tmp_path):
+    def plant(contents):
+        contents["gm"] = contents["gm"].copy()
+        contents["gm"][0, 0, 0, 0, 5] = np.nan
+    with pytest.raises(table.TableError, match="gm holds NaN"):
+        table.load(_rewrite(tmp_path, plant))
+
+
+def test_nan_in_a_grid_refused(tmp_path):
+    def plant(contents):
+        contents["vds"] = np.array([0.05, np.nan])
+    with pytest.raises(table.TableError, match="vds grid holds NaN"):
+        table.load(_rewrite(tmp_path, plant))
+
+
+def test_other_format_version_refused(tmp_path):
+    def plant(contents):
+        header = json.loads(str(contents["header"]))
+        header["format"] = "lodegrid-table 0"
+        contents["header"] = np.array(json.dumps(header))
+    with pytest.raises(table.TableError, match="format 'lodegrid-table 0'"):
+        table.load(_rewrite(tmp_path, plant))
+
+
+def test_missing_quantity_refused(tmp_path):
+    with pytest.raises(table.TableError, match="no cdd array"):
+        table.load(_rewrite(tmp_path, lambda contents: contents.pop("cdd")))
+
+
+def test_save_refuses_nan(tmp_path, nfet_tt):
+    data = {quantity: nfet_tt.values(quantity) for quantity in table.QUANTITIES}
+    data["delvto"] = nfet_tt.data["delvto"]
+    data["id"] = np.full_like(data["id"], np.nan)
+    with pytest.raises(table.TableError, match="id holds NaN"):
+        table.save(tmp_path / "t.npz", nfet_tt.header, nfet_tt.grids, data)
+    assert not (tmp_path / "t.npz").exists()
+
+
+def test_header_names_the_kit_models_relative_to_pdk_root(nfet_tt):
+    assert nfet_tt.header["kit"] == "sky130A"
+    assert "sky130A/libs.tech/combined/continuous/models_fet.spice" in nfet_tt.header["models"]
+    assert all(not path.startswith("/") for path in nfet_tt.header["models"])
+    assert nfet_tt.header["process"] == "tt" and nfet_tt.header["temp"] == 27
+
+
+TERMINAL_MISS = ("listed miss: gm and gds are ngspice's values for the device inside the kit's default "
+                 "source and drain resistance (nrd = nrs = 0.14/W, as in the extracted netlists), not the "
+                 "terminal slopes of ID; see doc/tables.md, Quantities")
+
+
+@pytest.mark.xfail(strict=True, reason=TERMINAL_MISS)
+def test_gm_is_the_slope_of_id(nfet_tt):
+    # central difference over the stored VGS grid at 2.5 V, against the stored gm
+    grid = nfet_tt.grids["vgs"]
+    index = int(np.argmin(abs(grid - 2.5)))
+    current = nfet_tt.curve("id", 0.5, 0.45, 0.05, 0.0)
+    slope = (current[index + 1] - current[index - 1]) / (grid[index + 1] - grid[index - 1])
+    assert nfet_tt.curve("gm", 0.5, 0.45, 0.05, 0.0)[index] == pytest.approx(slope, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason=TERMINAL_MISS)
+def test_gds_is_the_slope_of_id_in_triode(nfet_tt):
+    # triode at VGS = 3 V: ID grows almost linearly from VDS 0.05 to 0.1 V
+    difference = (nfet_tt.lookup("id", 0.5, 0.45, 3.0, 0.1, 0.0)
+                  - nfet_tt.lookup("id", 0.5, 0.45, 3.0, 0.05, 0.0)) / 0.05
+    middle = nfet_tt.lookup("gds", 0.5, 0.45, 3.0, 0.075, 0.0)
+    assert middle == pytest.approx(difference, rel=0.02)
+
+
+def test_gm_id_form_returns_to_its_own_curve(nfet_tt):
+    vgs, ratio = nfet_tt.gm_id_curve(0.5, 0.45, 0.05, 0.0)
+    index = int(np.argmin(abs(vgs - 2.0)))
+    assert nfet_tt.vgs_at_gm_id(ratio[index], 0.5, 0.45, 0.05, 0.0) == pytest.approx(vgs[index], abs=1e-9)
+    assert nfet_tt.at_gm_id("id_w", ratio[index], 0.5, 0.45, 0.05, 0.0) == pytest.approx(
+        nfet_tt.lookup("id", 0.5, 0.45, vgs[index], 0.05, 0.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("gm_id", [0.01, 80.0])
+def test_gm_id_outside_the_curve_refused(nfet_tt, gm_id):
+    with pytest.raises(table.TableError, match="gm/ID = .* outside the table"):
+        nfet_tt.at_gm_id("id_w", gm_id, 0.5, 0.45, 0.05, 0.0)
+
+
+def test_gm_id_form_against_a_direct_operating_point(nfet_tt, tmp_path):
+    """gm/ID of 8 /V from the table, then ngspice at that VGS with 3 fingers of 0.45 um."""
+    vgs = nfet_tt.vgs_at_gm_id(8.0, 0.5, 0.45, 0.05, 0.0, fingers=3)
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 3, round(vgs, 6), 0.05, 0.0)
+    corner = sweep.Corner("tt", "tt", 27.0)
+    values = direct.run_direct(sweep.DEVICES["nfet_g5v0d10v5"], corner, [sample], tmp_path)[0]
+    assert values["gm"] / values["id"] == pytest.approx(8.0, rel=0.02)
+    id_w = nfet_tt.at_gm_id("id_w", 8.0, 0.5, 0.45, 0.05, 0.0, fingers=3)
+    assert values["id"] / sample.width == pytest.approx(id_w, rel=0.02)
+
+
+def test_samples_cover_every_device_and_corner_and_the_named_points():
+    samples = direct.read_samples(FIXTURE / "samples.toml")
+    corners = [corner.name for corner in sweep.corners_of(LIMITS)]
+    assert {(s.device, s.corner) for s in samples} == {(d, c) for d in sweep.DEVICES for c in corners}
+    assert any(math.isclose(s.vsb, 2.4) for s in samples)
+    assert any(math.isclose(s.vgs, 3.465) for s in samples)
+    assert any(math.isclose(s.finger_width, 0.45) for s in samples)
+    assert all(s.fingers > 1 for s in samples)
+
+
+def test_lookups_against_direct_operating_points(tmp_path):
+    """Every sample of samples.toml, each quantity within its tolerance, and ID within 2 % of the drain current."""
+    samples = direct.read_samples(FIXTURE / "samples.toml")
+    results = direct.compare(samples, FIXTURE, tmp_path, os.cpu_count() or 1, LIMITS)
+    terminal = sum(sample.vds <= direct.TERMINAL_MAX_VDS for sample in samples)
+    assert len(results) == len(samples) * len(table.QUANTITIES) + terminal
+    misses = [f"{r.sample.label()} {r.quantity} {100 * r.error:.2f} %" for r in results if not r.passed]
+    assert not misses
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: cgg is ngspice's intrinsic gate capacitance, without the "
+                                       "overlap and junction parts that an AC run sees; see doc/tables.md")
+def test_cgg_is_the_gate_capacitance_of_an_ac_run(nfet_tt, tmp_path):
+    """ngspice AC at 1 MHz on three 0.45 um fingers at VGS = 3 V, VDS = 0.05 V: the gate current's
+    imaginary part over 2 pi f against the table's cgg."""
+    params, files = sweep.model_files("tt")
+    deck = ["* gate capacitance at 1 MHz"] + params
+    deck += [f".include {sweep.pdk_root() / path}" for path in files]
+    deck += [".temp 27", "vg g 0 dc 3.0 ac 1", "vd d 0 0.05", "vb b 0 0",
+             "X1 d g 0 b sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.35 nf=3 ad=0.3861 as=0.3848 pd=4.2 ps=4.18",
+             ".control", "ac lin 1 1meg 1meg", "print -imag(i(vg))/(2*pi*1e6)", "quit 0", ".endc", ".end"]
+    (tmp_path / "ac.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text(build.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    line = next(line for line in result.stdout.splitlines() if "imag" in line and "=" in line)
+    measured = abs(float(line.split("=")[1].split(",")[0]))
+    assert nfet_tt.lookup("cgg", 0.5, 0.45, 3.0, 0.05, 0.0, fingers=3) * 1.35 == pytest.approx(measured, rel=0.05, abs=0)
+
+
+def test_sample_below_the_strong_inversion_region_refused(tmp_path):
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 1.0, 0.05, 0.0)
+    with pytest.raises(table.TableError, match="outside the region"):
+        direct.compare([sample], FIXTURE, tmp_path, 1, LIMITS)
+
+
+def test_comparison_catches_a_factor_of_two():
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
+    assert direct.Result(sample, "id", 2e-4, 1e-4, direct.TOLERANCE["id"], 1e-10).passed is False
+    assert direct.Result(sample, "id", 1e-4, 2e-4, direct.TOLERANCE["id"], 1e-10).passed is False
+    assert direct.Result(sample, "id", 1.019e-4, 1e-4, direct.TOLERANCE["id"], 1e-10).passed is True
+    assert direct.Result(sample, "id", 1.021e-4, 1e-4, direct.TOLERANCE["id"], 1e-10).passed is False
+
+
+def test_worst_picks_the_largest_error_in_either_order():
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
+    small = direct.Result(sample, "gm", 1.001, 1.0, 0.02, 1e-9)
+    large = direct.Result(sample, "gm", 1.01, 1.0, 0.02, 1e-9)
+    assert direct.worst([small, large])["gm"] is large
+    assert direct.worst([large, small])["gm"] is large
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[sample]]\ndevice = \"nokit_fet\"\ncorner = \"tt\"\nlength = 1\nfinger_width = 1\nfingers = 2\n"
+     "vgs = 2\nvds = 1\nvsb = 0\n", "unknown device"),
+    ("[[sample]]\ndevice = \"nfet_g5v0d10v5\"\ncorner = \"tt\"\nlength = 1\n", "KeyError"),
+    ("[[sample]\n", "samples"),
+    ("", "holds no"),
+])
+def test_garbled_samples_refused(tmp_path, text, message):
+    path = tmp_path / "samples.toml"
+    path.write_text(text)
+    with pytest.raises(table.TableError, match=message):
+        direct.read_samples(path)
+
+
+def test_direct_printout_without_a_value_refused():
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
+    with pytest.raises(table.TableError, match="no value of"):
+        direct.parse("@m.xs0.msky130_fd_pr__nfet_g5v0d10v5[id] = 1e-4\n", sweep.DEVICES["nfet_g5v0d10v5"],
+                     [sample])
+
+
+def test_corners_come_from_the_limits_file():
+    corners = sweep.corners_of(LIMITS)
+    assert [(c.name, c.process, c.temp) for c in corners] == [
+        ("tt", "tt", 27), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40), ("sf", "sf", 27), ("fs", "fs", 27)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 3.3\ntemp = 27\n", "unknown process"),
+    ("[[corner]]\nname = \"x\"\nvdd = 3.3\n", "without name, process or temp"),
+    ("[[corner]\n", "configuration"),
+    ("kind = \"analog\"\n", "names no corner"),
+])
+def test_garbled_configuration_refused(tmp_path, text, message):
+    (tmp_path / "signoff").mkdir()
+    path = tmp_path / "signoff" / "x.toml"
+    path.write_text(text)
+    with pytest.raises(table.TableError, match=message):
+        sweep.corners_of(path)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("lengths = [0.45, 0.5]", "below the kit minimum"),
+    ("lengths = [0.5, 0.52]", "not on the 50 nm placement grid"),
+    ("widths = [0.4, 1.0]", "below the kit minimum"),
+    ("vds = [0.1, 0.05]", "rising"),
+    ("vgs = [0, 1, 0.3]", "whole number of steps"),
+    ("colour = 1", "unknown keys"),
+])
+def test_garbled_grid_file_refused(tmp_path, entry, message):
+    path = tmp_path / "grid.toml"
+    path.write_text(f"[[table]]\ndevice = \"nfet_g5v0d10v5\"\ncorner = \"tt\"\n{entry}\n")
+    with pytest.raises(table.TableError, match=message):
+        sweep.grid_file(path)
+
+
+def test_native_device_starts_at_its_own_minimum_length():
+    grid = sweep.default_grid(sweep.DEVICES["nfet_05v0_nvt"])
+    assert grid.lengths[0] == 0.9 and grid.lengths[-1] == 4.0
+    assert sweep.default_grid(sweep.DEVICES["pfet_g5v0d10v5"]).lengths[0] == 0.5
+
+
+def test_default_grid_is_the_specified_one():
+    grid = sweep.default_grid(sweep.DEVICES["nfet_g5v0d10v5"])
+    assert len(grid.vgs_points) == 141 and grid.vgs_points[-1] == 3.5
+    assert grid.vds[:3] == (0.05, 0.1, 0.25) and grid.vds[-1] == 3.5 and len(grid.vds) == 16
+    assert grid.vsb == tuple(0.25 * k for k in range(13))
+    assert {0.45, 1.0, 3.0, 10.0} <= set(grid.widths)
+    assert all(abs(length * 20 - round(length * 20)) < 1e-9 for length in grid.lengths)
+
+
+def _raw(names, blocks):
+    """Bytes of an ngspice binary raw file with one real plot per block."""
+    content = b""
+    for block in blocks:
+        header = ["Title: test", "Date: now", "Plotname: DC transfer characteristic", "Flags: real",
+                  f"No. Variables: {len(names)}", f"No. Points: {len(block)}", "Variables:"]
+        header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+        content += ("\n".join(header) + "\nBinary:\n").encode() + np.asarray(block, dtype="<f8").tobytes()
+    return content
+
+
+def _tiny_run():
+    grid = sweep.Grid(lengths=(0.5, 1.0), widths=(2.0, 3.0), vsb=(0.0, 1.0), vds=(0.1, 1.0), vgs=(0.0, 0.1, 0.05))
+    return build.Run(sweep.DEVICES["nfet_g5v0d10v5"], sweep.Corner("tt", "tt", 27.0), 2.0, grid)
+
+
+def _tiny_blocks(run):
+    names = ["v(v-sweep)"] + [build.vector(run.device, i, q) for i in range(2) for q in table.QUANTITIES]
+    blocks = []
+    for vsb in range(2):
+        for vds in range(2):
+            rows = []
+            for k, vgs in enumerate(run.grid.vgs_points):
+                # value = 1000 vsb + 100 vds + 10 vgs + length index + quantity / 100
+                rows.append([vgs] + [1000 * vsb + 100 * vds + 10 * k + i + q / 100
+                                     for i in range(2) for q in range(len(table.QUANTITIES))])
+            blocks.append(rows)
+    return names, blocks
+
+
+def test_raw_parse_puts_every_value_in_its_place(tmp_path):
+    run = _tiny_run()
+    names, blocks = _tiny_blocks(run)
+    (tmp_path / "sweep.raw").write_bytes(_raw(names, blocks))
+    arrays = build.parse(run, tmp_path / "sweep.raw")
+    # quantity gm (index 1) of length 1 at vsb 1, vds 0 and the third VGS point, per um of 2 um
+    assert arrays["gm"].shape == (2, 2, 2, 3)
+    assert arrays["gm"][1, 1, 0, 2] == pytest.approx((1000 + 20 + 1 + 0.01) / 2.0)
+    # vth is not per width
+    assert arrays["vth"][0, 0, 1, 1] == pytest.approx(100 + 10 + 0.04)
+
+
+def test_truncated_raw_file_refused(tmp_path):
+    run = _tiny_run()
+    names, blocks = _tiny_blocks(run)
+    content = _raw(names, blocks)
+    (tmp_path / "sweep.raw").write_bytes(content[:-100])
+    with pytest.raises(build.RunError, match="truncated"):
+        build.parse(run, tmp_path / "sweep.raw")
+
+
+def test_raw_file_with_a_sweep_short_refused(tmp_path):
+    run = _tiny_run()
+    names, blocks = _tiny_blocks(run)
+    blocks[2] = blocks[2][:2]
+    (tmp_path / "sweep.raw").write_bytes(_raw(names, blocks))
+    with pytest.raises(build.RunError, match="sweep 3 has 2 of 3 VGS points"):
+        build.parse(run, tmp_path / "sweep.raw")
+
+
+def test_raw_file_with_columns_out_of_order_refused(tmp_path):
+    run = _tiny_run()
+    names, blocks = _tiny_blocks(run)
+    names[1], names[2] = names[2], names[1]
+    (tmp_path / "sweep.raw").write_bytes(_raw(names, blocks))
+    with pytest.raises(build.RunError, match="other vectors"):
+        build.parse(run, tmp_path / "sweep.raw")
+
+
+def test_raw_file_missing_refused(tmp_path):
+    with pytest.raises(build.RunError, match="no data file"):
+        build.parse(_tiny_run(), tmp_path / "sweep.raw")
+
+
+def _stand_in_ngspice(folder, script):
+    """A program named ngspice on a PATH of its own, in front of the real one."""
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    return f"{folder}:{os.environ['PATH']}"
+
+
+def test_failed_run_is_reported_with_its_deck_and_no_table_is_written(tmp_path, monkeypatch):
+    path = _stand_in_ngspice(tmp_path / "bin", 'case "$1" in --version) echo "** ngspice-45 : stand-in";; '
+                                                 '*) echo "Error: stand-in failure"; exit 1;; esac\n')
+    monkeypatch.setenv("PATH", path)
+    device = sweep.DEVICES["nfet_g5v0d10v5"]
+    corner = sweep.Corner("tt", "tt", 27.0)
+    grid = sweep.Grid(lengths=(0.5, 0.55), widths=(0.45, 1.0), vsb=(0.0, 0.25), vds=(0.05, 0.1),
+                      vgs=(0.0, 0.05, 0.025))
+    lines = []
+    written, failures, record = build.build([device], [corner], {(device.name, "tt"): grid}, tmp_path / "out",
+                                            1, "test", log=lambda *a, **k: lines.append(a[0]))
+    assert written == [] and len(failures) == 3 and record["failed"] == 3
+    assert all("sweep.sp" in failure and "exited with 1" in failure for failure in failures)
+    assert not list((tmp_path / "out").glob("*.npz"))
+    assert not list((tmp_path / "out").rglob("run.npz"))
+    assert any("not written" in line for line in lines)
+
+
+def test_missing_ngspice_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(table.TableError, match="ngspice is not on the PATH"):
+        build.ngspice_version()
+
+
+def test_missing_pdk_root_is_an_error(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(table.TableError, match="PDK_ROOT is not set"):
+        sweep.model_files("tt")
+
+
+def test_build_resumes_and_matches_the_committed_fixture(tmp_path, monkeypatch):
+    """The fixture's command rebuilds two of its tables alike; a second build finds them up to date."""
+    monkeypatch.chdir(ROOT)
+    out, runs = tmp_path / "tables", tmp_path / "runs"
+    argv = ["tables", "--grid", str(FIXTURE / "grid.toml"), "--device", "pfet_g5v0d10v5", "--corner", "ss_hot",
+            "--corner", "fs", "--out", str(out), "--runs", str(runs), "--jobs", "2"]
+    assert cli.main(argv) == 0
+    for name in ("pfet_g5v0d10v5__ss_hot.npz", "pfet_g5v0d10v5__fs.npz"):
+        built, committed = table.load(out / name), table.load(FIXTURE / name)
+        for key in table.QUANTITIES:
+            np.testing.assert_allclose(built.values(key), committed.values(key), rtol=1e-6, atol=1e-30)
+        np.testing.assert_allclose(built.data["delvto"], committed.data["delvto"], rtol=1e-6, atol=1e-12)
+    # a second build sweeps nothing: a stand-in ngspice that fails every deck is never asked to
+    monkeypatch.setenv("PATH", _stand_in_ngspice(tmp_path / "bin", 'case "$1" in --version) '
+                                                 'echo "** ngspice-45 : stand-in";; *) exit 1;; esac\n'))
+    assert cli.main(argv) == 0
+    assert "up_to_date" in (out / "build.toml").read_text()
+    assert '"pfet_g5v0d10v5__fs.npz"' in (out / "build.toml").read_text().split("up_to_date")[1]
+
+
+def test_lookup_command_prints_a_value_and_refuses_outside(capsys):
+    assert cli.main(["tables", "lookup", "nfet_g5v0d10v5", "tt", "gm", "--l", "0.5", "--w", "0.45",
+                     "--vgs", "3.0", "--vds", "0.05", "--tables", str(FIXTURE)]) == 0
+    assert capsys.readouterr().out.startswith("gm = ")
+    assert cli.main(["tables", "lookup", "nfet_g5v0d10v5", "tt", "gm", "--l", "0.6", "--w", "0.45",
+                     "--vgs", "3.0", "--vds", "0.05", "--tables", str(FIXTURE)]) == 2
+    assert "length = 0.6 um is outside the table" in capsys.readouterr().err
+
+
+def test_plots_are_written(tmp_path, nfet_tt):
+    path = plot.write(nfet_tt, tmp_path / "nfet.png", 0.1, 0.0, 0.45)
+    assert path.stat().st_size > 10000
+    assert plot.chart_lengths(nfet_tt) == [0.5]

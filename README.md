@@ -32,6 +32,18 @@ make sfdr-full   # the full sfdr form (N = 256, M = 127) on the extracted block,
 make crossings   # every bench at every crossing of the operating range that is no corner,
                  # on the extracted block, outside CI; table in build/crossings/table.md
 make slew        # full-scale input ramps that end at a hold edge, at four slews, outside CI
+make tables      # gm/ID tables of the three 5 V devices at every corner, outside CI:
+                 # build/tables/*.npz (about 8 GB) and their charts in build/tables/plots
+make tables-check    # the tables' lookups against direct ngspice operating points
+make tables-fixture  # the small tables in tests/cases/tables that the tests read
+```
+
+A lookup from Python or the command line (W is the finger width, biases are
+VSG, VSD and VBS for the PMOS; doc/tables.md):
+
+```sh
+lodegrid-sizer tables lookup nfet_g5v0d10v5 ss_hot id --l 0.5 --w 2.5 --vgs 3.135 --vds 0.05
+lodegrid-sizer tables lookup nfet_g5v0d10v5 ss_hot id_w --l 0.5 --w 2.5 --gm-id 10 --vds 1.5
 ```
 
 The benches are sfdr, settling, pedestal, noise and stress (benches/, and
@@ -58,12 +70,12 @@ pyproject.toml lists both beside it.
 
 | path | contents |
 |---|---|
-| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/) |
+| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/) |
 | benches/ | ngspice decks of the benches that signoff runs |
 | designs/track_hold/ | design file (devices, nets, wells, roles) and the chosen sizing |
 | cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| tests/cases/ | pytest tests |
+| tests/cases/ | pytest tests, and the fixture tables they read (tests/cases/tables/, built by `make tables-fixture`) |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy |
 | doc/ | design notes, the design review, a picture of the block's layout |
 | build/ | generated GDS, pictures and signoff output (not committed) |
