@@ -12,7 +12,9 @@ hand sizes were also probed on the generated schematic at tt, ss_hot and
 ff_cold, as doc/track_hold.md describes.
 
 The edge-order change was given, at its attempt 17, to one more fresh
-reviewer, whose findings close this file.
+reviewer. The block was then run extracted (findings 27 to 36), and the
+changed design of the gm/ID tables went to another fresh reviewer, whose
+findings close this file (37 to 47).
 
 The plan review comes first, with its findings 1 to 16 in the project's
 terms. For each, the table gives what v1 does about it and the test or run
@@ -949,3 +951,130 @@ worktree of the named commit after ``make venv`` and ``make build``:
        the final crossings run. No miss stands now, so
        lodegrid:study:crossings has left signoff/pending; the search's final
        check, which is to read the same corners, is not built yet.
+
+Findings on the gm/ID tables (37 to 47)
+---------------------------------------
+
+The tables of doc/tables.md were first built on the plan's four finger
+widths and compared with direct operating points. That comparison found
+findings 37 to 39, and the table design changed as they say. The changed
+design was then given, with the requirements of the tables alone, to a fresh
+reviewer, who read the kit's wrappers and corner files and ran about 40
+short ngspice decks of its own (findings 40 to 47). No requirement was eased.
+Figures in the last column come from the tables build on commit f6ccf5f
+(doc/tables.md, Build), from ``make tables-check`` on the same tables, and
+from the tests in tests/cases/test_tables.py, which read the fixture tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - 37
+     - Across a model-bin edge, per-width quantities are not linear in 1/W:
+       a 5 um nfet_g5v0d10v5 finger at tt (L = 0.75 um, VGS = 1.795 V,
+       VSB = 3 V) carries 19 % more current than 1/W between 3 um and
+       10 um gives, and inside the 1 um to 3 um bin of the PMOS the
+       per-width current bends by up to 6 % at ss_hot.
+     - high
+     - Finger widths at every bin edge and at interior points chosen from a
+       scan of every grid width from 0.45 um to 10 um.
+     - The random check of ``make tables-check`` (400 samples, seed 1) and
+       the samples of tests/cases/tables/samples.toml with finger widths
+       between nodes (1.75, 3.5 um).
+   * - 38
+     - The kit's bins do not meet at their edges: the pfet_g5v0d10v5 at
+       ss_hot carries 12.89, 12.32 and 12.84 uA/um at 0.95, 1 and 1.05 um.
+     - high
+     - Every edge and the grid size below it are nodes; a lookup strictly
+       between them is refused.
+     - test_query_across_a_model_bin_edge_refused;
+       test_fixture_grid_brackets_each_sample.
+   * - 39
+     - The kit's corner shift of vth0 follows an instance's total width, so
+       four 0.45 um fingers at fs sit 27 mV lower in vth than one and carry
+       4 % more current per width.
+     - high
+     - Each table holds delvto over length and total width; ``lookup``
+       takes the finger count of an instance. The extracted layout has one
+       device per finger.
+     - test_lookups_against_direct_operating_points (every sample has two
+       to four fingers, ten of them at corners other than tt);
+       test_threshold_shift_of_several_fingers_moves_vgs for both signs.
+   * - 40
+     - The stored capacitances are intrinsic: an AC run sees 2.30 fF on the
+       gate of three 0.45 um fingers where the table gives 1.43 fF, and the
+       junction capacitance lies in capbd and capbs only.
+     - high
+     - The tables keep the operating-point quantities that the issue names,
+       and doc/tables.md says what they leave out. A total gate
+       capacitance is the ranges step's to add.
+     - The listed miss test_cgg_is_the_gate_capacitance_of_an_ac_run. The
+       ranges step is not built yet (lodegrid:ranges).
+   * - 41
+     - The source and drain resistance was not fixed: the kit's default
+       nrd = 0.14/W takes 6 % to 11 % off the triode current against
+       nrd = 0, and the stored gm and gds then belong to the device inside
+       that resistance (6.7 % and 7.9 % above the terminal slopes of ID on
+       the fixture at tt).
+     - high
+     - The tables leave nrd and nrs to the kit, as the extracted netlists do;
+       doc/tables.md gives the difference. The schematic netlists still
+       write nrd = nrs = 0 and were not changed here.
+     - The listed misses test_gm_is_the_slope_of_id and
+       test_gds_is_the_slope_of_id_in_triode.
+   * - 42
+     - Between VDS nodes near the knee, interpolation is off by up to 6 % in
+       ID and gm and 30 % to 107 % in gds, where cascodes and current
+       sources sit.
+     - medium
+     - The check refuses samples there, and doc/tables.md says how far the
+       lookup may be off and what to read instead. The lookup itself
+       answers without a flag.
+     - test_sample_below_the_strong_inversion_region_refused and the region
+       check of ``tables check``.
+   * - 43
+     - For these devices the kit's sf section is fast N and slow P, and the
+       slowest corner at a moderate bias is fs for the NMOS and sf for the
+       PMOS, not ss_hot.
+     - medium
+     - Each table is keyed by the specification's corner, and doc/tables.md,
+       Corners, gives the measured order. The ranges step must take the
+       least or greatest over all five corners.
+     - The corner table of doc/tables.md, from the tables build. The ranges
+       step is not built yet.
+   * - 44
+     - A sign error in the PMOS correction of finding 39 would shift vth by
+       twice the correction, and the wrapper's mult parameter does nothing.
+     - medium
+     - The correction moves VSG and vth the same way for the PMOS; the
+       netlists use nf and repeated instances, never mult.
+     - PMOS samples with several fingers at ss_hot, ff_cold, sf and fs in
+       test_lookups_against_direct_operating_points, which judge vth and ID.
+   * - 45
+     - ngspice's gds leaves out the impact-ionisation current: 8 % at
+       ff_cold, L = 0.5 um, VDS = 3.5 V.
+     - medium
+     - doc/tables.md says so; the drain terminal current is compared with
+       ID only up to VDS = 2.5 V.
+     - The region of ``tables check`` (TERMINAL_MAX_VDS in
+       lodegrid_sizer/tables/direct.py). A random check on an earlier build
+       of the tables, before that limit, found the pfet_g5v0d10v5's drain
+       current up to 16 % above its id above 3 V.
+   * - 46
+     - A relative vth tolerance breaks for the native device, whose vth
+       crosses zero near L = 0.95 um.
+     - low
+     - vth is judged within 3 mV, or 0.3 % above 1 V.
+     - The random check (native samples among the 400).
+   * - 47
+     - The gm/ID search took numerical noise for a peak (31 /V at ss_hot at
+       1e-24 A, above q/kT) and could place a target at the grid's edge.
+     - low
+     - gm/ID is taken only where ID/W is 1 pA/um or more, and a target
+       above the first such point is refused.
+     - test_gm_id_outside_the_curve_refused.

@@ -35,8 +35,10 @@ def _build(args):
     jobs = args.jobs or os.cpu_count() or 1
     written, failures, record = build.build(devices, corners, grids, args.out, jobs,
                                             build.command_line(args.argv), args.runs)
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "build.toml").write_text(build.record_text(record))
+    # a build that swept nothing keeps the record of the one that did
+    if record["runs"]:
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        (Path(args.out) / "build.toml").write_text(build.record_text(record))
     print(f"{len(written)} tables in {args.out}, {record['wall_s']:.0f} s wall, "
           f"{record['cpu_s']:.0f} CPU-s on {jobs} workers")
     if failures:

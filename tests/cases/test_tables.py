@@ -207,6 +207,17 @@ def test_gm_id_form_returns_to_its_own_curve(nfet_tt):
         nfet_tt.lookup("id", 0.5, 0.45, vgs[index], 0.05, 0.0), rel=1e-9)
 
 
+def test_gm_id_form_takes_the_falling_side_of_the_peak():
+    # gm/ID 5, 20, 10 and 2 /V over VGS 0 to 3 V: 15 /V lies on both sides of the peak
+    entry = synthetic(lambda l, w, vsb, vds, vgs: 1e-6 + 0 * vgs)
+    entry.data = dict(entry.data)
+    shape = entry.data["gm"].shape
+    entry.data["gm"] = np.broadcast_to(np.array([5e-6, 20e-6, 10e-6, 2e-6]), shape).copy()
+    assert entry.vgs_at_gm_id(15.0, 1.0, 1.0, 1.0, 0.0) == pytest.approx(1.5)
+    entry.data["gm"] = np.broadcast_to(np.array([2e-6, 10e-6, 20e-6, 5e-6]), shape).copy()
+    assert entry.vgs_at_gm_id(15.0, 1.0, 1.0, 1.0, 0.0) == pytest.approx(2 + 5 / 15)
+
+
 @pytest.mark.parametrize("gm_id", [0.01, 80.0])
 def test_gm_id_outside_the_curve_refused(nfet_tt, gm_id):
     with pytest.raises(table.TableError, match="gm/ID = .* outside the table"):
@@ -270,12 +281,33 @@ def test_sample_below_the_strong_inversion_region_refused(tmp_path):
         direct.compare([sample], FIXTURE, tmp_path, 1, LIMITS)
 
 
+@pytest.mark.parametrize("vgs, vds, inside", [
+    (1.21, 0.05, True), (1.19, 0.05, False),        # overdrive just past 0.2 V, either side
+    (2.0, 0.099, True), (2.0, 0.101, False),        # triode limit, off the nodes
+    (2.0, 0.25, True), (2.0, 0.26, False),          # on a node, then just off it
+    (2.0, 2.01, True), (2.0, 1.99, False),          # 1 V beyond VGS - vth, either side
+])
+def test_region_of_the_tolerances_has_sharp_edges(vgs, vds, inside):
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, vgs, vds, 0.0)
+    nodes = sweep.default_grid(sweep.DEVICES["nfet_g5v0d10v5"]).vds
+    assert direct.in_region(sample, 1.0, nodes) is inside
+
+
 def test_comparison_catches_a_factor_of_two():
     sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
     assert direct.Result(sample, "id", 2e-4, 1e-4, direct.TOLERANCE["id"], 1e-10).passed is False
     assert direct.Result(sample, "id", 1e-4, 2e-4, direct.TOLERANCE["id"], 1e-10).passed is False
     assert direct.Result(sample, "id", 1.019e-4, 1e-4, direct.TOLERANCE["id"], 1e-10).passed is True
     assert direct.Result(sample, "id", 1.021e-4, 1e-4, direct.TOLERANCE["id"], 1e-10).passed is False
+
+
+def test_vth_is_judged_within_3_mv_below_1_v():
+    sample = direct.Sample("nfet_05v0_nvt", "tt", 0.9, 0.45, 2, 1.0, 0.05, 0.0)
+    scale, share = direct.FLOOR["vth"]
+    judge = lambda table_vth, direct_vth: direct.Result(sample, "vth", table_vth, direct_vth,
+                                                         direct.TOLERANCE["vth"], share).passed
+    assert judge(0.0129, 0.010) and not judge(0.0131, 0.010)
+    assert judge(1.5044, 1.5) and not judge(1.5046, 1.5)
 
 
 def test_worst_picks_the_largest_error_in_either_order():
@@ -470,7 +502,7 @@ def test_missing_pdk_root_is_an_error(monkeypatch):
         sweep.model_files("tt")
 
 
-def test_build_resumes_and_matches_the_committed_fixture(tmp_path, monkeypatch):
+def test_build_resumes_and_matches_the_committed_fixture(tmp_path, monkeypatch, capsys):
     """The fixture's command rebuilds two of its tables alike; a second build finds them up to date."""
     monkeypatch.chdir(ROOT)
     out, runs = tmp_path / "tables", tmp_path / "runs"
@@ -485,9 +517,10 @@ def test_build_resumes_and_matches_the_committed_fixture(tmp_path, monkeypatch):
     # a second build sweeps nothing: a stand-in ngspice that fails every deck is never asked to
     monkeypatch.setenv("PATH", _stand_in_ngspice(tmp_path / "bin", 'case "$1" in --version) '
                                                  'echo "** ngspice-45 : stand-in";; *) exit 1;; esac\n'))
+    record = (out / "build.toml").read_text()
     assert cli.main(argv) == 0
-    assert "up_to_date" in (out / "build.toml").read_text()
-    assert '"pfet_g5v0d10v5__fs.npz"' in (out / "build.toml").read_text().split("up_to_date")[1]
+    assert "up to date" in capsys.readouterr().out
+    assert (out / "build.toml").read_text() == record
 
 
 def test_lookup_command_prints_a_value_and_refuses_outside(capsys):
