@@ -4,8 +4,8 @@ A run is one device, corner and finger width: one deck with an instance per
 length, all on the same four nodes, whose control script sweeps VGS at every
 VDS and VSB and appends the operating-point quantities of every instance to one
 raw file. One more run of each table reads the kit's threshold shift of every
-length at every total width. Runs go to a pool of workers that share the cores, one ngspice thread
-each, and every run has its own folder. A finished run keeps its parsed data
+length at every total width. Runs go to a pool of workers that share the cores,
+one ngspice thread each, and every run has its own folder. A finished run keeps its parsed data
 beside its deck, so an interrupted build starts again where it stopped, and a
 table is written only when every run of it has succeeded.
 """
@@ -67,12 +67,7 @@ def _number(value):
 
 
 def _models(run):
-    params, files = sweep.model_files(run.corner.process)
-    root = sweep.pdk_root()
-    lines = ["* kit models, process section " + run.corner.process]
-    lines += params
-    lines += [f".include {root / path}" for path in files]
-    return lines + [f".temp {run.corner.temp:g}", ""]
+    return ["* kit models, process section " + run.corner.process] + sweep.model_lines(run.corner)
 
 
 def shift_instance(device, length_index, width_index):

@@ -111,12 +111,8 @@ def _instance(device, index):
 
 
 def deck(device, corner, samples):
-    params, files = sweep.model_files(corner.process)
-    root = sweep.pdk_root()
     sign = device.sign
-    lines = [f"* direct operating points: {device.name} at {corner.name}", ""]
-    lines += params + [f".include {root / path}" for path in files]
-    lines += [f".temp {corner.temp:g}", ""]
+    lines = [f"* direct operating points: {device.name} at {corner.name}", ""] + sweep.model_lines(corner)
     for index, sample in enumerate(samples):
         ad, as_, pd, ps = geometry.mos_diffusion(sample.finger_width, sample.fingers)
         lines += [f"vg{index} g{index} 0 {sign * sample.vgs:.6g}",
@@ -280,7 +276,7 @@ def random_samples(tables_folder, corners, count, seed):
 
 
 def _on_pitch(value):
-    return round(value / 0.05) * 0.05
+    return round(value / sweep.PITCH) * sweep.PITCH
 
 
 def worst(results):

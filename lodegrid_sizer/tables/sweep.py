@@ -6,6 +6,7 @@ from pathlib import Path
 import re
 import tomllib
 
+from .. import crossings, grid as placement
 from .table import TableError
 
 PDK = "sky130A"
@@ -39,7 +40,7 @@ DEVICES = {
 }
 TABLE_WIDTHS = (0.45, 10.0)
 MAX_LENGTH = 4.0
-PITCH = 0.05
+PITCH = placement.PITCH_NM / 1000
 
 
 def _steps(start, stop, step):
@@ -128,9 +129,10 @@ def model_bins(device):
 
 
 def _on_pitch(value, what):
-    counts = value * 1000 / 50
-    if abs(counts - round(counts)) > 1e-6:
-        raise TableError(f"{what} = {value:g} um is not on the 50 nm placement grid")
+    try:
+        placement.to_count(value)
+    except placement.SizeError as error:
+        raise TableError(f"{what}: {error}") from None
 
 
 def check_grid(device, grid):
@@ -194,26 +196,21 @@ class Corner:
 def corners_of(config):
     """Every [[corner]] of a signoff configuration or limits file and the files it includes."""
     config = Path(config)
-    found, seen = [], set()
-    path = config
-    while path is not None:
-        if path.resolve() in seen:
-            raise TableError(f"{path} includes itself")
-        seen.add(path.resolve())
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"configuration {path}: {error}") from None
+    # includes are relative to the project's root, the folder above signoff/
+    try:
+        tables = crossings.load(config.resolve(), config.resolve().parent.parent)
+    except crossings.CrossingError as error:
+        raise TableError(f"configuration {config}: {error}") from None
+    found = []
+    for data in tables:
         for entry in data.get("corner", []):
             try:
                 corner = Corner(entry["name"], entry["process"], float(entry["temp"]))
             except (KeyError, TypeError, ValueError) as error:
-                raise TableError(f"{path}: a corner without name, process or temp ({error})") from None
-            if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
-                raise TableError(f"{path}: corner {corner.name} has unknown process {corner.process!r}")
+                raise TableError(f"{config}: a corner without name, process or temp ({error})") from None
+            if corner.process not in crossings.PROCESSES:
+                raise TableError(f"{config}: corner {corner.name} has unknown process {corner.process!r}")
             found.append(corner)
-        include = data.get("include")
-        path = None if include is None else _project_path(config, include)
     names = [corner.name for corner in found]
     if len(set(names)) != len(names):
         raise TableError(f"{config}: a corner name appears twice")
@@ -222,10 +219,11 @@ def corners_of(config):
     return found
 
 
-def _project_path(config, include):
-    # includes are relative to the project's root, the folder above signoff/
-    root = config.resolve().parent.parent
-    return root / include
+def model_lines(corner):
+    """The .param and .include lines of the kit's models at a corner, and its temperature."""
+    params, files = model_files(corner.process)
+    root = pdk_root()
+    return params + [f".include {root / path}" for path in files] + [f".temp {corner.temp:g}", ""]
 
 
 def pdk_root():

@@ -68,8 +68,7 @@ def save(path, meta, grids, data):
     partial = path.with_name(path.name + ".partial")
     with open(partial, "wb") as stream:
         np.savez(stream, header=np.array(json.dumps(header, sort_keys=True)),
-                            **{axis: np.asarray(grids[axis], dtype=np.float64) for axis in AXES},
-                            **arrays)
+                 **{axis: np.asarray(grids[axis], dtype=np.float64) for axis in AXES}, **arrays)
     partial.replace(path)
     return path
 
@@ -86,8 +85,7 @@ def load(path, device=None, corner=None, verify=True):
     try:
         with np.load(path, allow_pickle=False) as archive:
             files = set(archive.files)
-            contents = {key: archive[key] for key in files
-                        if key not in QUANTITIES and key in AXES + ("header", "total_width", "delvto")}
+            contents = {key: archive[key] for key in files if key in AXES + ("header", "total_width", "delvto")}
     except (zipfile.BadZipFile, EOFError, OSError, ValueError) as error:
         raise TableError(f"{path}: not a readable table file ({error}); it may be truncated") from None
     if "header" not in contents:

@@ -260,10 +260,8 @@ def test_lookups_against_direct_operating_points(tmp_path):
 def test_cgg_is_the_gate_capacitance_of_an_ac_run(nfet_tt, tmp_path):
     """ngspice AC at 1 MHz on three 0.45 um fingers at VGS = 3 V, VDS = 0.05 V: the gate current's
     imaginary part over 2 pi f against the table's cgg."""
-    params, files = sweep.model_files("tt")
-    deck = ["* gate capacitance at 1 MHz"] + params
-    deck += [f".include {sweep.pdk_root() / path}" for path in files]
-    deck += [".temp 27", "vg g 0 dc 3.0 ac 1", "vd d 0 0.05", "vb b 0 0",
+    deck = ["* gate capacitance at 1 MHz"] + sweep.model_lines(sweep.Corner("tt", "tt", 27.0))
+    deck += ["vg g 0 dc 3.0 ac 1", "vd d 0 0.05", "vb b 0 0",
              "X1 d g 0 b sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.35 nf=3 ad=0.3861 as=0.3848 pd=4.2 ps=4.18",
              ".control", "ac lin 1 1meg 1meg", "print -imag(i(vg))/(2*pi*1e6)", "quit 0", ".endc", ".end"]
     (tmp_path / "ac.sp").write_text("\n".join(deck) + "\n")
