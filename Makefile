@@ -7,7 +7,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
 .PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings slew tables tables-check \
-	tables-fixture clean
+	tables-fixture ranges clean
 
 venv: $(VENV)/installed
 
@@ -81,6 +81,11 @@ tables-check: tables
 tables-fixture: venv
 	$(RUN) -m lodegrid_sizer.cli tables --grid tests/cases/tables/grid.toml --out tests/cases/tables \
 	  --runs build/tables/fixture-runs --jobs $(JOBS)
+
+# feasible ranges of the design's genes from the built tables (make tables first), outside CI:
+# build/track_hold/ranges.toml, and its chart with the hand sizing in build/track_hold/ranges.png
+ranges: venv
+	$(RUN) -m lodegrid_sizer.cli ranges $(DESIGN) --plot build/track_hold/ranges.png
 
 clean:
 	rm -rf build

@@ -34,6 +34,40 @@ def _genes(args):
         print(f"{name:12s} {device.kind:16s} {values:24s} {device.role}")
 
 
+def _ranges(args):
+    import datetime
+    from . import ranges
+    root = Path(args.root)
+    setup = ranges.load_setup(args.design, args.tables, args.config, root, args.sizing)
+    result = ranges.derive(setup)
+    out = Path(args.out or f"build/{setup.design.block}/ranges.toml")
+    header = {"design": args.design, "sizing": args.sizing or str(Path(args.design) / "sizing.toml"),
+              "tables": args.tables, "configuration": args.config,
+              "command": "lodegrid-sizer " + " ".join(args.argv),
+              "created": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    print(f"wrote {ranges.write(out, setup, result, header)} ({len(setup.points)} points, "
+          f"{result.passes} passes)")
+
+    against = [("sizing", setup.genes)]
+    for path in args.against or []:
+        against.append((Path(path).stem, ranges.read_genes(path)))
+    print()
+    print(ranges.table_text(setup, result, against))
+    print()
+    print(ranges.reduction_text(setup, result))
+    for (rule, name, gene, side), end in sorted(result.advice.items()):
+        print(f"advisory {rule} would set the {side} end of {name}.{gene} to "
+              f"{grid.to_um(end.count):g} um at {end.point}: {end.figure}")
+    for rule, text in sorted(result.notes.items()):
+        print(f"{rule}: {text}")
+    print()
+    print("the rules at the sizing:")
+    print(ranges.misses_text(setup, ranges.check(setup)))
+    if args.plot:
+        print(f"wrote {ranges.plot(args.plot, setup, result, against)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lodegrid-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,17 +95,32 @@ def main(argv=None):
     sub.add_argument("--sizing")
     sub.set_defaults(run=_genes)
 
+    sub = commands.add_parser("ranges", help="feasible ranges of a design's genes from the gm/ID tables")
+    sub.add_argument("design", nargs="?", default="designs/track_hold")
+    sub.add_argument("--sizing", help="sizing of the genes that are not searched, and checked against "
+                                      "every rule (default: DESIGN/sizing.toml)")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--config", default="signoff/track_hold.toml")
+    sub.add_argument("--root", default=".", help="the project's root, where the configuration's paths start")
+    sub.add_argument("--out", help="ranges file (default: build/BLOCK/ranges.toml)")
+    sub.add_argument("--against", action="append", help="another sizing file to place in the ranges; "
+                                                        "its devices may be a subset (repeatable)")
+    sub.add_argument("--plot", help="PNG of the ranges with the sizings")
+    sub.set_defaults(run=_ranges)
+
     from . import crossings
     crossings.add_arguments(commands)
     from .tables import cli as tables_cli
     from .tables import table
+    from . import kit, ranges
     tables_cli.add_arguments(commands)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         status = args.run(args)
-    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError, table.TableError) as error:
+    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError, table.TableError,
+            ranges.RangeError, kit.KitError) as error:
         print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
         return 2
     return status or 0

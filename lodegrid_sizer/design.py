@@ -51,6 +51,8 @@ class Design:
     sensitive: list = field(default_factory=list)
     shielded: list = field(default_factory=list)
     apart: list = field(default_factory=list)
+    # the ranges step's roles and figures, read by lodegrid_sizer.ranges
+    ranges: dict = field(default_factory=dict)
 
     def cell_devices(self, cell):
         return [d for d in self.devices.values() if d.cell == cell]
@@ -154,6 +156,7 @@ def load_design(directory):
     design.sensitive = sensitive
     design.shielded = shielded_pairs(layout.get("shielded", []), nets, sensitive, path)
     design.apart = apart_pairs(layout.get("apart", []), nets, path)
+    design.ranges = data.get("ranges", {})
     return design
 
 

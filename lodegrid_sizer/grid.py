@@ -2,11 +2,14 @@
 
 Every width, length and MIM side is an integer count of the one 50 nm placement grid,
 and decoding only multiplies by the pitch. A size that no model bin of the kit covers
-is refused, and bounds are rounded inward to the grid and to the bins.
+is refused, and bounds are rounded inward to the grid and to the bins. The bins are
+read from the kit's model cards.
 """
 
 from dataclasses import dataclass
 import math
+
+from . import kit
 
 PITCH_NM = 50
 KIT = "sky130"
@@ -18,54 +21,57 @@ class SizeError(ValueError):
 
 @dataclass(frozen=True)
 class ModelBins:
-    """Sizes the kit models, in um per finger.
+    """The kit's model bins of a device, in um per finger.
 
-    A continuous device covers min..max in both axes. A device with discrete
-    models (the native NMOS) has only the listed lengths and widths, within
-    the kit's 5 nm tolerance.
+    Each bin is (lmin, lmax, wmin, wmax). A size at an edge takes the upper bin, so a
+    bin holds lmin <= L < lmax and wmin <= W < wmax, and the largest edges are outside.
     """
 
-    min_l: float
-    max_l: float
-    min_w: float
-    max_w: float
-    lengths: tuple = ()
-    widths: tuple = ()
+    bins: tuple
+
+    @property
+    def min_l(self):
+        return min(b[0] for b in self.bins)
+
+    @property
+    def max_l(self):
+        return max(b[1] for b in self.bins)
+
+    @property
+    def min_w(self):
+        return min(b[2] for b in self.bins)
+
+    @property
+    def max_w(self):
+        return max(b[3] for b in self.bins)
+
+    @property
+    def length_edges(self):
+        return tuple(sorted({edge for b in self.bins for edge in b[:2]}))
+
+    @property
+    def width_edges(self):
+        return tuple(sorted({edge for b in self.bins for edge in b[2:]}))
+
+    def covers(self, length_um, finger_width_um):
+        eps = 1e-9
+        return any(lmin - eps <= length_um < lmax - eps and wmin - eps <= finger_width_um < wmax - eps
+                   for lmin, lmax, wmin, wmax in self.bins)
 
 
-# From the kit's model cards (sky130_fd_pr, *.pm3.spice and corner files)
-MODEL_BINS = {
-    "nfet_g5v0d10v5": ModelBins(min_l=0.5, max_l=100.0, min_w=0.42, max_w=100.0),
-    "pfet_g5v0d10v5": ModelBins(min_l=0.5, max_l=100.0, min_w=0.42, max_w=100.0),
-    "nfet_05v0_nvt": ModelBins(min_l=0.9, max_l=25.0, min_w=0.42, max_w=10.0,
-                               lengths=(0.9, 1.0, 2.0, 4.0, 8.0, 25.0),
-                               widths=(0.42, 0.7, 1.0, 10.0)),
-}
-
-# Bin edges inside which a finite-difference stencil must stay
-LENGTH_EDGES = {
-    "nfet_g5v0d10v5": (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0, 20.0, 100.0),
-    "pfet_g5v0d10v5": (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0, 20.0, 100.0),
-}
-WIDTH_EDGES = {
-    "nfet_g5v0d10v5": (0.42, 0.7, 0.75, 1.0, 1.5, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 100.0),
-    "pfet_g5v0d10v5": (0.42, 0.7, 0.75, 1.0, 1.5, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 100.0),
-}
-
-DISCRETE_TOLERANCE_UM = 0.005
+MOS_DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
 
 # cap_mim_m3_1 side, within the bounds of the kit's Magic device parameters
 MIM_MIN_SIDE_UM = 2.0
 MIM_MAX_SIDE_UM = 30.0
 
-MOS_DEVICES = tuple(MODEL_BINS)
 MIM_DEVICES = ("cap_mim_m3_1",)
 
 
-def check_kit(kit):
-    if kit != KIT:
-        raise SizeError(f"kit {kit!r} is not supported; lodegrid-sizer knows only {KIT!r}")
-    return kit
+def check_kit(name):
+    if name != KIT:
+        raise SizeError(f"kit {name!r} is not supported; lodegrid-sizer knows only {KIT!r}")
+    return name
 
 
 def to_um(count):
@@ -84,35 +90,27 @@ def to_count(um):
     return int(nearest)
 
 
-def _bins(device):
+def model_bins(device):
+    """The kit's model bins of device, read from its model cards."""
+    if device not in MOS_DEVICES:
+        raise SizeError(f"no model bins for device {device!r}")
     try:
-        return MODEL_BINS[device]
-    except KeyError:
-        raise SizeError(f"no model bins for device {device!r}") from None
-
-
-def _on_discrete(value, allowed):
-    return any(abs(value - a) <= DISCRETE_TOLERANCE_UM for a in allowed)
+        return ModelBins(kit.model_bins(device))
+    except kit.KitError as error:
+        raise SizeError(f"{device}: {error}") from None
 
 
 def check_mos(device, finger_width_um, length_um, fingers):
-    """Refuse a transistor size that no model bin covers."""
-    bins = _bins(device)
+    """Refuse a transistor size that no model bin of the kit covers."""
+    bins = model_bins(device)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizeError(f"{device}: finger count must be a positive integer, not {fingers!r}")
-    eps = 1e-9
-    if not bins.min_l - eps <= length_um <= bins.max_l + eps:
+    if not bins.covers(length_um, bins.min_w):
         raise SizeError(f"{device}: L = {length_um:g} um is outside the model bins "
-                        f"({bins.min_l:g} to {bins.max_l:g} um)")
-    if not bins.min_w - eps <= finger_width_um <= bins.max_w + eps:
+                        f"({bins.min_l:g} um up to {bins.max_l:g} um)")
+    if not bins.covers(length_um, finger_width_um):
         raise SizeError(f"{device}: finger W = {finger_width_um:g} um is outside the model bins "
-                        f"({bins.min_w:g} to {bins.max_w:g} um)")
-    if bins.lengths and not _on_discrete(length_um, bins.lengths):
-        raise SizeError(f"{device}: L = {length_um:g} um has no model; the kit models only "
-                        f"L in {list(bins.lengths)} um")
-    if bins.widths and not _on_discrete(finger_width_um, bins.widths):
-        raise SizeError(f"{device}: finger W = {finger_width_um:g} um has no model; the kit "
-                        f"models only W in {list(bins.widths)} um")
+                        f"({bins.min_w:g} um up to {bins.max_w:g} um)")
 
 
 def check_mim(side_um, name="cap_mim_m3_1"):
@@ -125,26 +123,21 @@ def round_inward(low_um, high_um, device=None, axis=None):
     """Round a bound pair inward to the grid, and to the model bins of device.
 
     Returns (low, high) in grid counts. axis is "length" or "width" when a
-    device is given. An empty range raises SizeError.
+    device is given. The largest bin edge is outside the bins, so an upper
+    bound at it becomes the grid count below. An empty range raises SizeError.
     """
     low = math.ceil(low_um * 1000.0 / PITCH_NM - 1e-9)
     high = math.floor(high_um * 1000.0 / PITCH_NM + 1e-9)
     if device is not None:
-        bins = _bins(device)
+        bins = model_bins(device)
         if axis == "length":
-            lo_bin, hi_bin, allowed = bins.min_l, bins.max_l, bins.lengths
+            lo_bin, hi_bin = bins.min_l, bins.max_l
         elif axis == "width":
-            lo_bin, hi_bin, allowed = bins.min_w, bins.max_w, bins.widths
+            lo_bin, hi_bin = bins.min_w, bins.max_w
         else:
             raise SizeError(f"axis must be 'length' or 'width', not {axis!r}")
         low = max(low, math.ceil(lo_bin * 1000.0 / PITCH_NM - 1e-9))
-        high = min(high, math.floor(hi_bin * 1000.0 / PITCH_NM + 1e-9))
-        if allowed:
-            on_grid = [c for c in range(low, high + 1) if _on_discrete(to_um(c), allowed)]
-            if not on_grid:
-                raise SizeError(f"{device}: no modelled {axis} on the grid between "
-                                f"{low_um:g} and {high_um:g} um")
-            low, high = on_grid[0], on_grid[-1]
+        high = min(high, math.ceil(hi_bin * 1000.0 / PITCH_NM - 1e-9) - 1)
     if low > high:
         raise SizeError(f"empty range: {low_um:g} to {high_um:g} um holds no grid point"
                         + (f" inside the model bins of {device}" if device else ""))

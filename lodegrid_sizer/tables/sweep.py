@@ -1,16 +1,15 @@
 """Devices, corners, sweep grids and kit models of the gm/ID tables."""
 
 from dataclasses import dataclass, replace
-import os
 from pathlib import Path
 import re
 import tomllib
 
-from .. import crossings, grid as placement
+from .. import crossings, grid as placement, kit
 from .table import TableError
 
-PDK = "sky130A"
-KIT_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+PDK = kit.PDK
+KIT_LIBRARY = kit.LIBRARY
 
 
 @dataclass(frozen=True)
@@ -94,38 +93,13 @@ def default_grid(device):
     return Grid(lengths=lengths, widths=widths)
 
 
-_BIN = re.compile(r"^\.model\s+(\S+)\.\d+\s+[np]mos\b", re.IGNORECASE)
-_LIMIT = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)")
-_bins_cache = {}
-
-
 def model_bins(device):
     """The length and width edges (um) of the kit's model bins of device, from its model cards."""
-    if device.name in _bins_cache:
-        return _bins_cache[device.name]
-    path = pdk_root() / PDK / "libs.tech/combined/continuous/models_fet.spice"
-    text = path.read_text()
-    wrapper = re.search(rf"^\.subckt\s+{device.model}\s.*?^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)",
-                        text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not wrapper:
-        raise TableError(f"{path}: no wrapper of {device.model}")
-    model = wrapper.group(1).lower()
-    lengths, widths, current, limits = set(), set(), None, {}
-    for line in text.splitlines():
-        match = _BIN.match(line)
-        if match:
-            current, limits = match.group(1).lower(), {}
-            continue
-        if current == model:
-            limits.update((key.lower(), float(value) * 1e6) for key, value in _LIMIT.findall(line))
-            if len(limits) == 4:
-                lengths |= {round(limits["lmin"], 6), round(limits["lmax"], 6)}
-                widths |= {round(limits["wmin"], 6), round(limits["wmax"], 6)}
-                current = None
-    if not lengths:
-        raise TableError(f"{path}: no model bins of {model}")
-    _bins_cache[device.name] = (tuple(sorted(lengths)), tuple(sorted(widths)))
-    return _bins_cache[device.name]
+    try:
+        bins = placement.model_bins(device.name)
+    except placement.SizeError as error:
+        raise TableError(str(error)) from None
+    return bins.length_edges, bins.width_edges
 
 
 def _on_pitch(value, what):
@@ -227,12 +201,10 @@ def model_lines(corner):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TableError("PDK_ROOT is not set")
-    if not (Path(root) / PDK / KIT_LIBRARY).is_file():
-        raise TableError(f"no kit model library {PDK}/{KIT_LIBRARY} under PDK_ROOT={root}")
-    return Path(root)
+    try:
+        return kit.pdk_root()
+    except kit.KitError as error:
+        raise TableError(str(error)) from None
 
 
 _INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE)

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 import shutil
 import subprocess
@@ -29,6 +30,11 @@ def test_patch_applies_to_clean_copy(root, tmp_path):
     assert "sizing.toml" not in result.stdout
 
 
+def bare_environment(copy):
+    """Only the copy's sources and the kit, whose model bins the decode reads."""
+    return {"PYTHONPATH": str(copy), "PDK_ROOT": os.environ["PDK_ROOT"]}
+
+
 def test_patch_quarters_boost_cap_in_decode(root, tmp_path):
     copy = clean_copy(root, tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(root / PATCH)], cwd=copy, check=True,
@@ -37,7 +43,7 @@ def test_patch_quarters_boost_cap_in_decode(root, tmp_path):
               "d, g, s = design.load('designs/track_hold')\n"
               "print(s['cboost'].area, s['chold'].area)\n")
     out = subprocess.run([sys.executable, "-c", script], cwd=copy, check=True, capture_output=True,
-                         text=True, env={"PYTHONPATH": str(copy)}).stdout.split()
+                         text=True, env=bare_environment(copy)).stdout.split()
     from lodegrid_sizer import design
     _, _, sizes = design.load(root / "designs" / "track_hold")
     assert float(out[0]) == pytest.approx(sizes["cboost"].area / 4)
@@ -52,7 +58,7 @@ def test_patch_reaches_the_layout_of_the_block(root, tmp_path):
                    capture_output=True)
     subprocess.run([sys.executable, "-m", "lodegrid_sizer.cli", "layout", "designs/track_hold",
                     "--out", "gds", "--cell", "track_hold"], cwd=copy, check=True, capture_output=True,
-                   env={"PYTHONPATH": str(copy)})
+                   env=bare_environment(copy))
     layout = klayout.db.Layout()
     layout.read(str(copy / "gds" / "track_hold.gds"))
     capm = klayout.db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(89, 44))).merged()

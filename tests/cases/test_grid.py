@@ -31,12 +31,23 @@ def test_model_bin_edges_5v():
 
 
 def test_model_bins_native():
+    # the kit's combined models bin the native device continuously from 0.9 um up to 25.25 um
     grid.check_mos("nfet_05v0_nvt", 1.0, 0.9, 1)
+    grid.check_mos("nfet_05v0_nvt", 1.0, 1.5, 1)
+    grid.check_mos("nfet_05v0_nvt", 1.0, 25.2, 1)
     with pytest.raises(grid.SizeError, match="outside"):
         grid.check_mos("nfet_05v0_nvt", 1.0, 0.85, 1)
-    # inside the range but between the discrete models
-    with pytest.raises(grid.SizeError, match="has no model"):
-        grid.check_mos("nfet_05v0_nvt", 1.0, 1.5, 1)
+    with pytest.raises(grid.SizeError, match="outside"):
+        grid.check_mos("nfet_05v0_nvt", 1.0, 25.25, 1)
+
+
+def test_largest_bin_edge_is_outside():
+    # the last 5 V bin ends at L = 20.2 um, which no bin holds
+    grid.check_mos("nfet_g5v0d10v5", 1.0, 20.15, 1)
+    with pytest.raises(grid.SizeError, match="L = 20.2 um is outside"):
+        grid.check_mos("nfet_g5v0d10v5", 1.0, 20.2, 1)
+    assert grid.round_inward(0.5, 30.0, "nfet_g5v0d10v5", "length") == (10, 403)
+    assert grid.round_inward(0.5, 20.2, "pfet_g5v0d10v5", "length") == (10, 403)
 
 
 @pytest.mark.parametrize("fingers", [0, -1, 1.0])
@@ -72,9 +83,9 @@ def test_round_inward_length_floor():
     assert (low, high) == (10, 80)
 
 
-def test_round_inward_native_discrete():
+def test_round_inward_native_floor():
     low, high = grid.round_inward(0.5, 3.0, "nfet_05v0_nvt", "length")
-    assert (grid.to_um(low), grid.to_um(high)) == (pytest.approx(0.9), pytest.approx(2.0))
+    assert (grid.to_um(low), grid.to_um(high)) == (pytest.approx(0.9), pytest.approx(3.0))
 
 
 def test_empty_range_refused():

@@ -36,7 +36,14 @@ make tables      # gm/ID tables of the three 5 V devices at every corner, outsid
                  # build/tables/*.npz (about 8 GB) and their charts in build/tables/plots
 make tables-check    # the tables' lookups against direct ngspice operating points
 make tables-fixture  # the small tables in tests/cases/tables that the tests read
+make ranges      # feasible ranges of the genes from the built tables, outside CI:
+                 # build/track_hold/ranges.toml and the chart build/track_hold/ranges.png
 ```
+
+Of the sizer's steps (doc/ranges.md and the plan), the gm/ID tables and the
+feasible ranges are built. The evaluation of a candidate through `signoff sim`,
+the search and the sensitivity ranking are not built yet, so the committed
+sizing is still the hand sizing.
 
 A lookup from Python or the command line (W is the finger width, biases are
 VSG, VSD and VBS for the PMOS; doc/tables.md):
@@ -70,9 +77,9 @@ pyproject.toml lists both beside it.
 
 | path | contents |
 |---|---|
-| lodegrid_sizer/ | the package: grid and genes, design files, netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/) |
+| lodegrid_sizer/ | the package: grid and genes, the kit's model bins and MIM coefficients, design files, netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/), feasible ranges (ranges.py) |
 | benches/ | ngspice decks of the benches that signoff runs |
-| designs/track_hold/ | design file (devices, nets, wells, roles) and the chosen sizing |
+| designs/track_hold/ | design file (devices, nets, wells, the roles and figures of the ranges step) and the chosen sizing |
 | cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/cases/ | pytest tests, and the fixture tables they read (tests/cases/tables/, built by `make tables-fixture`) |

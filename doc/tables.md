@@ -221,10 +221,9 @@ bias the slowest NMOS is at fs (43.6 uA/um against 45.0 at ss_hot) and the
 slowest PMOS at sf (12.6 against 16.9). For a switch at 3.135 V and 50 mV,
 ss_hot is the slowest corner of all three devices. So the ranges step must
 take the least or greatest figure over all five corners, not the one of a
-corner picked by its name. Note also that lodegrid_sizer/grid.py still lists
-other bin edges (0.7, 1.5 and 10 um) and discrete sizes for the native
-device, which the combined models do not have; the ranges step is to read
-the edges from the kit, as the tables do.
+corner picked by its name. The ranges step does so (doc/ranges.md), and the
+model bins of lodegrid_sizer/grid.py, which refuse a size outside them, are
+read from the same model cards as the tables' edges.
 
 ## Build
 
