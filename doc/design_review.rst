@@ -13,8 +13,9 @@ ff_cold, as doc/track_hold.md describes.
 
 The edge-order change was given, at its attempt 17, to one more fresh
 reviewer. The block was then run extracted (findings 27 to 36), and the
-changed design of the gm/ID tables went to another fresh reviewer, whose
-findings close this file (37 to 47).
+changed design of the gm/ID tables went to another fresh reviewer (37 to
+47), and so did the design of the feasible ranges, whose findings close this
+file (54 to 63).
 
 The plan review comes first, with its findings 1 to 16 in the project's
 terms. For each, the table gives what v1 does about it and the test or run
@@ -1078,3 +1079,128 @@ from the tests in tests/cases/test_tables.py, which read the fixture tables.
      - gm/ID is taken only where ID/W is 1 pA/um or more, and a target
        above the first such point is refused.
      - test_gm_id_outside_the_curve_refused.
+
+Findings on the feasible ranges (54 to 63)
+------------------------------------------
+
+The design of the ranges step (doc/ranges.md, before its figures) was given,
+with the requirements of the ranges issue and the plan alone, to a fresh
+reviewer, who looked up the built tables and ran short ngspice decks of its
+own with the kit's combined library. The step was changed as the fix column
+says, and no requirement was eased. Figures in the last column come from
+``make ranges`` on commit 5c04b55 (doc/ranges.md, Ranges of track_hold) and
+from the tests in tests/cases/test_ranges.py, which run on synthetic tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - 54
+     - mid_follow looks up mgate_casc at VDS = 3.63 V, and the tables stop at
+       3.5 V: the lookup is refused. Over 3.25 V to 3.5 V the current rises
+       by 1.1 % to 1.6 %. With the cascode's body taken at ground instead of
+       at mid, the required ratio doubles (9.20 against 4.57 at fs).
+     - medium
+     - The cascode is looked up at the tables' top, 3.5 V, with VSB = 0 (its
+       body is mid). The rule is advisory (finding 55).
+     - The ranges run, which prints mid_follow's advice; the first try of
+       the step stopped on this refusal.
+   * - 55
+     - mid_follow is not a necessary condition. It asks a width ratio of
+       mgate_casc to mgate_off of 4.57 at fs, 3.465 V (4.78 at -40 C from
+       ngspice), and the hand sizing has 4.0 while the extracted block meets
+       stress at every corner. The box passes the hand sizing only because
+       each device is bounded with the other at its loosest end. The plan's
+       13 times is not reproduced: 4.28 to 5.09 at k = 0.9.
+     - medium
+     - mid_follow is evaluated and reported, never applied, like every rule
+       that is not a projection.
+     - The ranges run: the sizing misses mid_follow at fs_3v465_low and
+       fs_3v465_high, and no range end is set by it;
+       test_an_advisory_rule_is_reported_and_not_applied.
+   * - 56
+     - The recharge rule's 0.1 % (the settling row's) excludes the hand's
+       mcharge (97.7 uS at ss_hot) with the hand's cboost (1,205 fF at cap
+       high): 4.06 time constants fit in 50 ns, and the rule needs 6.9. The
+       other phase rules used the same target.
+     - medium
+     - Every helper node now reaches its level in the design file's
+       phase_time_constants (3, 95 %). With it the hand's mcharge allows
+       cboost up to 26.8 um at cap high; the box does not cut that, since
+       cboost's lower end is 4.5 um, and the search judges the coupling.
+     - The ranges run: every applied rule is met at the sizing at all 20
+       points; test_current_bound_on_the_release_stage works one phase rule
+       by hand.
+   * - 57
+     - C_gate from intrinsic gate capacitance at the smallest sizes is
+       2.80 fF, against 13.9 fF at the hand sizes, so the rules on it are
+       loose by 2 to 100 times. junction_dip gives cboost at least 3.45 um,
+       while the planted quartered cboost (about 11.5 um) fails
+       junction_forward; bg_release and bd_after_off see picoseconds where
+       the edges take nanoseconds.
+     - medium
+     - An overlap of 0.3 fF/um on each side of the gate, below the 0.32 fF/um
+       that an AC run gives beside cgg, is added to every gate capacitance,
+       and fixed devices count at their sizing. Junction and wiring
+       capacitance are not added: not built. The quartered cboost still lies
+       inside cboost's range.
+     - The ranges run: cboost's lower end rose from 3.45 um to 4.5 um;
+       test_boost_ratio_bound_on_the_boost_capacitor and
+       test_gate_capacitance_bound_of_the_boost_load work it by hand.
+   * - 58
+     - The issue's cboost bound from the stress row at ff_cold with cap high
+       is void: k vdd <= 3.465 V < 3.63 V for every k below 1, so cboost's
+       upper end is the kit's 30 um. The real limit is the hold-edge lag
+       between gate and bot, with 0.205 V of margin at the hand's k.
+     - low
+     - stress_boost is kept and reports "no bound" with its figure; the
+       hold-edge lag has no rule (not built) and stays with the stress bench.
+     - The notes of ranges.toml and the printout of the ranges run.
+   * - 59
+     - bot_ahead checks bot against vout only, while the plan asks it against
+       the body too, which is slower than vout; and the peak of the lead
+       divides by zero at a ratio of 1.
+     - low
+     - The body half is not built; bot_ahead is advisory and sets no end even
+       as advice. The ratio is solved on the open interval.
+     - test_lead_ratio_against_its_closed_form.
+   * - 60
+     - The tables' length span (4 um) acts as a design limit, while the kit
+       allows 20.15 um; mbody_on.l and mdelay_r.l of the hand sizing sit at
+       it.
+     - low
+     - Those ends are named "tables", not a rule, and the report gives the
+       search space against the kit and against the tables. Longer tables
+       are not built.
+     - test_a_bound_at_the_tables_top_stays_inside_them; doc/ranges.md, What
+       the step does not cover.
+   * - 61
+     - A bisection assumes that strength rises with width, and a PMOS in
+       saturation at ss_hot (L = 2 um, VSG = 3.465 V, VSD = 3 V) carries
+       30.45 uA at 0.95 um, 27.94 uA at 1 um and 33.47 uA at 1.05 um
+       (ngspice).
+     - low
+     - Bounds are found by a scan of the range, so a dip across a bin edge
+       gives the projection.
+     - test_a_bound_across_a_dip_in_strength_is_the_projection.
+   * - 62
+     - The 20 points miss worst cases at temperatures without tables:
+       mid_follow is worst at fs, -40 C.
+     - low
+     - doc/ranges.md names the untabled crossings; the search's evaluation on
+       extracted layouts at the search corners is to cover them (not built).
+     - doc/ranges.md, Points and What the step does not cover.
+   * - 63
+     - The finger count of a lookup was not stated, and the couplings of
+       switch width and hold capacitance vanish in a box.
+     - low
+     - Every lookup is one finger times the finger count, as the extracted
+       layout has one device per finger. The couplings go to the search,
+       which evaluates them (not built).
+     - test_triode_bound_on_the_switch_width_and_length (two fingers) and
+       test_pedestal_bounds_on_the_switch_and_the_hold_capacitor.

@@ -415,10 +415,11 @@ class Engine:
         return next((count for count in range(high, low - 1, -1) if ok(count)), None)
 
     def require(self, rule, point, device, strength, bound, limit, figure, rises_with_length=False):
-        """Narrow a transistor's searched genes so that strength(size) is >= or <= limit.
+        """Narrow a transistor's width and length so that strength(size) is >= or <= limit.
 
         strength rises with width, and falls with length unless rises_with_length.
-        A requirement that no size in the range meets empties the range.
+        A gene that is not searched is a range of one value, so a requirement that no
+        size in the range meets empties the range, searched or not.
         """
         name = device.name
         at_least = bound == ">="

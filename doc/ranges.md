@@ -152,3 +152,100 @@ a drain current, a gate capacitance and a release time), and checks the
 rounding at the kit's floor and the tables' top, the worst point in either
 order, an empty range, the refusals of the design file and of a ranges file,
 and a sizing just past a rule.
+
+## Ranges of track_hold
+
+`make ranges` on commit 5c04b55, with the tables of `make tables JOBS=6` on
+the same machine (the 15 tables of doc/tables.md, rebuilt from commit
+90834ae, 587 s wall and 3,495 CPU-s for the sweeps), took 9.6 s and settled
+in two passes. The chart is build/track_hold/ranges.png of that run. The
+sizing column is the committed hand sizing, and v0 the hand sizing before the
+edge order (doc/track_hold.md, Figures of v0), placed with
+`lodegrid-sizer ranges designs/track_hold --against v0.toml`, where v0.toml is
+sizing.toml of commit f243ff9.
+
+| gene | low (um) | set by | high (um) | set by | sizing | v0 |
+|---|---|---|---|---|---|---|
+| msw.w | 0.45 | kit | 5.9 | pedestal_width (total W <= 11.84 um) | 2.5 | 2.5 |
+| msw.l | 0.5 | kit | 4 | tables | 0.5 | 0.5 |
+| mbody_on.w | 0.45 | kit | 10 | tables | 0.45 | 0.45 |
+| mbody_on.l | 0.5 | kit | 4 | tables | 4 | 4 |
+| mbot_in.w | 0.45 | kit | 10 | tables | 0.45 | 0.45 |
+| mbot_in.l | 0.5 | kit | 4 | tables | 2 | 1 |
+| mcharge.w | 0.45 | kit | 10 | tables | 1 | 2 |
+| mpg_top.w | 0.45 | kit | 10 | tables | 0.45 | 1 |
+| mbot_gnd.w | 0.45 | kit | 10 | tables | 2 | 2 |
+| mbody_off.w | 0.45 | kit | 10 | tables | 2 | 0.45 |
+| mgate_casc.w | 0.45 | kit | 10 | tables | 2 | 2 |
+| mgate_off.w | 0.45 | kit | 10 | tables | 2 | 2 |
+| mdelay_r.l | 0.5 | kit | 4 | tables | 4 | not in v0 |
+| mbg_n.l | 0.5 | kit | 4 | tables | 2.5 | not in v0 |
+| chold.side | 15.7 | kt_over_c at ss_hot_3v135_low (C >= 0.441 pF) | 30 | kit | 22.5 | 22.5 |
+| cboost.side | 4.5 | junction_dip at sf_3v465_low (C >= 36.1 fF) | 30 | kit | 23 | 15 |
+
+Three rules bind. The pedestal bounds the switch at 11.84 um in all, with
+chold at its largest side at cap low (every cap-low point gives the same
+figure, and the first, tt_3v135_low, is named). kT/C of the stretch row snr
+bounds chold at 0.441 pF with the load, at 125 C and cap low, so the chold
+bound rests on a stretch row, as the plan asks. junction_dip bounds cboost at
+36.1 fF. stress_boost gives no bound: k vdd stays below 3.465 V, under the
+3.63 V limit, for every k below 1. Every other end is the kit's floor or the
+tables' top, and mim_area allows sides of about 140 um, above the kit's 30 um.
+
+Both hand sizings lie inside every range. v0's design had no mdelay_r and no
+mbg_n, so those two genes have no v0 value. The run also took every rule at
+the committed sizing itself, each gene at its value. Every applied rule is
+met at all 20 points. Of the advisory rules, mid_follow is missed at
+fs_3v465_low and fs_3v465_high: it asks mgate_casc for 657.5 uA at
+VGS = 1.63 V against mgate_off's 575.5 uA, with the hand's 8 um against 2 um,
+while the extracted block meets stress at every corner. That is why it is not
+applied. The advisory rules would set these ends:
+
+| rule | end | at | requirement |
+|---|---|---|---|
+| body_ahead | mbody_on.w at most 2.8 um | ff_cold_caplow | G <= 270.7 uS (tau_body / tau_v >= 0.633) |
+| body_ahead | mbody_on.l at least 0.55 um | ff_cold_3v135_low | G <= 255.6 uS |
+| mid_follow | mgate_casc.w at least 0.55 um | fs_3v465_low | I(VGS = 1.63 V) >= 153.2 uA |
+| mid_follow | mgate_off.w at most 9 um | fs_3v465_low | I(VDS = 1.835 V) <= 2967 uA |
+
+bot_ahead, bg_release and bd_after_off set no end inside the range even as
+advice, because the shortest gate charge and turn-off that the tables allow
+are a few picoseconds.
+
+## Search space
+
+The 16 searched genes span 10^57.2 combinations of grid sizes inside the kit's
+model bins, 10^35.3 inside the tables' span and 10^34.7 inside the ranges. So
+the ranges keep 3.2e-23 of the kit's size space (the search-space reduction of
+the thesis on optimization including variations, chapter 3), but nearly all of
+that reduction
+is the tables' span (L up to 4 um of the kit's 20.15 um, finger widths up to
+10 um of its 1,010 um). Against the tables the rules keep 0.27, from the
+switch width and the two MIM sides.
+
+The rules are projections, and the island's parasitics are missing from their
+lower estimates, so they are loose. The planted fault quarter_boost_cap, a
+cboost of about 11.5 um side that fails junction_forward on the extracted
+block, lies well inside cboost's range (4.5 um and up). The search's
+evaluation on each candidate's extracted layout, not the ranges, is what
+rejects such sizes. The couplings that the box cannot hold, such as switch
+width against hold capacitance (pedestal_width and track_tau) or the boost
+ratio against cboost and the island, go to the search as they are, through
+its evaluation.
+
+## What the step does not cover
+
+- The tables end at L = 4 um, and mbody_on.l and mdelay_r.l of the hand
+  sizing sit at that end. Longer devices, which the kit allows, stay outside
+  the search until the tables reach further.
+- The crossings at temperatures without a table are not points. The reviewer
+  of the ranges design found mid_follow (advisory) worst at fs at -40 C, and
+  the triode rules no weaker at fs or sf at 125 C than at ss_hot (design
+  review, finding 62).
+- No junction or wiring capacitance enters any rule, so the rules on the
+  island's timing (bot_ahead, body_ahead, bg_release, bd_after_off,
+  stress_boost) are advisory, and mbot_gnd's upper bound and the order of the
+  hold edge have no rule.
+- phase_time_constants (3) and overlap (0.3 fF/um) are stated figures.
+  pedestal_per_width and track_tau are the plan's figures, taken as stated;
+  no run here measured them again.
