@@ -476,14 +476,18 @@ class Engine:
 
     # the rules
 
+    def _held_low(self, point):
+        """The least capacitance on vout: the hold capacitor at its smallest side and the load."""
+        return self.mim(point, self.device("hold_cap"), "low") + self.setup.figures["load"]
+
     def run(self, point):
         for rule, (_, applied) in RULES.items():
             if self.mode == "check" or applied == (self.mode == "derive"):
                 getattr(self, "rule_" + rule)(point)
 
     def rule_track_tau(self, point):
-        switch, hold = self.device("main_switch"), self.device("hold_cap")
-        limit = (self.mim(point, hold, "low") + self.setup.figures["load"]) / self.setup.figures["track_tau"]
+        switch = self.device("main_switch")
+        limit = self._held_low(point) / self.setup.figures["track_tau"]
         self.require("track_tau", point, switch, lambda s: self.conductance(point, switch, s, point.vdd),
                      ">=", limit, f"G >= {limit * 1e3:.4g} mS")
 
@@ -525,8 +529,8 @@ class Engine:
                          f"C >= {least * 1e12:.4g} pF for k >= {k:.4f}")
 
     def rule_track_drive(self, point):
-        switch, hold = self.device("main_switch"), self.device("hold_cap")
-        need = (self.mim(point, hold, "low") + self.setup.figures["load"]) / self.setup.figures["track_tau"]
+        switch = self.device("main_switch")
+        need = self._held_low(point) / self.setup.figures["track_tau"]
         size = self.mos(switch, "high", "low")
         entry = self.setup.tables.get(switch.kind, point.corner)
         vgs_grid = entry.grids["vgs"]
@@ -567,9 +571,9 @@ class Engine:
 
     def _track_tau_low(self, point):
         """The least track time constant: widest, shortest switch and smallest hold capacitor."""
-        switch, hold = self.device("main_switch"), self.device("hold_cap")
+        switch = self.device("main_switch")
         drive = self.conductance(point, switch, self.mos(switch, "high", "low"), point.vdd)
-        return (self.mim(point, hold, "low") + self.setup.figures["load"]) / drive
+        return self._held_low(point) / drive
 
     @staticmethod
     def lead_ratio(margin, step):
@@ -595,10 +599,7 @@ class Engine:
         return high
 
     def rule_bot_settle(self, point):
-        lift = self.device("bot_lift")
-        least = self.island(point, "low") * self.phase_time_constants() / (self.setup.figures["period"] / 2)
-        self.require("bot_settle", point, lift, lambda s: self.conductance(point, lift, s, point.vdd),
-                     ">=", least, f"G >= {least * 1e6:.4g} uS")
+        self._phase_rule("bot_settle", point, "bot_lift", self.island(point, "low"))
 
     def rule_bot_ahead(self, point):
         lift = self.device("bot_lift")
@@ -648,12 +649,9 @@ class Engine:
                      f"I(VDS = {mid:.3f} V) <= {most * 1e6:.4g} uA")
 
     def rule_body_settle(self, point):
-        least = (self.on_net(point, self.body_net, "low") * self.phase_time_constants()
-                 / (self.setup.figures["period"] / 2))
+        body = self.on_net(point, self.body_net, "low")
         for role in ("body_follow", "body_ground"):
-            device = self.device(role)
-            self.require("body_settle", point, device, lambda s, d=device: self.conductance(point, d, s, point.vdd),
-                         ">=", least, f"G >= {least * 1e6:.4g} uS")
+            self._phase_rule("body_settle", point, role, body)
 
     def rule_body_ahead(self, point):
         follow = self.device("body_follow")
