@@ -69,18 +69,25 @@ tables: venv
 	$(RUN) -m lodegrid_sizer.cli tables --jobs $(JOBS)
 	$(RUN) -m lodegrid_sizer.cli tables plot
 
-# lookups of the built tables against direct operating points: the test samples, then
-# 400 samples drawn with seed 1 inside the region of the tolerances
+# lookups of the built tables against direct operating points: the test samples in strong
+# and in weak inversion, then 400 samples drawn with seed 1 inside the region of the tolerances,
+# from gm/ID of 25 /V to the top of the VGS sweep; every comparison runs even after a miss
 tables-check: tables
+	status=0; \
 	$(RUN) -m lodegrid_sizer.cli tables check tests/cases/tables/samples.toml --jobs $(JOBS) \
-	  --write build/tables/check/samples.md
+	  --out build/tables/check/samples --write build/tables/check/samples.md || status=1; \
+	$(RUN) -m lodegrid_sizer.cli tables check tests/cases/tables/weak/samples.toml --jobs $(JOBS) \
+	  --out build/tables/check/weak --write build/tables/check/weak.md || status=1; \
 	$(RUN) -m lodegrid_sizer.cli tables check --random 400 --seed 1 --jobs $(JOBS) \
-	  --write build/tables/check/random.md
+	  --out build/tables/check/random --write build/tables/check/random.md || status=1; \
+	exit $$status
 
 # the small tables that the tests read, rebuilt with the command they name
 tables-fixture: venv
 	$(RUN) -m lodegrid_sizer.cli tables --grid tests/cases/tables/grid.toml --out tests/cases/tables \
 	  --runs build/tables/fixture-runs --jobs $(JOBS)
+	$(RUN) -m lodegrid_sizer.cli tables --grid tests/cases/tables/weak/grid.toml --out tests/cases/tables/weak \
+	  --runs build/tables/fixture-runs-weak --jobs $(JOBS)
 
 # feasible ranges of the design's genes from the built tables (make tables first), outside CI:
 # build/track_hold/ranges.toml, and its chart with the hand sizing in build/track_hold/ranges.png

@@ -351,6 +351,9 @@ def build(devices, corners, grids, out, jobs, command, runs=None, log=print):
     pending, stamps, current = [], {}, []
     for device in devices:
         for corner in corners:
+            # a grid file may hold some of the tables only
+            if (device.name, corner.name) not in grids:
+                continue
             grid = grids[(device.name, corner.name)]
             table_runs = [Run(device, corner, width, grid) for width in grid.widths + (None,)]
             stamps[(device.name, corner.name)] = [_stamp(deck(run)) for run in table_runs]

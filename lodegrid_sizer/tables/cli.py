@@ -26,10 +26,18 @@ def _build(args):
     devices, corners = _select(args)
     if args.grid:
         chosen = sweep.grid_file(args.grid)
-        missing = [f"{d.name} at {c.name}" for d in devices for c in corners if (d.name, c.name) not in chosen]
-        if missing:
-            raise table.TableError(f"grid file {args.grid} has no entry for {', '.join(missing)}")
-        grids = chosen
+        known = {corner.name for corner in corners}
+        strange = [f"{device} at {corner}" for device, corner in chosen if corner not in known]
+        if strange and not args.corner:
+            raise table.TableError(f"grid file {args.grid} names corners that {args.config} lacks: "
+                                   f"{', '.join(strange)}")
+        selected = [(d.name, c.name) for d in devices for c in corners]
+        if args.device or args.corner:
+            # a table asked for by name must have its grid
+            missing = [f"{device} at {corner}" for device, corner in selected if (device, corner) not in chosen]
+            if missing:
+                raise table.TableError(f"grid file {args.grid} has no entry for {', '.join(missing)}")
+        grids = {key: grid for key, grid in chosen.items() if key in selected}
     else:
         grids = {(d.name, c.name): sweep.check_grid(d, sweep.default_grid(d)) for d in devices for c in corners}
     jobs = args.jobs or os.cpu_count() or 1
@@ -83,9 +91,11 @@ def _check(args):
     compared = len({result.sample for result in results})
     print(direct.report(results))
     print(f"{compared} of {len(samples)} samples compared")
-    for quantity, result in direct.worst(results).items():
-        print(f"worst {quantity:8s} {100 * result.error:6.2f} % (<= {100 * result.tolerance:g} %) "
-              f"at {result.sample.label()}")
+    for band, members in direct.bands(results).items():
+        print(f"{len({result.sample for result in members})} samples at {band}")
+        for quantity, result in direct.worst(members).items():
+            print(f"  worst {quantity:8s} {100 * result.error:6.2f} % (<= {100 * result.tolerance:g} %) "
+                  f"at {result.sample.label()}, gm/ID {result.gm_id:.1f} /V")
     if args.write:
         Path(args.write).parent.mkdir(parents=True, exist_ok=True)
         Path(args.write).write_text(direct.report(results, markdown=True) + "\n")

@@ -29,11 +29,14 @@ FLOOR = {"id": ("id", 1e-6), "gm": ("gm", 1e-6), "gds": ("gm", 0.01), "gmb": ("g
          "cdd": ("cgg", 0.02), "terminal": ("id", 1e-6)}
 SAMPLE_KEYS = {"device", "corner", "length", "finger_width", "fingers", "vgs", "vds", "vsb", "note"}
 
-# The tolerances hold in strong inversion away from the knee of the output curve,
-# where linear interpolation over the grid's 25 mV and 0.25 V steps stays close.
-MIN_OVERDRIVE = 0.2
+# The tolerances hold from strong inversion down to weak inversion, to a gm/ID of
+# 25 /V or the peak of gm/ID where the device reaches less, away from the knee of the
+# output curve: VDS on a grid node, at 0.1 V or below, or 1 V or more beyond VGS - vth.
+GM_ID_TOP = 25.0
 TRIODE_VDS = 0.1
 PAST_KNEE = 1.0
+# gm/ID from which a sample counts as moderate or weak inversion in the summary, 1/V
+WEAK_GM_ID = 8.0
 # Above this the drain terminal also carries the impact-ionisation current to the
 # body, which ID leaves out, so the terminal current is compared only up to it.
 TERMINAL_MAX_VDS = 2.5
@@ -68,6 +71,8 @@ class Result:
     direct: float
     tolerance: float
     floor: float
+    # the direct run's gm/ID, 1/V
+    gm_id: float = math.nan
 
     @property
     def error(self):
@@ -174,12 +179,21 @@ def run_direct(device, corner, samples, folder):
     return parse(result.stdout, device, samples)
 
 
-def in_region(sample, vth, vds_nodes):
-    """True where the tolerances hold: VGS - vth of 0.2 V or more, and VDS on a node,
-    at 0.1 V or below, or 1 V or more beyond VGS - vth."""
-    overdrive = sample.vgs - vth
-    if overdrive < MIN_OVERDRIVE:
+def in_region(sample, measured, peak_vgs, vds_nodes):
+    """True where the tolerances hold.
+
+    measured holds the direct run's id, gm and vth, and peak_vgs is the VGS of the
+    table's gm/ID peak at the sample's size and bias: the sample's gm/ID is 25 /V or
+    less and its VGS at or above that peak (so a device whose peak lies below 25 /V
+    is inside down to the peak), and VDS is on a grid node, at 0.1 V or below, or
+    1 V or more beyond VGS - vth.
+    """
+    current = measured["id"]
+    if not current > 0 or not measured["gm"] / current <= GM_ID_TOP:
         return False
+    if sample.vgs < peak_vgs - table.TOLERANCE:
+        return False
+    overdrive = sample.vgs - measured["vth"]
     on_node = any(abs(sample.vds - node) <= table.TOLERANCE for node in vds_nodes)
     return on_node or sample.vds <= TRIODE_VDS + table.TOLERANCE or sample.vds >= overdrive + PAST_KNEE
 
@@ -211,14 +225,21 @@ def compare(samples, tables_folder, out, jobs, config="signoff/track_hold.limits
         direct = {key: future.result() for key, future in futures.items()}
     outside, dropped = [], set()
     for key, members in groups.items():
-        nodes = tables.get(*key).grids["vds"]
+        entry = tables.get(*key)
+        nodes = entry.grids["vds"]
         for index, sample in enumerate(members):
-            if not in_region(sample, direct[key][index]["vth"], nodes):
-                outside.append(f"{sample.label()} (vth {direct[key][index]['vth']:.3f} V)")
+            measured = direct[key][index]
+            peak_vgs, _ = entry.gm_id_peak(sample.length, sample.finger_width, sample.vds, sample.vsb,
+                                           sample.fingers)
+            if not in_region(sample, measured, peak_vgs, nodes):
+                ratio = measured["gm"] / measured["id"] if measured["id"] > 0 else math.inf
+                outside.append(f"{sample.label()} (gm/ID {ratio:.1f} /V, vth {measured['vth']:.3f} V, "
+                               f"gm/ID peak at VGS {peak_vgs:.3f} V)")
                 dropped.add(sample)
     if outside and not drop_outside:
-        raise table.TableError("outside the region where the tolerances hold (VGS - vth >= 0.2 V; VDS on a "
-                               "grid node, <= 0.1 V or >= VGS - vth + 1 V): " + "; ".join(outside))
+        raise table.TableError(f"outside the region where the tolerances hold (gm/ID <= {GM_ID_TOP:g} /V and "
+                               "VGS at or above the gm/ID peak; VDS on a grid node, <= 0.1 V or >= VGS - vth "
+                               "+ 1 V): " + "; ".join(outside))
     results = []
     for key, members in groups.items():
         for index, sample in enumerate(members):
@@ -233,14 +254,20 @@ def compare(samples, tables_folder, out, jobs, config="signoff/track_hold.limits
                 scale, share = FLOOR[quantity]
                 floor = share if scale is None else max(share * abs(measured[scale]), 1e-30)
                 results.append(Result(sample, quantity, scaled[quantity], measured[quantity],
-                                      TOLERANCE[quantity], floor))
+                                      TOLERANCE[quantity], floor, measured["gm"] / measured["id"]))
     return results
 
 
 def random_samples(tables_folder, corners, count, seed):
     """count samples drawn with a fixed seed inside every table's grid and the region of the tolerances.
 
-    Sizes lie on the 50 nm placement grid; VGS is drawn above the table's own vth.
+    Sizes lie on the 50 nm placement grid, and VSB anywhere on its axis, so most
+    samples fall between the nodes of L, finger width and VSB. Half of them take
+    VGS uniform from the bottom of the region (gm/ID of 25 /V or its peak) to the
+    top of the grid, and half take gm/ID uniform over the same span, so that weak
+    and moderate inversion are drawn as often as strong inversion. A sample whose
+    VDS would lie near the knee is drawn again; the region is judged once more on
+    the direct run.
     """
     generator = random.Random(seed)
     tables = table.Tables(tables_folder)
@@ -254,24 +281,34 @@ def random_samples(tables_folder, corners, count, seed):
         width = _on_pitch(generator.uniform(grids["width"][0], grids["width"][-1]))
         length = min(max(length, grids["length"][0]), grids["length"][-1])
         width = min(max(width, grids["width"][0]), grids["width"][-1])
+        fingers = generator.choice((2, 3, 4))
         vsb = round(generator.uniform(grids["vsb"][0], grids["vsb"][-1]), 3)
-        top_vgs = grids["vgs"][-1]
-        vth = entry.lookup("vth", length, width, top_vgs, grids["vds"][0], vsb)
-        if vth + MIN_OVERDRIVE + 0.1 > top_vgs:
-            continue
-        vgs = round(generator.uniform(vth + MIN_OVERDRIVE + 0.05, top_vgs), 3)
         kind = generator.choice(("node", "triode", "saturation"))
         if kind == "node":
             vds = float(generator.choice(list(grids["vds"])))
         elif kind == "triode":
-            vds = round(generator.uniform(grids["vds"][0], TRIODE_VDS), 3)
+            vds = round(generator.uniform(grids["vds"][0], TRIODE_VDS), 4)
         else:
-            low = vgs - vth + PAST_KNEE + 0.05
-            if low >= grids["vds"][-1]:
-                continue
-            vds = round(generator.uniform(low, grids["vds"][-1]), 3)
-        samples.append(Sample(device, corner, length, width, generator.choice((2, 3, 4)), vgs, vds, vsb,
-                              f"random, seed {seed}"))
+            vds = round(generator.uniform(grids["vds"][0], grids["vds"][-1]), 3)
+        try:
+            shift = entry.vgs_shift(length, width, fingers)
+            _, peak = entry.gm_id_peak(length, width, vds, vsb, fingers)
+            bottom = entry.vgs_at_gm_id(min(GM_ID_TOP, peak), length, width, vds, vsb, fingers)
+            top = grids["vgs"][-1] + min(shift, 0.0)
+            if generator.random() < 0.5:
+                vgs = generator.uniform(bottom, top)
+            else:
+                lowest = entry.lookup("gm", length, width, top, vds, vsb, fingers) / entry.lookup(
+                    "id", length, width, top, vds, vsb, fingers)
+                vgs = entry.vgs_at_gm_id(generator.uniform(lowest, min(GM_ID_TOP, peak)), length, width, vds,
+                                         vsb, fingers)
+            vgs = min(max(math.ceil(vgs * 1000) / 1000, math.ceil(bottom * 1000) / 1000), math.floor(top * 1000) / 1000)
+            vth = entry.lookup("vth", length, width, vgs, vds, vsb, fingers)
+        except table.TableError:
+            continue
+        if kind == "saturation" and vds < vgs - vth + PAST_KNEE + 0.05:
+            continue
+        samples.append(Sample(device, corner, length, width, fingers, vgs, vds, vsb, f"random, seed {seed}"))
     return samples
 
 
@@ -288,18 +325,27 @@ def worst(results):
     return found
 
 
+def bands(results):
+    """{band: results} by the direct run's gm/ID: strong inversion below WEAK_GM_ID, moderate and
+    weak inversion at or above it."""
+    strong = [result for result in results if result.gm_id < WEAK_GM_ID]
+    weak = [result for result in results if result.gm_id >= WEAK_GM_ID]
+    return {f"gm/ID below {WEAK_GM_ID:g} /V": strong, f"gm/ID {WEAK_GM_ID:g} /V or more": weak}
+
+
 def report(results, markdown=False):
     lines = []
     if markdown:
-        lines += ["| sample | quantity | table | direct | error | tolerance |", "|---|---|---|---|---|---|"]
+        lines += ["| sample | gm/ID (1/V) | quantity | table | direct | error | tolerance |",
+                  "|---|---|---|---|---|---|---|"]
     for result in results:
         verdict = "" if result.passed else "  MISS"
         if markdown:
-            lines.append(f"| {result.sample.label()} | {result.quantity} | {result.table:.5g} | "
+            lines.append(f"| {result.sample.label()} | {result.gm_id:.1f} | {result.quantity} | {result.table:.5g} | "
                          f"{result.direct:.5g} | {100 * result.error:.2f} % | "
                          f"{100 * result.tolerance:g} %{' miss' if verdict else ''} |")
         else:
-            lines.append(f"{result.sample.label():70s} {result.quantity:8s} {result.table:12.5g} "
+            lines.append(f"{result.sample.label():70s} {result.gm_id:5.1f} {result.quantity:8s} {result.table:12.5g} "
                          f"{result.direct:12.5g} {100 * result.error:7.2f} % (<= {100 * result.tolerance:g} %)"
                          f"{verdict}")
     return "\n".join(lines)

@@ -57,7 +57,9 @@ class Grid:
     lengths: tuple
     widths: tuple
     vsb: tuple = _steps(0.0, 3.0, 0.25)
-    vds: tuple = (0.05, 0.1) + _steps(0.25, 3.5, 0.25)
+    # 12.5 mV steps up to 0.1 V: below strong inversion the triode current rises as
+    # 1 - exp(-VDS/Ut), which 50 mV steps interpolate 4 % to 6 % off
+    vds: tuple = _steps(0.05, 0.1, 0.0125) + _steps(0.25, 3.5, 0.25)
     # VGS is one DC sweep: start, stop and step
     vgs: tuple = (0.0, 3.5, 0.025)
     # total widths (finger width times fingers) of the threshold shift

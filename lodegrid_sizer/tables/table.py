@@ -5,13 +5,26 @@ grid of length, finger width, VSB, VDS and VGS. Every quantity but vth is per um
 of width, so a device of nf fingers of width W carries nf W times the stored
 value. PMOS tables are stored with mirrored signs: the bias axes are VSG, VSD
 and VBS, and the quantities are those that ngspice reports for the PMOS.
-Lookups are linear in the bias axes and in L, and linear in 1/W between the
-stored finger widths, and a query outside the grid is refused. The kit shifts
-the threshold of a corner by an amount that follows the total width of an
-instance, so the table also holds that shift (delvto) over length and total
-width, and a lookup for one instance of several fingers (nf, as the schematic
-writes it) moves VGS by the difference. The extracted layout has one device
-per finger, which is a lookup with one finger.
+
+A lookup interpolates at equal distance from the threshold. It weighs the grid
+nodes around the query smoothly in L and VSB (a blend of the two quadratics
+through the nodes around it, inside one model bin) and linearly in 1/W and in
+VDS, and takes the threshold of the query with the same weights. At each node
+the VGS is moved by that node's threshold less the query's, so that the
+exponential dependence of the current on L and VSB below strong inversion,
+which runs through the threshold, is not interpolated across. ID, gm, gmb and
+gds are interpolated in their logarithm along VGS, L, 1/W and VSB. Along VDS,
+ID, gm and gmb stay linear (in triode they rise as 1 - exp(-VDS/Ut)) and gds is
+logarithmic. The capacitances are linear. Along VGS a Catmull-Rom cubic through
+four grid points stands in for the straight line, because in moderate
+inversion the logarithm of ID bends within one 25 mV step. A query outside the
+grid is refused.
+
+The kit shifts the threshold of a corner by an amount that follows the total
+width of an instance, so the table also holds that shift (delvto) over length
+and total width, and a lookup for one instance of several fingers (nf, as the
+schematic writes it) moves VGS by the difference. The extracted layout has one
+device per finger, which is a lookup with one finger.
 """
 
 from dataclasses import dataclass
@@ -33,6 +46,12 @@ AXES = ("length", "width", "vsb", "vds", "vgs")
 TOLERANCE = 1e-9
 # the least ID/W at which gm/ID is taken, A/um
 MIN_CURRENT = 1e-12
+# interpolated in their logarithm, where every node around the query holds a positive value
+LOG_QUANTITIES = ("id", "gm", "gmb", "gds")
+# of those, linear along VDS
+LINEAR_IN_VDS = ("id", "gm", "gmb")
+# points per VGS step at which the gm/ID form finds its crossing
+GM_ID_POINTS = 50
 
 
 class TableError(ValueError):
@@ -150,6 +169,93 @@ def _bracket(grid, value, axis, edges=()):
     return index, t
 
 
+def _smooth(grid, value, axis, edges=()):
+    """(index, weight) pairs of a smooth interpolation in one axis, inside one model bin.
+
+    Between nodes i and i + 1 at fraction t it blends the quadratic through
+    i - 1, i and i + 1 (weight 1 - t) with the one through i, i + 1 and i + 2
+    (weight t); a node across a bin edge or past the grid's end is not used,
+    and the linear form stands where neither quadratic can. Exact on a node and
+    continuous between nodes.
+    """
+    index, t = _bracket(grid, value, axis, edges)
+
+    def same_bin(low, high):
+        return not any(grid[low] + TOLERANCE < edge <= grid[high] + TOLERANCE for edge in edges)
+
+    def quadratic(nodes):
+        pairs = []
+        for node in nodes:
+            weight = 1.0
+            for other in nodes:
+                if other != node:
+                    weight *= (value - grid[other]) / (grid[node] - grid[other])
+            pairs.append((node, weight))
+        return pairs
+
+    linear = [(index, 1 - t), (index + 1, t)]
+    left = quadratic((index - 1, index, index + 1)) if index >= 1 and same_bin(index - 1, index) else None
+    right = (quadratic((index, index + 1, index + 2))
+             if index + 2 < len(grid) and same_bin(index + 1, index + 2) else None)
+    if left is None and right is None:
+        return linear
+    left, right = left or right, right or left
+    weights = {}
+    for share, pairs in ((1 - t, left), (t, right)):
+        for node, weight in pairs:
+            weights[node] = weights.get(node, 0.0) + share * weight
+    return sorted(weights.items())
+
+
+def _quadratic(x, nodes, values):
+    """The quadratic through three (node, value) pairs at x, elementwise."""
+    (xa, xb, xc), (ya, yb, yc) = nodes, values
+    return (ya * (x - xb) * (x - xc) / ((xa - xb) * (xa - xc))
+            + yb * (x - xa) * (x - xc) / ((xb - xa) * (xb - xc))
+            + yc * (x - xa) * (x - xb) / ((xc - xa) * (xc - xb)))
+
+
+def _blend(grid, values, x, index, t):
+    """Between grid points i and i + 1 the quadratics through i - 1, i, i + 1 and through
+    i, i + 1, i + 2 blended with weights 1 - t and t (a Catmull-Rom cubic on an even grid),
+    one quadratic at the ends, and the straight line beyond them."""
+    last = len(grid) - 1
+    before, after = np.clip(index - 1, 0, last), np.clip(index + 2, 0, last)
+    low, high = index, index + 1
+    line = values[low] + t * (values[high] - values[low])
+    if last < 2:
+        return line
+    with np.errstate(divide="ignore", invalid="ignore"):
+        left = _quadratic(x, (grid[before], grid[low], grid[high]), (values[before], values[low], values[high]))
+        right = _quadratic(x, (grid[low], grid[high], grid[after]), (values[low], values[high], values[after]))
+    has_left, has_right = index >= 1, index + 2 <= last
+    smooth = np.where(has_left & has_right, (1 - t) * left + t * right,
+                      np.where(has_left, left, np.where(has_right, right, line)))
+    return np.where((t >= 0) & (t <= 1), smooth, line)
+
+
+def _along_vgs(grid, curve, vgs, logarithmic):
+    """A node's curve at the VGS values given, smooth between grid points, or smooth in its
+    logarithm.
+
+    Beyond the ends of the grid the two last points are extended, which the
+    threshold alignment needs for a few steps at most. Where any of the four values
+    around a point is not positive the form in the values themselves stands; the
+    second array says where the logarithmic one was taken.
+    """
+    last = len(grid) - 1
+    index = np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, last - 1)
+    t = (vgs - grid[index]) / (grid[index + 1] - grid[index])
+    values = curve.astype(np.float64)
+    plain = _blend(grid, values, vgs, index, t)
+    if not logarithmic:
+        return plain, np.zeros(len(vgs), dtype=bool)
+    around = [np.clip(index + step, 0, last) for step in (-1, 0, 1, 2)]
+    positive = np.logical_and.reduce([values[at] > 0 for at in around])
+    logs = np.log(np.where(values > 0, values, 1.0))
+    return np.where(positive, np.exp(_blend(grid, logs, vgs, index, t)), plain), positive
+
+
 @dataclass
 class Table:
     header: dict
@@ -184,31 +290,74 @@ class Table:
         return self.header["corner"]
 
     def _weights(self, length, width, vsb, vds):
-        """(index tuple, weight) pairs of the sixteen grid points around a point of the first four axes."""
-        pairs = []
-        i_l, t_l = _bracket(self.grids["length"], length, "length", self.header.get("length_edges", ()))
-        pairs.append((i_l, t_l))
-        widths = self.grids["width"]
-        i_w, _ = _bracket(widths, width, "width", self.header.get("width_edges", ()))
-        # linear in 1/W between the two stored finger widths
-        inverse = (1 / width - 1 / widths[i_w]) / (1 / widths[i_w + 1] - 1 / widths[i_w])
-        pairs.append((i_w, min(max(inverse, 0.0), 1.0)))
-        pairs.append(_bracket(self.grids["vsb"], vsb, "vsb"))
-        pairs.append(_bracket(self.grids["vds"], vds, "vds"))
+        """(index tuple, weight) pairs of the grid points around a point of the first four axes:
+        smooth in L and VSB (up to four nodes each, inside one model bin), linear in 1/W and VDS."""
+        edges = self.header.get("length_edges", ())
+        index, t = _bracket(self.grids["vds"], vds, "vds")
+        axes = [_smooth(self.grids["length"], length, "length", edges), self._inverse_width(width),
+                _smooth(self.grids["vsb"], vsb, "vsb"), [(index, 1 - t), (index + 1, t)]]
         points = [((), 1.0)]
-        for index, t in pairs:
-            points = [(at + (index + step,), weight * (t if step else 1 - t))
-                      for at, weight in points for step in (0, 1)]
+        for pairs in axes:
+            points = [(at + (node,), weight * share) for at, weight in points for node, share in pairs if share]
         return points
+
+    def _inverse_width(self, width):
+        """(index, weight) of the two finger widths around width, linear in 1/W."""
+        widths = self.grids["width"]
+        index, _ = _bracket(widths, width, "width", self.header.get("width_edges", ()))
+        t = (1 / width - 1 / widths[index]) / (1 / widths[index + 1] - 1 / widths[index])
+        t = min(max(t, 0.0), 1.0)
+        return [(index, 1 - t), (index + 1, t)]
+
+    def threshold(self, length, width, vds, vsb, vgs):
+        """vth at the VGS values given (the table's own, one finger)."""
+        vgs = np.atleast_1d(np.asarray(vgs, dtype=np.float64))
+        stored = self.values("vth")
+        total = np.zeros(len(vgs))
+        for at, weight in self._weights(length, width, vsb, vds):
+            total += weight * np.interp(vgs, self.grids["vgs"], stored[at])
+        return total
+
+    def _interpolate(self, quantity, length, width, vds, vsb, vgs):
+        """The quantity at the VGS values given (the table's own, one finger), aligned on the threshold."""
+        if quantity not in QUANTITIES:
+            raise TableError(f"no quantity {quantity!r}; a table holds {', '.join(QUANTITIES)}")
+        vgs = np.atleast_1d(np.asarray(vgs, dtype=np.float64))
+        if quantity == "vth":
+            return self.threshold(length, width, vds, vsb, vgs)
+        values = self.values(quantity)
+        thresholds = self.values("vth")
+        grid = self.grids["vgs"]
+        query = self.threshold(length, width, vds, vsb, vgs)
+        logarithmic = quantity in LOG_QUANTITIES
+        nodes = []
+        for at, weight in self._weights(length, width, vsb, vds):
+            if not weight:
+                continue
+            # the same distance from this node's threshold as the query from its own
+            moved = vgs + np.interp(vgs, grid, thresholds[at]) - query
+            value, positive = _along_vgs(grid, values[at], moved, logarithmic)
+            nodes.append((at, weight, value, positive))
+        linear = sum(weight * value for _, weight, value, _ in nodes)
+        if not logarithmic:
+            return linear
+        every = np.logical_and.reduce([positive & (value > 0) for _, _, value, positive in nodes])
+        with np.errstate(divide="ignore", invalid="ignore"):
+            if quantity in LINEAR_IN_VDS:
+                # logarithmic over L, 1/W and VSB at each of the two VDS nodes, linear between them
+                combined = np.zeros(len(vgs))
+                for vds_index in sorted({at[3] for at, _, _, _ in nodes}):
+                    group = [(weight, value) for at, weight, value, _ in nodes if at[3] == vds_index]
+                    share = sum(weight for weight, _ in group)
+                    exponent = sum(weight * np.log(np.where(every, value, 1.0)) for weight, value in group)
+                    combined += share * np.exp(exponent / share)
+            else:
+                combined = np.exp(sum(weight * np.log(np.where(every, value, 1.0)) for _, weight, value, _ in nodes))
+        return np.where(every, combined, linear)
 
     def curve(self, quantity, length, width, vds, vsb):
         """The quantity over the whole VGS grid at one length, finger width, VDS and VSB."""
-        values = self.values(quantity)
-        total = np.zeros(len(self.grids["vgs"]))
-        for at, weight in self._weights(length, width, vsb, vds):
-            if weight:
-                total += weight * values[at]
-        return total
+        return self._interpolate(quantity, length, width, vds, vsb, self.grids["vgs"])
 
     @property
     def sign(self):
@@ -240,15 +389,16 @@ class Table:
     def lookup(self, quantity, length, width, vgs, vds, vsb, fingers=1):
         """One quantity at a point, per um of width (vth in V), for fingers of width W."""
         shift = self.vgs_shift(length, width, fingers)
-        curve = self.curve(quantity, length, width, vds, vsb)
+        if quantity not in QUANTITIES:
+            raise TableError(f"no quantity {quantity!r}; a table holds {', '.join(QUANTITIES)}")
         try:
-            index, t = _bracket(self.grids["vgs"], vgs - shift, "vgs")
+            _bracket(self.grids["vgs"], vgs - shift, "vgs")
         except TableError:
             if shift:
                 raise TableError(f"vgs = {vgs:g} V is {vgs - shift:g} V at one finger, outside the table "
                                  f"({self.grids['vgs'][0]:g} to {self.grids['vgs'][-1]:g} V)") from None
             raise
-        value = float((1 - t) * curve[index] + t * curve[index + 1])
+        value = float(self._interpolate(quantity, length, width, vds, vsb, [vgs - shift])[0])
         return value + shift if quantity == "vth" else value
 
     def gm_id_curve(self, length, width, vds, vsb):
@@ -259,6 +409,14 @@ class Table:
         if keep.sum() < 2:
             raise TableError(f"{self.device} at {self.corner}: ID/W stays below {MIN_CURRENT:g} A/um")
         return self.grids["vgs"][keep], gm[keep] / current[keep]
+
+    def gm_id_peak(self, length, width, vds, vsb, fingers=1):
+        """The VGS (the device's, with the threshold shift of its fingers) and the value of the peak
+        of gm/ID over the VGS grid."""
+        shift = self.vgs_shift(length, width, fingers)
+        vgs, ratio = self.gm_id_curve(length, width, vds, vsb)
+        peak = int(np.argmax(ratio))
+        return float(vgs[peak] + shift), float(ratio[peak])
 
     def vgs_at_gm_id(self, gm_id, length, width, vds, vsb, fingers=1):
         """The VGS at which gm/ID equals gm_id, on the falling side of its peak.
@@ -275,12 +433,20 @@ class Table:
             raise TableError(f"gm/ID = {gm_id:g} /V is outside the table at L = {length:g} um, "
                              f"W = {width:g} um, VDS = {vds:g} V, VSB = {vsb:g} V "
                              f"({falling[-1]:.3g} to {falling[0]:.3g} /V)")
-        # gm/ID falls with VGS beyond its peak; a rare flat step keeps the first crossing
+        # gm/ID falls with VGS beyond its peak; a rare flat step keeps the first crossing. Inside the
+        # step the crossing is found on the lookup's own interpolation, at GM_ID_POINTS points.
         for index in range(len(falling) - 1):
             high, low = falling[index], falling[index + 1]
             if low <= gm_id <= high:
-                t = 0.0 if high == low else (high - gm_id) / (high - low)
-                return float(falling_vgs[index] + t * (falling_vgs[index + 1] - falling_vgs[index]))
+                inside = np.linspace(falling_vgs[index], falling_vgs[index + 1], GM_ID_POINTS + 1) - shift
+                ratio = (self._interpolate("gm", length, width, vds, vsb, inside)
+                         / self._interpolate("id", length, width, vds, vsb, inside))
+                ratio[0], ratio[-1] = high, low
+                for step in range(GM_ID_POINTS):
+                    above, below = ratio[step], ratio[step + 1]
+                    if below <= gm_id <= above:
+                        t = 0.0 if above == below else (above - gm_id) / (above - below)
+                        return float(inside[step] + shift + t * (inside[step + 1] - inside[step]))
         raise TableError(f"gm/ID = {gm_id:g} /V is not crossed on the VGS grid")
 
     def at_gm_id(self, quantity, gm_id, length, width, vds, vsb, fingers=1):

@@ -9,7 +9,8 @@ from lodegrid_sizer.cli import main
 from lodegrid_sizer.tables import table
 
 # Synthetic tables: per um of width, ID = A VGS VDS (5 um - L) and cgg = B L, the same at
-# every finger width and VSB, so that a lookup is exact and each bound can be worked by hand.
+# every finger width and VSB, so that each bound can be worked by hand. A lookup is exact on
+# the length nodes; between them ID is interpolated in its logarithm.
 A = 1e-5
 B = 2e-15
 VTH = 0.8
@@ -99,9 +100,16 @@ def test_triode_bound_on_the_switch_width_and_length(design_dir, tables):
     need = (low_cap(20.0) + 50e-15) / 3e-9
     finger = need / (A * 3.3 * (5 - 0.5)) / 2
     assert engine.ranges[("msw", "w")].low.count == counts_up(finger) == 18
-    # at the widest fingers, 2 x 2 um: 4 A 3.3 (5 - L) >= need
-    longest = 5 - need / (4 * A * 3.3)
-    assert engine.ranges[("msw", "l")].high.count == counts_down(longest) == 61
+    # at the widest fingers, 2 x 2 um: 4 A 3.3 (5 - L) >= need. Between the 2 um and 4 um nodes
+    # the lookup takes ln(5 - L) on the quadratic through the nodes 1, 2 and 4 um (ln 4, ln 3
+    # and 0), as nothing lies beyond 4 um: q(L) = ln 4 (L - 2)(L - 4)/3 - ln 3 (L - 1)(L - 4)/2
+    target = math.log(need / (4 * A * 3.3))
+    a = math.log(4) / 3 - math.log(3) / 2
+    b = -6 * math.log(4) / 3 + 5 * math.log(3) / 2
+    c = 8 * math.log(4) / 3 - 4 * math.log(3) / 2 - target
+    longest = (-b - math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    assert 2.0 < longest < 4.0
+    assert engine.ranges[("msw", "l")].high.count == counts_down(longest) == 59
     assert engine.ranges[("msw", "w")].low.rule == "track_tau"
 
 

@@ -15,41 +15,100 @@ ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = Path(__file__).parent / "tables"
 LIMITS = ROOT / "signoff" / "track_hold.limits.toml"
 NFET_TT = FIXTURE / "nfet_g5v0d10v5__tt.npz"
+WEAK = FIXTURE / "weak"
 
 
-def synthetic(function, shift=0.0):
-    """A table whose quantities all equal function(L, 1/W, VSB, VDS, VGS)."""
-    grids = {"length": (0.5, 1.0, 2.0), "width": (0.5, 1.0, 4.0), "vsb": (0.0, 1.0), "vds": (0.1, 1.0, 2.0),
-             "vgs": (0.0, 1.0, 2.0, 3.0), "total_width": (0.5, 1.0, 4.0, 20.0)}
+def synthetic(function, shift=0.0, threshold=None, edges=()):
+    """A table whose quantities all equal function(L, 1/W, VSB, VDS, VGS), and vth threshold(L, VSB)
+    (0.5 V unless given)."""
+    grids = {"length": (0.5, 1.0, 2.0, 3.0), "width": (0.5, 1.0, 4.0), "vsb": (0.0, 1.0, 2.0),
+             "vds": (0.1, 1.0, 2.0), "vgs": (0.0, 1.0, 2.0, 3.0), "total_width": (0.5, 1.0, 4.0, 20.0)}
     mesh = list(np.meshgrid(*(np.array(grids[axis]) for axis in table.AXES), indexing="ij"))
     mesh[1] = 1 / mesh[1]
     values = function(*mesh)
     data = {quantity: values for quantity in table.QUANTITIES}
-    data["delvto"] = shift / np.array(grids["total_width"])[None, :] * np.ones((3, 1))
-    header = {"device": "nfet_g5v0d10v5", "corner": "tt", "polarity": "n", "format": table.FORMAT}
+    data["vth"] = (threshold or (lambda l, vsb: 0.5 + 0 * l))(mesh[0], mesh[2]) + 0 * mesh[4]
+    data["delvto"] = shift / np.array(grids["total_width"])[None, :] * np.ones((len(grids["length"]), 1))
+    header = {"device": "nfet_g5v0d10v5", "corner": "tt", "polarity": "n", "format": table.FORMAT,
+              "length_edges": list(edges)}
     return table.Table(header, {k: np.array(v, dtype=float) for k, v in grids.items()}, data)
 
 
-def test_lookup_is_multilinear_in_length_inverse_width_and_bias():
+def test_capacitance_lookup_is_multilinear_in_length_inverse_width_and_bias():
     entry = synthetic(lambda l, w, vsb, vds, vgs: 1 + 2 * l + 3 * w + 5 * vsb + 7 * vds + 11 * vgs)
     expected = 1 + 2 * 0.7 + 3 / 2.5 + 5 * 0.4 + 7 * 1.3 + 11 * 2.2
-    assert entry.lookup("gm", 0.7, 2.5, 2.2, 1.3, 0.4) == pytest.approx(expected, rel=1e-12)
+    assert entry.lookup("cgs", 0.7, 2.5, 2.2, 1.3, 0.4) == pytest.approx(expected, rel=1e-12)
+
+
+def test_current_is_interpolated_in_its_logarithm_and_linear_in_vds():
+    # ID = exp(2 L + 3/W + 5 VSB + 11 VGS) (1 + 7 VDS): exact at any point between nodes
+    entry = synthetic(lambda l, w, vsb, vds, vgs: np.exp(2 * l + 3 * w + 5 * vsb + 11 * vgs) * (1 + 7 * vds))
+    expected = math.exp(2 * 0.7 + 3 / 2.5 + 5 * 0.4 + 11 * 2.2) * (1 + 7 * 1.3)
+    for quantity in ("id", "gm", "gmb"):
+        assert entry.lookup(quantity, 0.7, 2.5, 2.2, 1.3, 0.4) == pytest.approx(expected, rel=1e-12)
+    # linear in VGS alone would be e^11 / 2 = 30,000 times the geometric mean at VGS = 1.5 V
+    assert entry.lookup("id", 1.0, 1.0, 1.5, 1.0, 0.0) == pytest.approx(math.exp(2 + 3 + 16.5) * 8, rel=1e-12)
+
+
+def test_gds_is_interpolated_in_its_logarithm_along_vds_too():
+    entry = synthetic(lambda l, w, vsb, vds, vgs: np.exp(-vds / 0.1) + 0 * l)
+    assert entry.lookup("gds", 1.0, 1.0, 2.0, 0.55, 0.0) == pytest.approx(math.exp(-5.5), rel=1e-12)
+    # ID stays linear along VDS: halfway between e^-1 and e^-10
+    assert entry.lookup("id", 1.0, 1.0, 2.0, 0.55, 0.0) == pytest.approx((math.exp(-1) + math.exp(-10)) / 2,
+                                                                          rel=1e-12)
+
+
+def test_zero_at_a_node_leaves_the_logarithm_for_the_linear_form():
+    # ID = VGS is zero at VGS = 0
+    entry = synthetic(lambda l, w, vsb, vds, vgs: vgs + 0 * l)
+    assert entry.lookup("id", 1.0, 1.0, 0.25, 1.0, 0.0) == pytest.approx(0.25, rel=1e-12)
+
+
+def test_current_is_aligned_on_a_threshold_that_bends_with_vsb_and_length():
+    # vth = 0.4 + 0.1 L^2 + 0.05 VSB^2, ID = exp((VGS - vth) / 0.04): a subthreshold slope of 92 mV/dec
+    def threshold(l, vsb):
+        return 0.4 + 0.1 * l ** 2 + 0.05 * vsb ** 2
+
+    def current(l, w, vsb, vds, vgs):
+        return np.exp((vgs - threshold(l, vsb)) / 0.04)
+
+    entry = synthetic(current, threshold=threshold)
+    vth = threshold(1.5, 0.5)
+    assert entry.lookup("vth", 1.5, 1.0, 1.5, 1.0, 0.5) == pytest.approx(vth, abs=1e-12)
+    assert entry.lookup("id", 1.5, 1.0, 1.5, 1.0, 0.5) == pytest.approx(math.exp((1.5 - vth) / 0.04), rel=1e-9)
+    # unaligned, the logarithm would be off by the threshold's bend: 0.0125 V + 0.025 V over 0.04 V
+    plain = math.exp((1.5 - (0.4 + 0.1 * (1 + 4) / 2 + 0.05 * 0.5)) / 0.04)
+    assert plain / math.exp((1.5 - vth) / 0.04) == pytest.approx(math.exp(-(0.025 + 0.0125) / 0.04), rel=1e-9)
+
+
+def test_threshold_does_not_reach_across_a_model_bin_edge():
+    # a bin edge at 2 um: below it vth = 0.4 + 0.1 L^2, from 2 um on 0.3 + 0.1 L^2
+    def threshold(l, vsb):
+        return np.where(l < 2.0, 0.4, 0.3) + 0.1 * l ** 2 + 0 * vsb
+
+    entry = synthetic(lambda l, w, vsb, vds, vgs: 1 + 0 * l, threshold=threshold, edges=(2.0,))
+    # 0.5 to 1 um: the quadratic through 0.5, 1 and 2 um would take the upper bin's node; only the linear one stands
+    assert entry.lookup("vth", 0.75, 1.0, 1.0, 1.0, 0.0) == pytest.approx(0.4 + 0.1 * (0.25 + 1) / 2, abs=1e-12)
+    # 2 to 3 um: nothing beyond 3 um and nothing across the edge, so linear
+    assert entry.lookup("vth", 2.5, 1.0, 1.0, 1.0, 0.0) == pytest.approx(0.3 + 0.1 * (4 + 9) / 2, abs=1e-12)
+    without = synthetic(lambda l, w, vsb, vds, vgs: 1 + 0 * l, threshold=lambda l, vsb: 0.4 + 0.1 * l ** 2 + 0 * vsb)
+    assert without.lookup("vth", 0.75, 1.0, 1.0, 1.0, 0.0) == pytest.approx(0.4 + 0.1 * 0.5625, abs=1e-12)
 
 
 def test_width_interpolation_is_in_inverse_width_not_width():
     entry = synthetic(lambda l, w, vsb, vds, vgs: w + 0 * l)
     # 1/W between 1 and 4 um: exact at 2 um; linear in W would give 0.667
-    assert entry.lookup("id", 1.0, 2.0, 1.0, 1.0, 0.0) == pytest.approx(0.5, rel=1e-12)
+    assert entry.lookup("cgg", 1.0, 2.0, 1.0, 1.0, 0.0) == pytest.approx(0.5, rel=1e-12)
 
 
 def test_threshold_shift_of_several_fingers_moves_vgs():
     # delvto = 0.1 V um / W: one 1 um finger 0.1 V, four fingers 0.025 V, so VGS moves by 0.075 V
     entry = synthetic(lambda l, w, vsb, vds, vgs: vgs + 0 * l, shift=0.1)
-    assert entry.lookup("id", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(2.075, rel=1e-12)
-    # the stored vth at the moved VGS, moved back by the same shift
-    assert entry.lookup("vth", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(2.0, rel=1e-12)
+    assert entry.lookup("cgs", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(2.075, rel=1e-12)
+    # the stored vth, moved back by the same shift
+    assert entry.lookup("vth", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(0.5 - 0.075, rel=1e-12)
     entry.header["polarity"] = "p"
-    assert entry.lookup("id", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(1.925, rel=1e-12)
+    assert entry.lookup("cgs", 1.0, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(1.925, rel=1e-12)
 
 
 @pytest.mark.parametrize("fingers", [0, 1.5, True])
@@ -64,10 +123,10 @@ def nfet_tt():
     return table.load(NFET_TT, "nfet_g5v0d10v5", "tt")
 
 
-# the fixture spans L 0.5 to 0.55, W 0.45 to 0.55, VSB 0 to 0.25, VDS 0.05 to 0.1 and VGS 0 to 3.5
+# the fixture spans L 0.5 to 0.55, W 0.45 to 0.55, VSB 0 to 0.25, VDS 0.05 to 0.0625 and VGS 0 to 3.5
 @pytest.mark.parametrize("axis, outside, inside", [
     ("length", 0.499, 0.5), ("length", 0.551, 0.55), ("width", 0.449, 0.45), ("width", 0.551, 0.55),
-    ("vsb", -0.001, 0.0), ("vsb", 0.251, 0.25), ("vds", 0.049, 0.05), ("vds", 0.101, 0.1),
+    ("vsb", -0.001, 0.0), ("vsb", 0.251, 0.25), ("vds", 0.049, 0.05), ("vds", 0.0635, 0.0625),
     ("vgs", -0.001, 0.0), ("vgs", 3.501, 3.5)])
 def test_query_just_outside_each_axis_is_refused(nfet_tt, axis, outside, inside):
     point = {"length": 0.5, "width": 0.45, "vgs": 2.0, "vds": 0.05, "vsb": 0.0}
@@ -192,10 +251,10 @@ def test_gm_is_the_slope_of_id(nfet_tt):
 
 @pytest.mark.xfail(strict=True, reason=TERMINAL_MISS)
 def test_gds_is_the_slope_of_id_in_triode(nfet_tt):
-    # triode at VGS = 3 V: ID grows almost linearly from VDS 0.05 to 0.1 V
-    difference = (nfet_tt.lookup("id", 0.5, 0.45, 3.0, 0.1, 0.0)
-                  - nfet_tt.lookup("id", 0.5, 0.45, 3.0, 0.05, 0.0)) / 0.05
-    middle = nfet_tt.lookup("gds", 0.5, 0.45, 3.0, 0.075, 0.0)
+    # triode at VGS = 3 V: ID grows almost linearly from VDS 0.05 to 0.0625 V
+    difference = (nfet_tt.lookup("id", 0.5, 0.45, 3.0, 0.0625, 0.0)
+                  - nfet_tt.lookup("id", 0.5, 0.45, 3.0, 0.05, 0.0)) / 0.0125
+    middle = nfet_tt.lookup("gds", 0.5, 0.45, 3.0, 0.05625, 0.0)
     assert middle == pytest.approx(difference, rel=0.02)
 
 
@@ -208,14 +267,16 @@ def test_gm_id_form_returns_to_its_own_curve(nfet_tt):
 
 
 def test_gm_id_form_takes_the_falling_side_of_the_peak():
-    # gm/ID 5, 20, 10 and 2 /V over VGS 0 to 3 V: 15 /V lies on both sides of the peak
+    # gm/ID = 20 exp(-(VGS - p)^2) /V: its logarithm is a quadratic, which the lookup holds exactly,
+    # and 15 /V lies at p - 0.536 V and p + 0.536 V
     entry = synthetic(lambda l, w, vsb, vds, vgs: 1e-6 + 0 * vgs)
     entry.data = dict(entry.data)
     shape = entry.data["gm"].shape
-    entry.data["gm"] = np.broadcast_to(np.array([5e-6, 20e-6, 10e-6, 2e-6]), shape).copy()
-    assert entry.vgs_at_gm_id(15.0, 1.0, 1.0, 1.0, 0.0) == pytest.approx(1.5)
-    entry.data["gm"] = np.broadcast_to(np.array([2e-6, 10e-6, 20e-6, 5e-6]), shape).copy()
-    assert entry.vgs_at_gm_id(15.0, 1.0, 1.0, 1.0, 0.0) == pytest.approx(2 + 5 / 15)
+    vgs = np.array([0.0, 1.0, 2.0, 3.0])
+    offset = math.sqrt(math.log(20 / 15))
+    for peak in (1.2, 1.8):
+        entry.data["gm"] = np.broadcast_to(20e-6 * np.exp(-(vgs - peak) ** 2), shape).copy()
+        assert entry.vgs_at_gm_id(15.0, 1.0, 1.0, 1.0, 0.0) == pytest.approx(peak + offset, abs=1e-4)
 
 
 @pytest.mark.parametrize("gm_id", [0.01, 80.0])
@@ -255,6 +316,84 @@ def test_lookups_against_direct_operating_points(tmp_path):
     assert not misses
 
 
+def test_weak_samples_cover_every_device_and_corner_between_nodes():
+    samples = direct.read_samples(WEAK / "samples.toml")
+    corners = {corner.name for corner in sweep.corners_of(LIMITS)}
+    assert {s.device for s in samples} == set(sweep.DEVICES) and {s.corner for s in samples} == corners
+    for sample in samples:
+        full = sweep.default_grid(sweep.DEVICES[sample.device])
+        for nodes, value in ((full.lengths, sample.length), (full.widths, sample.finger_width),
+                             (full.vsb, sample.vsb)):
+            assert min(abs(node - value) for node in nodes) > 0.01, sample.label()
+        assert sample.fingers > 1
+
+
+def test_weak_fixture_holds_every_node_that_the_full_grid_would_read():
+    """The fixture's lookups at its samples read the same nodes as the full tables would."""
+    grids = sweep.grid_file(WEAK / "grid.toml")
+    for sample in direct.read_samples(WEAK / "samples.toml"):
+        device = sweep.DEVICES[sample.device]
+        full, fixture = sweep.default_grid(device), grids[(sample.device, sample.corner)]
+        length_edges, _ = sweep.model_bins(device)
+        for axis, value, edges in (("lengths", sample.length, length_edges), ("vsb", sample.vsb, ())):
+            nodes = np.array(getattr(full, axis))
+            read = [float(nodes[index]) for index, _ in table._smooth(nodes, value, axis, edges)]
+            assert list(getattr(fixture, axis)) == pytest.approx(read), (sample.label(), axis)
+        for axis, value in (("widths", sample.finger_width), ("vds", sample.vds)):
+            nodes = list(getattr(full, axis))
+            low, high = getattr(fixture, axis)
+            assert nodes.index(high) == nodes.index(low) + 1 and low <= value <= high, sample.label()
+        start, stop, _ = fixture.vgs
+        assert start + 0.1 <= sample.vgs <= stop - 0.1, sample.label()
+
+
+def test_lookups_in_weak_and_moderate_inversion_against_direct_operating_points(tmp_path):
+    """Every sample of weak/samples.toml, at gm/ID of 8 /V or more, each quantity within its tolerance."""
+    samples = direct.read_samples(WEAK / "samples.toml")
+    results = direct.compare(samples, WEAK, tmp_path, os.cpu_count() or 1, LIMITS)
+    assert len({result.sample for result in results}) == len(samples)
+    assert all(result.gm_id >= direct.WEAK_GM_ID for result in results)
+    misses = [f"{r.sample.label()} {r.quantity} {100 * r.error:.2f} %" for r in results if not r.passed]
+    assert not misses
+
+
+def _subthreshold_table(folder, device, corner):
+    """A table of an EKV-like device: gm/ID of 1 / (1.3 Ut) = 29.7 /V in weak inversion, falling
+    towards strong inversion, and vth = 0.7 V + 0.1 VSB."""
+    grids = {"length": (0.5, 1.0, 2.0), "width": (0.45, 1.0, 10.0), "vsb": (0.0, 1.0, 2.0),
+             "vds": (0.05, 0.1, 1.0, 3.5), "vgs": tuple(np.round(np.arange(0, 3.5001, 0.025), 3)),
+             "total_width": (0.45, 100.0)}
+    length, _, vsb, vds, vgs = np.meshgrid(*(np.array(grids[axis]) for axis in table.AXES), indexing="ij")
+    slope, vth = 1.3 * 0.02585, 0.7 + 0.1 * vsb
+    x = (vgs - vth) / (2 * slope)
+    soft = np.logaddexp(0, x)
+    current = 1e-6 / length * soft ** 2 * (1 - np.exp(-vds / 0.02585))
+    data = {quantity: np.ones_like(current) * 1e-15 for quantity in table.QUANTITIES}
+    data.update(id=current, gm=current / slope / soft * (1 / (1 + np.exp(-x))), vth=vth + 0 * vgs)
+    data["delvto"] = np.zeros((3, 2))
+    meta = {"device": device, "corner": corner, "process": corner, "temp": 27.0,
+            "polarity": "p" if device.startswith("pfet") else "n"}
+    table.save(folder / table.file_name(device, corner), meta, grids, data)
+
+
+def test_random_draw_covers_weak_moderate_and_strong_inversion(tmp_path):
+    for device in sweep.DEVICES:
+        _subthreshold_table(tmp_path, device, "tt")
+    samples = direct.random_samples(tmp_path, ["tt"], 60, 3)
+    tables = table.Tables(tmp_path)
+    ratios = []
+    for sample in samples:
+        entry = tables.get(sample.device, sample.corner)
+        args = (sample.length, sample.finger_width, sample.vgs, sample.vds, sample.vsb, sample.fingers)
+        ratios.append(entry.lookup("gm", *args) / entry.lookup("id", *args))
+        assert 2 <= sample.fingers <= 4
+    assert max(ratios) <= direct.GM_ID_TOP + 0.1
+    assert sum(ratio >= 15 for ratio in ratios) >= 10 and sum(ratio < 5 for ratio in ratios) >= 10
+    # most sizes and biases lie between nodes
+    assert sum(sample.vsb not in (0.0, 1.0, 2.0) for sample in samples) >= 50
+    assert sum(sample.length not in (0.5, 1.0, 2.0) for sample in samples) >= 30
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: cgg is ngspice's intrinsic gate capacitance, without the "
                                        "overlap and junction parts that an AC run sees; see doc/tables.md")
 def test_cgg_is_the_gate_capacitance_of_an_ac_run(nfet_tt, tmp_path):
@@ -273,22 +412,43 @@ def test_cgg_is_the_gate_capacitance_of_an_ac_run(nfet_tt, tmp_path):
     assert nfet_tt.lookup("cgg", 0.5, 0.45, 3.0, 0.05, 0.0, fingers=3) * 1.35 == pytest.approx(measured, rel=0.05, abs=0)
 
 
-def test_sample_below_the_strong_inversion_region_refused(tmp_path):
-    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 1.0, 0.05, 0.0)
-    with pytest.raises(table.TableError, match="outside the region"):
+def test_sample_below_the_weak_inversion_region_refused(tmp_path):
+    # VGS = 0.4 V, 0.4 V below vth and below the gm/ID peak of the fixture at 0.7 V
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 0.4, 0.05, 0.0)
+    with pytest.raises(table.TableError, match=r"outside the region .*gm/ID peak at VGS 0\.7"):
         direct.compare([sample], FIXTURE, tmp_path, 1, LIMITS)
 
 
-@pytest.mark.parametrize("vgs, vds, inside", [
-    (1.21, 0.05, True), (1.19, 0.05, False),        # overdrive just past 0.2 V, either side
-    (2.0, 0.099, True), (2.0, 0.101, False),        # triode limit, off the nodes
-    (2.0, 0.25, True), (2.0, 0.26, False),          # on a node, then just off it
-    (2.0, 2.01, True), (2.0, 1.99, False),          # 1 V beyond VGS - vth, either side
+@pytest.mark.parametrize("vgs, vds, gm_id, peak, inside", [
+    (1.0, 0.05, 24.99, 0.8, True), (1.0, 0.05, 25.01, 0.8, False),  # gm/ID either side of 25 /V
+    (0.801, 0.05, 20.0, 0.8, True), (0.799, 0.05, 20.0, 0.8, False),  # VGS either side of the gm/ID peak
+    (2.0, 0.099, 5.0, 0.8, True), (2.0, 0.101, 5.0, 0.8, False),  # triode limit, off the nodes
+    (2.0, 0.25, 5.0, 0.8, True), (2.0, 0.26, 5.0, 0.8, False),  # on a node, then just off it
+    (2.0, 2.01, 5.0, 0.8, True), (2.0, 1.99, 5.0, 0.8, False),  # 1 V beyond VGS - vth, either side
 ])
-def test_region_of_the_tolerances_has_sharp_edges(vgs, vds, inside):
+def test_region_of_the_tolerances_has_sharp_edges(vgs, vds, gm_id, peak, inside):
     sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, vgs, vds, 0.0)
     nodes = sweep.default_grid(sweep.DEVICES["nfet_g5v0d10v5"]).vds
-    assert direct.in_region(sample, 1.0, nodes) is inside
+    measured = {"id": 1e-6, "gm": gm_id * 1e-6, "vth": 1.0}
+    assert direct.in_region(sample, measured, peak, nodes) is inside
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-9, math.nan])
+def test_region_refuses_a_direct_run_without_current(current):
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 2.0, 0.05, 0.0)
+    measured = {"id": current, "gm": 1e-6, "vth": 1.0}
+    assert direct.in_region(sample, measured, 0.8, (0.05, 0.1)) is False
+
+
+@pytest.mark.parametrize("quantity", sorted(direct.TOLERANCE))
+@pytest.mark.parametrize("sense", [1, -1])
+def test_each_tolerance_has_a_sharp_edge(quantity, sense):
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
+    tolerance = direct.TOLERANCE[quantity]
+    # vth is judged in volts below 1 V and relative above it, so the direct value is 2 V
+    judge = lambda share: direct.Result(sample, quantity, 2.0 * (1 + sense * share * tolerance), 2.0,
+                                        tolerance, 1e-30).passed
+    assert judge(0.99) and not judge(1.01)
 
 
 def test_comparison_catches_a_factor_of_two():
@@ -372,6 +532,36 @@ def test_garbled_grid_file_refused(tmp_path, entry, message):
         sweep.grid_file(path)
 
 
+def test_grid_file_of_some_tables_builds_those_alone(tmp_path, monkeypatch, capsys):
+    """The weak-inversion fixture names seven tables; a table named on the command line must be in it."""
+    monkeypatch.chdir(ROOT)
+    grid = FIXTURE / "weak" / "grid.toml"
+    named = set(sweep.grid_file(grid))
+    # a stand-in ngspice that fails every deck: the committed tables are up to date and nothing runs
+    monkeypatch.setenv("PATH", _stand_in_ngspice(tmp_path / "bin", 'case "$1" in --version) '
+                                                 'echo "** ngspice-45 : stand-in";; *) exit 1;; esac\n'))
+    out = tmp_path / "weak"
+    out.mkdir()
+    for device, corner in named:
+        (out / table.file_name(device, corner)).write_bytes((FIXTURE / "weak" / table.file_name(device, corner))
+                                                            .read_bytes())
+    assert cli.main(["tables", "--grid", str(grid), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("is up to date") == len(named) and "0 runs" in printed
+    absent = next((d, c) for d in sweep.DEVICES for c in ("tt", "ss_hot", "ff_cold", "sf", "fs")
+                  if (d, c) not in named)
+    assert cli.main(["tables", "--grid", str(grid), "--device", absent[0], "--corner", absent[1],
+                     "--out", str(out)]) == 2
+    assert f"has no entry for {absent[0]} at {absent[1]}" in capsys.readouterr().err
+
+
+def test_grid_file_with_a_corner_of_no_configuration_refused(tmp_path, capsys):
+    path = tmp_path / "grid.toml"
+    path.write_text("[[table]]\ndevice = \"nfet_g5v0d10v5\"\ncorner = \"nocorner\"\n")
+    assert cli.main(["tables", "--grid", str(path), "--config", str(LIMITS), "--out", str(tmp_path)]) == 2
+    assert "names corners that" in capsys.readouterr().err
+
+
 def test_native_device_starts_at_its_own_minimum_length():
     grid = sweep.default_grid(sweep.DEVICES["nfet_05v0_nvt"])
     assert grid.lengths[0] == 0.9 and grid.lengths[-1] == 4.0
@@ -381,7 +571,7 @@ def test_native_device_starts_at_its_own_minimum_length():
 def test_default_grid_is_the_specified_one():
     grid = sweep.default_grid(sweep.DEVICES["nfet_g5v0d10v5"])
     assert len(grid.vgs_points) == 141 and grid.vgs_points[-1] == 3.5
-    assert grid.vds[:3] == (0.05, 0.1, 0.25) and grid.vds[-1] == 3.5 and len(grid.vds) == 16
+    assert grid.vds[:6] == (0.05, 0.0625, 0.075, 0.0875, 0.1, 0.25) and grid.vds[-1] == 3.5 and len(grid.vds) == 19
     assert grid.vsb == tuple(0.25 * k for k in range(13))
     assert {0.45, 1.0, 3.0, 10.0} <= set(grid.widths)
     assert all(abs(length * 20 - round(length * 20)) < 1e-9 for length in grid.lengths)
@@ -531,6 +721,6 @@ def test_lookup_command_prints_a_value_and_refuses_outside(capsys):
 
 
 def test_plots_are_written(tmp_path, nfet_tt):
-    path = plot.write(nfet_tt, tmp_path / "nfet.png", 0.1, 0.0, 0.45)
+    path = plot.write(nfet_tt, tmp_path / "nfet.png", 0.0625, 0.0, 0.45)
     assert path.stat().st_size > 10000
     assert plot.chart_lengths(nfet_tt) == [0.5]

@@ -12,7 +12,7 @@ corner = "tt"
 lengths = [0.5, 0.55]
 widths = [0.45, 0.55]
 vsb = [0.0, 0.25]
-vds = [0.05, 0.1]
+vds = [0.05, 0.0625]
 vgs = [0, 3.5, 0.025]
 
 [[table]]
@@ -21,7 +21,7 @@ corner = "ss_hot"
 lengths = [0.55, 0.6]
 widths = [1.5, 2.0]
 vsb = [2.25, 2.5]
-vds = [0.05, 0.1]
+vds = [0.05, 0.0625]
 vgs = [3.35, 3.5, 0.025]
 
 [[table]]
@@ -57,7 +57,7 @@ corner = "tt"
 lengths = [0.5, 0.55]
 widths = [1.0, 1.1]
 vsb = [0.0, 0.25]
-vds = [0.05, 0.1]
+vds = [0.05, 0.0625]
 vgs = [3.35, 3.5, 0.025]
 
 [[table]]
@@ -102,7 +102,7 @@ corner = "tt"
 lengths = [0.9, 0.95]
 widths = [0.45, 0.6]
 vsb = [0.0, 0.25]
-vds = [0.05, 0.1]
+vds = [0.05, 0.0625]
 vgs = [1.4, 1.6, 0.025]
 
 [[table]]
@@ -111,7 +111,7 @@ corner = "ss_hot"
 lengths = [1.0, 1.1]
 widths = [1.0, 1.25]
 vsb = [2.25, 2.5]
-vds = [0.05, 0.1]
+vds = [0.05, 0.0625]
 vgs = [3.35, 3.5, 0.025]
 
 [[table]]
