@@ -79,7 +79,8 @@ tables-check: tables
 	$(RUN) -m lodegrid_sizer.cli tables check tests/cases/tables/weak/samples.toml --jobs $(JOBS) \
 	  --out build/tables/check/weak --write build/tables/check/weak.md || status=1; \
 	$(RUN) -m lodegrid_sizer.cli tables check --random 400 --seed 1 --jobs $(JOBS) \
-	  --out build/tables/check/random --write build/tables/check/random.md || status=1; \
+	  --out build/tables/check/random --write build/tables/check/random.md \
+	  --plot build/tables/check/random.png || status=1; \
 	exit $$status
 
 # the small tables that the tests read, rebuilt with the command they name

@@ -100,6 +100,9 @@ def _check(args):
         Path(args.write).parent.mkdir(parents=True, exist_ok=True)
         Path(args.write).write_text(direct.report(results, markdown=True) + "\n")
         print(f"wrote {args.write}")
+    if args.plot:
+        from . import plot
+        print(f"wrote {plot.check_chart(results, args.plot)}")
     misses = [result for result in results if not result.passed]
     if misses:
         print(f"{len(misses)} of {len(results)} comparisons outside their tolerance", file=sys.stderr)
@@ -149,4 +152,5 @@ def add_arguments(commands):
     sub.add_argument("--out", default=f"{DEFAULT_OUT}/check")
     sub.add_argument("--jobs", type=int)
     sub.add_argument("--write", help="also write the comparison as a Markdown table")
+    sub.add_argument("--plot", help="also chart each error against gm/ID, as PNG")
     sub.set_defaults(run=_check)

@@ -50,12 +50,49 @@ def write(entry, path, vds, vsb, width):
     figure.suptitle(f"{entry.device} at {entry.corner} ({entry.header.get('process')}, "
                     f"{entry.header.get('temp'):g} C), finger W = {width:g} um, {sense} = {vds:g} V, "
                     f"{'VBS' if sense == 'VSD' else 'VSB'} = {vsb:g} V")
+    return _save(figure, pyplot, path)
+
+
+def _save(figure, pyplot, path):
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
     pyplot.close(figure)
     return path
+
+
+# quantities of the check chart, one panel each
+CHECK_PANELS = (("id", "gm", "terminal"), ("gds", "gmb"), ("cgg", "cgs", "cgd", "cdd"), ("vth",))
+
+
+def check_chart(results, path):
+    """The error of every comparison of a check as a share of its tolerance, against the direct
+    run's gm/ID: a point above 1 is a miss."""
+    if not results:
+        raise table.TableError("no comparisons to chart")
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, len(CHECK_PANELS), figsize=(16, 4.2), sharey=True)
+    top = max(1.2, max(result.error / result.tolerance for result in results) * 1.05)
+    for axis, quantities in zip(axes, CHECK_PANELS):
+        for quantity in quantities:
+            chosen = [result for result in results if result.quantity == quantity]
+            axis.scatter([result.gm_id for result in chosen], [result.error / result.tolerance for result in chosen],
+                         s=9, alpha=0.6, label=f"{quantity} ({len(chosen)})")
+        axis.axhline(1.0, color="red", linewidth=1)
+        axis.set_yscale("log")
+        axis.set_ylim(1e-3, top)
+        axis.set_xlabel("gm/ID of the direct run (1/V)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8)
+    axes[0].set_ylabel("error / tolerance")
+    misses = sum(not result.passed for result in results)
+    figure.suptitle(f"table lookups against direct operating points: {len(results)} comparisons, "
+                    f"{misses} above their tolerance")
+    return _save(figure, pyplot, path)
 
 
 def write_all(folder, out, vds, vsb, width):

@@ -218,25 +218,33 @@ def _quadratic(x, nodes, values):
 def _blend(grid, values, x, index, t):
     """Between grid points i and i + 1 the quadratics through i - 1, i, i + 1 and through
     i, i + 1, i + 2 blended with weights 1 - t and t (a Catmull-Rom cubic on an even grid),
-    one quadratic at the ends, and the straight line beyond them."""
+    one quadratic at the ends, and the straight line beyond them.
+
+    values holds one curve over the grid per row, and x, index and t one row of
+    points per curve.
+    """
     last = len(grid) - 1
+
+    def at(points):
+        return np.take_along_axis(values, points, axis=1)
+
     before, after = np.clip(index - 1, 0, last), np.clip(index + 2, 0, last)
     low, high = index, index + 1
-    line = values[low] + t * (values[high] - values[low])
+    line = at(low) + t * (at(high) - at(low))
     if last < 2:
         return line
     with np.errstate(divide="ignore", invalid="ignore"):
-        left = _quadratic(x, (grid[before], grid[low], grid[high]), (values[before], values[low], values[high]))
-        right = _quadratic(x, (grid[low], grid[high], grid[after]), (values[low], values[high], values[after]))
+        left = _quadratic(x, (grid[before], grid[low], grid[high]), (at(before), at(low), at(high)))
+        right = _quadratic(x, (grid[low], grid[high], grid[after]), (at(low), at(high), at(after)))
     has_left, has_right = index >= 1, index + 2 <= last
     smooth = np.where(has_left & has_right, (1 - t) * left + t * right,
                       np.where(has_left, left, np.where(has_right, right, line)))
     return np.where((t >= 0) & (t <= 1), smooth, line)
 
 
-def _along_vgs(grid, curve, vgs, logarithmic):
-    """A node's curve at the VGS values given, smooth between grid points, or smooth in its
-    logarithm.
+def _along_vgs(grid, curves, vgs, logarithmic):
+    """Each node's curve (a row of curves) at its row of VGS values, smooth between grid points,
+    or smooth in its logarithm.
 
     Beyond the ends of the grid the two last points are extended, which the
     threshold alignment needs for a few steps at most. Where any of the four values
@@ -246,12 +254,12 @@ def _along_vgs(grid, curve, vgs, logarithmic):
     last = len(grid) - 1
     index = np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, last - 1)
     t = (vgs - grid[index]) / (grid[index + 1] - grid[index])
-    values = curve.astype(np.float64)
+    values = curves.astype(np.float64)
     plain = _blend(grid, values, vgs, index, t)
     if not logarithmic:
-        return plain, np.zeros(len(vgs), dtype=bool)
+        return plain, np.zeros(vgs.shape, dtype=bool)
     around = [np.clip(index + step, 0, last) for step in (-1, 0, 1, 2)]
-    positive = np.logical_and.reduce([values[at] > 0 for at in around])
+    positive = np.logical_and.reduce([np.take_along_axis(values, at, axis=1) > 0 for at in around])
     logs = np.log(np.where(values > 0, values, 1.0))
     return np.where(positive, np.exp(_blend(grid, logs, vgs, index, t)), plain), positive
 
@@ -309,50 +317,54 @@ class Table:
         t = min(max(t, 0.0), 1.0)
         return [(index, 1 - t), (index + 1, t)]
 
+    def _nodes(self, quantity, length, width, vds, vsb):
+        """The index tuples, weights and stored curves over VGS of the nodes around a point."""
+        pairs = [(at, weight) for at, weight in self._weights(length, width, vsb, vds) if weight]
+        where = tuple(np.array([at for at, _ in pairs]).T)
+        return [at for at, _ in pairs], np.array([weight for _, weight in pairs]), self.values(quantity)[where]
+
+    def _node_thresholds(self, length, width, vds, vsb, vgs):
+        """vth of each node around a point at the VGS values given, one row per node, and the weights."""
+        ats, weights, curves = self._nodes("vth", length, width, vds, vsb)
+        grid = self.grids["vgs"]
+        index = np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, len(grid) - 2)
+        t = np.clip((vgs - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)
+        return ats, weights, curves[:, index] * (1 - t) + curves[:, index + 1] * t
+
     def threshold(self, length, width, vds, vsb, vgs):
         """vth at the VGS values given (the table's own, one finger)."""
         vgs = np.atleast_1d(np.asarray(vgs, dtype=np.float64))
-        stored = self.values("vth")
-        total = np.zeros(len(vgs))
-        for at, weight in self._weights(length, width, vsb, vds):
-            total += weight * np.interp(vgs, self.grids["vgs"], stored[at])
-        return total
+        _, weights, rows = self._node_thresholds(length, width, vds, vsb, vgs)
+        return weights @ rows
 
     def _interpolate(self, quantity, length, width, vds, vsb, vgs):
         """The quantity at the VGS values given (the table's own, one finger), aligned on the threshold."""
         if quantity not in QUANTITIES:
             raise TableError(f"no quantity {quantity!r}; a table holds {', '.join(QUANTITIES)}")
         vgs = np.atleast_1d(np.asarray(vgs, dtype=np.float64))
+        ats, weights, thresholds = self._node_thresholds(length, width, vds, vsb, vgs)
+        query = weights @ thresholds
         if quantity == "vth":
-            return self.threshold(length, width, vds, vsb, vgs)
-        values = self.values(quantity)
-        thresholds = self.values("vth")
-        grid = self.grids["vgs"]
-        query = self.threshold(length, width, vds, vsb, vgs)
+            return query
+        _, _, curves = self._nodes(quantity, length, width, vds, vsb)
+        # each node at the same distance from its own threshold as the query from its own
+        moved = vgs[None, :] + thresholds - query[None, :]
         logarithmic = quantity in LOG_QUANTITIES
-        nodes = []
-        for at, weight in self._weights(length, width, vsb, vds):
-            if not weight:
-                continue
-            # the same distance from this node's threshold as the query from its own
-            moved = vgs + np.interp(vgs, grid, thresholds[at]) - query
-            value, positive = _along_vgs(grid, values[at], moved, logarithmic)
-            nodes.append((at, weight, value, positive))
-        linear = sum(weight * value for _, weight, value, _ in nodes)
+        values, positive = _along_vgs(self.grids["vgs"], curves, moved, logarithmic)
+        linear = weights @ values
         if not logarithmic:
             return linear
-        every = np.logical_and.reduce([positive & (value > 0) for _, _, value, positive in nodes])
-        with np.errstate(divide="ignore", invalid="ignore"):
-            if quantity in LINEAR_IN_VDS:
-                # logarithmic over L, 1/W and VSB at each of the two VDS nodes, linear between them
-                combined = np.zeros(len(vgs))
-                for vds_index in sorted({at[3] for at, _, _, _ in nodes}):
-                    group = [(weight, value) for at, weight, value, _ in nodes if at[3] == vds_index]
-                    share = sum(weight for weight, _ in group)
-                    exponent = sum(weight * np.log(np.where(every, value, 1.0)) for weight, value in group)
-                    combined += share * np.exp(exponent / share)
-            else:
-                combined = np.exp(sum(weight * np.log(np.where(every, value, 1.0)) for _, weight, value, _ in nodes))
+        every = np.all(positive & (values > 0), axis=0)
+        logs = np.log(np.where(every[None, :], values, 1.0))
+        if quantity in LINEAR_IN_VDS:
+            # logarithmic over L, 1/W and VSB at each of the two VDS nodes, linear between them
+            combined = np.zeros(len(vgs))
+            for vds_index in sorted({at[3] for at in ats}):
+                members = np.array([at[3] == vds_index for at in ats])
+                share = weights[members].sum()
+                combined += share * np.exp(weights[members] @ logs[members] / share)
+        else:
+            combined = np.exp(weights @ logs)
         return np.where(every, combined, linear)
 
     def curve(self, quantity, length, width, vds, vsb):

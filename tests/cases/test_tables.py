@@ -720,6 +720,15 @@ def test_lookup_command_prints_a_value_and_refuses_outside(capsys):
     assert "length = 0.6 um is outside the table" in capsys.readouterr().err
 
 
+def test_check_chart_is_written_and_refuses_no_comparisons(tmp_path):
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
+    results = [direct.Result(sample, quantity, 1.01, 1.0, direct.TOLERANCE[quantity], 1e-9, 12.0)
+               for quantity in direct.TOLERANCE]
+    assert plot.check_chart(results, tmp_path / "check.png").stat().st_size > 10000
+    with pytest.raises(table.TableError, match="no comparisons"):
+        plot.check_chart([], tmp_path / "none.png")
+
+
 def test_plots_are_written(tmp_path, nfet_tt):
     path = plot.write(nfet_tt, tmp_path / "nfet.png", 0.0625, 0.0, 0.45)
     assert path.stat().st_size > 10000

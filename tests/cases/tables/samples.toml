@@ -3,6 +3,7 @@
 # above vth) with VDS on a grid node, at 0.1 V or below, or 1 V or more beyond
 # VGS - vth, where the tolerances of lodegrid_sizer/tables/direct.py hold. PMOS
 # biases are VSG, VSD and VBS. Each finger count differs from the table's one.
+# The samples in weak and moderate inversion are in weak/samples.toml.
 
 [[sample]]
 device = "nfet_g5v0d10v5"

@@ -164,6 +164,11 @@ edge order (doc/track_hold.md, Figures of v0), placed with
 `lodegrid-sizer ranges designs/track_hold --against v0.toml`, where v0.toml is
 sizing.toml of commit f243ff9.
 
+The lookup changed afterwards for weak inversion, and the tables were rebuilt
+with finer VDS steps below 0.1 V (doc/tables.md, Lookups and Build). `make
+ranges` with that lookup and those tables wrote the same ranges.toml and the
+same report as the run above, apart from its time stamp, in 16.5 s.
+
 | gene | low (um) | set by | high (um) | set by | sizing | v0 |
 |---|---|---|---|---|---|---|
 | msw.w | 0.45 | kit | 5.9 | pedestal_width (total W <= 11.84 um) | 2.5 | 2.5 |
