@@ -70,7 +70,8 @@ tables: venv
 	$(RUN) -m lodegrid_sizer.cli tables plot
 
 # lookups of the built tables against direct operating points: the test samples in strong
-# and in weak inversion, then 400 samples drawn with seed 1 inside the region of the tolerances,
+# and in weak inversion, the points of the design review, then 400 samples drawn with seed 1
+# inside the region of the tolerances,
 # from gm/ID of 25 /V to the top of the VGS sweep; every comparison runs even after a miss
 tables-check: tables
 	status=0; \
@@ -78,6 +79,8 @@ tables-check: tables
 	  --out build/tables/check/samples --write build/tables/check/samples.md || status=1; \
 	$(RUN) -m lodegrid_sizer.cli tables check tests/cases/tables/weak/samples.toml --jobs $(JOBS) \
 	  --out build/tables/check/weak --write build/tables/check/weak.md || status=1; \
+	$(RUN) -m lodegrid_sizer.cli tables check tests/cases/tables/review_samples.toml --jobs $(JOBS) \
+	  --out build/tables/check/review --write build/tables/check/review.md || status=1; \
 	$(RUN) -m lodegrid_sizer.cli tables check --random 400 --seed 1 --jobs $(JOBS) \
 	  --out build/tables/check/random --write build/tables/check/random.md \
 	  --plot build/tables/check/random.png || status=1; \

@@ -16,6 +16,8 @@ import re
 import subprocess
 import tomllib
 
+import numpy as np
+
 from ..layout import geometry
 from . import build, sweep, table
 
@@ -35,10 +37,16 @@ SAMPLE_KEYS = {"device", "corner", "length", "finger_width", "fingers", "vgs", "
 GM_ID_TOP = 25.0
 TRIODE_VDS = 0.1
 PAST_KNEE = 1.0
+# Where a device stays below 25 /V, the region reaches down the plateau of gm/ID
+# around its peak, to where gm/ID falls below this share of the peak.
+PLATEAU = 0.95
 # gm/ID from which a sample counts as moderate or weak inversion in the summary, 1/V
 WEAK_GM_ID = 8.0
 # Above this the drain terminal also carries the impact-ionisation current to the
 # body, which ID leaves out, so the terminal current is compared only up to it.
+# The drain's currents to the body besides ID, which the tables leave out: the
+# terminal current is id + isub - ibd in the device's own sense.
+BODY_CURRENTS = ("isub", "ibd")
 TERMINAL_MAX_VDS = 2.5
 
 
@@ -73,6 +81,8 @@ class Result:
     floor: float
     # the direct run's gm/ID, 1/V
     gm_id: float = math.nan
+    # of a terminal comparison: the direct run's isub - ibd, as a share of its id
+    body: float = math.nan
 
     @property
     def error(self):
@@ -128,8 +138,8 @@ def deck(device, corner, samples):
                   f"ps={ps:.6g} sa=0 sb=0 sd=0"]
     lines += ["", ".control", "op"]
     for index in range(len(samples)):
-        for quantity in table.QUANTITIES:
-            lines.append(f"print @{_instance(device, index)}[{build.OP_NAMES[quantity]}]")
+        for name in [build.OP_NAMES[quantity] for quantity in table.QUANTITIES] + list(BODY_CURRENTS):
+            lines.append(f"print @{_instance(device, index)}[{name}]")
         lines.append(f"print i(vd{index})")
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -156,6 +166,11 @@ def parse(text, device, samples):
             if key not in printed:
                 raise table.TableError(f"direct run of {device.name}: no value of {key}")
             entry[quantity] = printed[key]
+        for name in BODY_CURRENTS:
+            key = f"@{_instance(device, index)}[{name}]".lower()
+            if key not in printed:
+                raise table.TableError(f"direct run of {device.name}: no value of {key}")
+            entry[name] = printed[key]
         key = f"i(vd{index})"
         if key not in printed:
             raise table.TableError(f"direct run of {device.name}: no value of {key}")
@@ -179,19 +194,37 @@ def run_direct(device, corner, samples, folder):
     return parse(result.stdout, device, samples)
 
 
-def in_region(sample, measured, peak_vgs, vds_nodes):
+def region_bottom(entry, length, width, vds, vsb, fingers=1):
+    """The lowest VGS (the device's) of the region of the tolerances at one size and bias.
+
+    Where gm/ID peaks above 25 /V it is the VGS of 25 /V on the falling side.
+    Otherwise it is the bottom of the plateau around the peak: the lowest VGS
+    from which gm/ID stays at PLATEAU of the peak or more up to the peak, among
+    the points where ID/W is 1 pA/um or more.
+    """
+    shift = entry.vgs_shift(length, width, fingers)
+    vgs, ratio = entry.gm_id_curve(length, width, vds, vsb)
+    peak = int(np.argmax(ratio))
+    if ratio[peak] > GM_ID_TOP:
+        return entry.vgs_at_gm_id(GM_ID_TOP, length, width, vds, vsb, fingers)
+    bottom = peak
+    while bottom > 0 and ratio[bottom - 1] >= PLATEAU * ratio[peak]:
+        bottom -= 1
+    return float(vgs[bottom] + shift)
+
+
+def in_region(sample, measured, bottom_vgs, vds_nodes):
     """True where the tolerances hold.
 
-    measured holds the direct run's id, gm and vth, and peak_vgs is the VGS of the
-    table's gm/ID peak at the sample's size and bias: the sample's gm/ID is 25 /V or
-    less and its VGS at or above that peak (so a device whose peak lies below 25 /V
-    is inside down to the peak), and VDS is on a grid node, at 0.1 V or below, or
-    1 V or more beyond VGS - vth.
+    measured holds the direct run's id, gm and vth, and bottom_vgs is the
+    region's lowest VGS at the sample's size and bias (region_bottom): the
+    sample's gm/ID is 25 /V or less and its VGS at or above that bottom, and VDS
+    is on a grid node, at 0.1 V or below, or 1 V or more beyond VGS - vth.
     """
     current = measured["id"]
     if not current > 0 or not measured["gm"] / current <= GM_ID_TOP:
         return False
-    if sample.vgs < peak_vgs - table.TOLERANCE:
+    if sample.vgs < bottom_vgs - table.TOLERANCE:
         return False
     overdrive = sample.vgs - measured["vth"]
     on_node = any(abs(sample.vds - node) <= table.TOLERANCE for node in vds_nodes)
@@ -229,17 +262,17 @@ def compare(samples, tables_folder, out, jobs, config="signoff/track_hold.limits
         nodes = entry.grids["vds"]
         for index, sample in enumerate(members):
             measured = direct[key][index]
-            peak_vgs, _ = entry.gm_id_peak(sample.length, sample.finger_width, sample.vds, sample.vsb,
-                                           sample.fingers)
-            if not in_region(sample, measured, peak_vgs, nodes):
+            bottom = region_bottom(entry, sample.length, sample.finger_width, sample.vds, sample.vsb,
+                                   sample.fingers)
+            if not in_region(sample, measured, bottom, nodes):
                 ratio = measured["gm"] / measured["id"] if measured["id"] > 0 else math.inf
                 outside.append(f"{sample.label()} (gm/ID {ratio:.1f} /V, vth {measured['vth']:.3f} V, "
-                               f"gm/ID peak at VGS {peak_vgs:.3f} V)")
+                               f"region from VGS {bottom:.3f} V)")
                 dropped.add(sample)
     if outside and not drop_outside:
-        raise table.TableError(f"outside the region where the tolerances hold (gm/ID <= {GM_ID_TOP:g} /V and "
-                               "VGS at or above the gm/ID peak; VDS on a grid node, <= 0.1 V or >= VGS - vth "
-                               "+ 1 V): " + "; ".join(outside))
+        raise table.TableError(f"outside the region where the tolerances hold (gm/ID <= {GM_ID_TOP:g} /V, VGS "
+                               "at or above the bottom of the gm/ID plateau; VDS on a grid node, <= 0.1 V or "
+                               ">= VGS - vth + 1 V): " + "; ".join(outside))
     results = []
     for key, members in groups.items():
         for index, sample in enumerate(members):
@@ -253,21 +286,24 @@ def compare(samples, tables_folder, out, jobs, config="signoff/track_hold.limits
             for quantity in compared:
                 scale, share = FLOOR[quantity]
                 floor = share if scale is None else max(share * abs(measured[scale]), 1e-30)
+                body = ((measured["isub"] - measured["ibd"]) / measured["id"] if quantity == "terminal"
+                        else math.nan)
                 results.append(Result(sample, quantity, scaled[quantity], measured[quantity],
-                                      TOLERANCE[quantity], floor, measured["gm"] / measured["id"]))
+                                      TOLERANCE[quantity], floor, measured["gm"] / measured["id"], body))
     return results
 
 
 def random_samples(tables_folder, corners, count, seed):
     """count samples drawn with a fixed seed inside every table's grid and the region of the tolerances.
 
-    Sizes lie on the 50 nm placement grid, and VSB anywhere on its axis, so most
-    samples fall between the nodes of L, finger width and VSB. Half of them take
-    VGS uniform from the bottom of the region (gm/ID of 25 /V or its peak) to the
-    top of the grid, and half take gm/ID uniform over the same span, so that weak
-    and moderate inversion are drawn as often as strong inversion. A sample whose
-    VDS would lie near the knee is drawn again; the region is judged once more on
-    the direct run.
+    Sizes lie on the 50 nm placement grid and VSB anywhere on its axis, so most
+    samples fall between nodes. Half of the lengths are drawn within 0.2 um
+    above a model-bin edge or the shortest length, and half of the finger widths
+    uniform in 1/W, which favours narrow fingers; one to eight fingers. VGS is
+    drawn in three equal shares: uniform from the bottom of the region to the top
+    of the grid, at a gm/ID uniform over the same span, and within 0.1 V above
+    the bottom. A sample whose VDS would lie near the knee is drawn again; the
+    region is judged once more on the direct run.
     """
     generator = random.Random(seed)
     tables = table.Tables(tables_folder)
@@ -277,11 +313,20 @@ def random_samples(tables_folder, corners, count, seed):
         corner = generator.choice(corners)
         entry = tables.get(device, corner)
         grids = entry.grids
-        length = _on_pitch(generator.uniform(grids["length"][0], grids["length"][-1]))
-        width = _on_pitch(generator.uniform(grids["width"][0], grids["width"][-1]))
-        length = min(max(length, grids["length"][0]), grids["length"][-1])
-        width = min(max(width, grids["width"][0]), grids["width"][-1])
-        fingers = generator.choice((2, 3, 4))
+        lengths, widths = grids["length"], grids["width"]
+        if generator.random() < 0.5:
+            starts = [lengths[0]] + [edge for edge in entry.header.get("length_edges", ()) if edge < lengths[-1]]
+            low = generator.choice(starts)
+            length = _on_pitch(generator.uniform(low, low + 0.2))
+        else:
+            length = _on_pitch(generator.uniform(lengths[0], lengths[-1]))
+        if generator.random() < 0.5:
+            width = _on_pitch(1 / generator.uniform(1 / widths[-1], 1 / widths[0]))
+        else:
+            width = _on_pitch(generator.uniform(widths[0], widths[-1]))
+        length = min(max(length, lengths[0]), lengths[-1])
+        width = min(max(width, widths[0]), widths[-1])
+        fingers = generator.randint(1, 8)
         vsb = round(generator.uniform(grids["vsb"][0], grids["vsb"][-1]), 3)
         kind = generator.choice(("node", "triode", "saturation"))
         if kind == "node":
@@ -292,17 +337,22 @@ def random_samples(tables_folder, corners, count, seed):
             vds = round(generator.uniform(grids["vds"][0], grids["vds"][-1]), 3)
         try:
             shift = entry.vgs_shift(length, width, fingers)
-            _, peak = entry.gm_id_peak(length, width, vds, vsb, fingers)
-            bottom = entry.vgs_at_gm_id(min(GM_ID_TOP, peak), length, width, vds, vsb, fingers)
+            bottom = region_bottom(entry, length, width, vds, vsb, fingers)
             top = grids["vgs"][-1] + min(shift, 0.0)
-            if generator.random() < 0.5:
+            draw = generator.choice(("vgs", "gm_id", "bottom"))
+            if draw == "vgs":
                 vgs = generator.uniform(bottom, top)
+            elif draw == "bottom":
+                vgs = generator.uniform(bottom, min(bottom + 0.1, top))
             else:
+                highest = entry.lookup("gm", length, width, bottom, vds, vsb, fingers) / entry.lookup(
+                    "id", length, width, bottom, vds, vsb, fingers)
                 lowest = entry.lookup("gm", length, width, top, vds, vsb, fingers) / entry.lookup(
                     "id", length, width, top, vds, vsb, fingers)
-                vgs = entry.vgs_at_gm_id(generator.uniform(lowest, min(GM_ID_TOP, peak)), length, width, vds,
+                vgs = entry.vgs_at_gm_id(generator.uniform(lowest, min(highest, GM_ID_TOP)), length, width, vds,
                                          vsb, fingers)
-            vgs = min(max(math.ceil(vgs * 1000) / 1000, math.ceil(bottom * 1000) / 1000), math.floor(top * 1000) / 1000)
+            vgs = min(max(math.ceil(vgs * 1000) / 1000, math.ceil(bottom * 1000) / 1000),
+                      math.floor(top * 1000) / 1000)
             vth = entry.lookup("vth", length, width, vgs, vds, vsb, fingers)
         except table.TableError:
             continue
@@ -334,18 +384,21 @@ def bands(results):
 
 
 def report(results, markdown=False):
+    """The comparisons as text or a Markdown table; a terminal comparison also gives the direct
+    run's isub - ibd as a share of its id."""
     lines = []
     if markdown:
-        lines += ["| sample | gm/ID (1/V) | quantity | table | direct | error | tolerance |",
-                  "|---|---|---|---|---|---|---|"]
+        lines += ["| sample | gm/ID (1/V) | quantity | table | direct | error | tolerance | isub - ibd |",
+                  "|---|---|---|---|---|---|---|---|"]
     for result in results:
         verdict = "" if result.passed else "  MISS"
+        body = f"{100 * result.body:.2f} %" if math.isfinite(result.body) else ""
         if markdown:
             lines.append(f"| {result.sample.label()} | {result.gm_id:.1f} | {result.quantity} | {result.table:.5g} | "
                          f"{result.direct:.5g} | {100 * result.error:.2f} % | "
-                         f"{100 * result.tolerance:g} %{' miss' if verdict else ''} |")
+                         f"{100 * result.tolerance:g} %{' miss' if verdict else ''} | {body} |")
         else:
             lines.append(f"{result.sample.label():70s} {result.gm_id:5.1f} {result.quantity:8s} {result.table:12.5g} "
                          f"{result.direct:12.5g} {100 * result.error:7.2f} % (<= {100 * result.tolerance:g} %)"
-                         f"{verdict}")
+                         f"{verdict}{'  isub - ibd ' + body if body else ''}")
     return "\n".join(lines)

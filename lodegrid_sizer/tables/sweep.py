@@ -19,6 +19,8 @@ class Device:
     min_length: float
     # finger widths inside the model bins; the bin edges are added from the kit
     widths: tuple
+    # lengths beside the common ones
+    lengths: tuple = ()
 
     @property
     def model(self):
@@ -30,12 +32,15 @@ class Device:
 
 
 # Finger widths besides 0.45 and 10 um and the bin edges. Inside a bin the per-width
-# quantities bend in 1/W, most near the lower edge of the 1 to 3 um bin, so these
-# keep 1/W interpolation within about 1 % in ID and gm at every corner.
+# quantities bend in 1/W, most near the lower edge of the 1 to 3 um bin and, for the
+# native device and the PMOS, below 0.6 um, so these keep 1/W interpolation within
+# about 1 % in ID and gm at every corner. The PMOS current rises and falls again just
+# above the 2 um length edge, so its grid holds 2.05 to 2.15 um as well.
 DEVICES = {
     "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "n", 0.5, (0.55, 0.85, 1.1, 1.25, 1.5, 2.0, 3.75, 5.85, 8.25)),
-    "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "p", 0.5, (0.55, 0.85, 1.1, 1.25, 1.5, 2.0, 4.0, 5.0, 8.25)),
-    "nfet_05v0_nvt": Device("nfet_05v0_nvt", "n", 0.9, (0.6, 0.75, 1.25, 1.5, 2.0, 3.0, 4.6, 7.0)),
+    "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "p", 0.5, (0.5, 0.55, 0.85, 1.1, 1.25, 1.5, 2.0, 4.0, 5.0, 8.25),
+                             (2.05, 2.1, 2.15)),
+    "nfet_05v0_nvt": Device("nfet_05v0_nvt", "n", 0.9, (0.5, 0.55, 0.6, 0.75, 1.25, 1.5, 2.0, 3.0, 4.6, 7.0)),
 }
 TABLE_WIDTHS = (0.45, 10.0)
 MAX_LENGTH = 4.0
@@ -60,8 +65,10 @@ class Grid:
     # 12.5 mV steps up to 0.1 V: below strong inversion the triode current rises as
     # 1 - exp(-VDS/Ut), which 50 mV steps interpolate 4 % to 6 % off
     vds: tuple = _steps(0.05, 0.1, 0.0125) + _steps(0.25, 3.5, 0.25)
-    # VGS is one DC sweep: start, stop and step
-    vgs: tuple = (0.0, 3.5, 0.025)
+    # VGS is one DC sweep: start, stop and step. It starts below 0 V because a lookup
+    # moves each node's VGS by its threshold's distance from the query's, and at hot
+    # corners the region of the tolerances reaches down to VGS = 0.
+    vgs: tuple = (-0.3, 3.5, 0.025)
     # total widths (finger width times fingers) of the threshold shift
     total_widths: tuple = (0.45, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 50.0, 100.0)
 
@@ -90,7 +97,8 @@ def _with_edges(values, edges, low, high):
 def default_grid(device):
     """The table grid: lengths on the placement grid from the kit minimum to 4 um."""
     length_edges, width_edges = model_bins(device)
-    lengths = _with_edges(LENGTHS + (device.min_length,), length_edges, device.min_length, MAX_LENGTH)
+    lengths = _with_edges(LENGTHS + (device.min_length,) + device.lengths, length_edges, device.min_length,
+                          MAX_LENGTH)
     widths = _with_edges(TABLE_WIDTHS + device.widths, width_edges, TABLE_WIDTHS[0], TABLE_WIDTHS[-1])
     return Grid(lengths=lengths, widths=widths)
 

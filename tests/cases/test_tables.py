@@ -279,6 +279,57 @@ def test_gm_id_form_takes_the_falling_side_of_the_peak():
         assert entry.vgs_at_gm_id(15.0, 1.0, 1.0, 1.0, 0.0) == pytest.approx(peak + offset, abs=1e-4)
 
 
+def _gm_id_table(ratio, current=1e-6, shift=0.0):
+    """A synthetic table whose gm/ID over VGS 0, 1, 2 and 3 V is ratio, at ID/W current (a value or
+    one per VGS point)."""
+    entry = synthetic(lambda l, w, vsb, vds, vgs: 1e-6 + 0 * vgs, shift=shift)
+    entry.data = dict(entry.data)
+    shape = entry.data["id"].shape
+    entry.data["id"] = np.broadcast_to(np.array(current, dtype=float) * np.ones(4), shape).copy()
+    entry.data["gm"] = entry.data["id"] * np.broadcast_to(np.array(ratio, dtype=float), shape)
+    return entry
+
+
+@pytest.mark.parametrize("ratio, bottom", [
+    ([30.0, 28.0, 20.0, 5.0], None),        # peak above 25 /V: where gm/ID falls to 25 /V
+    ([16.2, 16.2, 16.6, 5.0], 0.0),         # a plateau at 0.976 of the peak: all of it
+    ([15.7, 16.2, 16.6, 5.0], 1.0),         # 15.7 /V is 0.946 of the peak: the plateau ends at 1 V
+])
+def test_region_starts_at_25_per_volt_or_at_the_bottom_of_the_plateau(ratio, bottom):
+    entry = _gm_id_table(ratio)
+    found = direct.region_bottom(entry, 1.0, 1.0, 1.0, 0.0)
+    if bottom is None:
+        assert found == pytest.approx(entry.vgs_at_gm_id(25.0, 1.0, 1.0, 1.0, 0.0), abs=1e-12)
+        assert 1.0 < found < 2.0
+    else:
+        assert found == pytest.approx(bottom, abs=1e-12)
+
+
+def test_region_and_peak_count_currents_from_1_pa_per_um():
+    # ID/W of 0.5 pA/um at 0 V and 2 pA/um at 1 V: only the point at 0 V is left out
+    entry = _gm_id_table([24.0, 20.0, 18.0, 5.0], current=[0.5e-12, 2e-12, 1e-9, 1e-6])
+    assert entry.gm_id_peak(1.0, 1.0, 1.0, 0.0) == (pytest.approx(1.0), pytest.approx(20.0))
+    assert direct.region_bottom(entry, 1.0, 1.0, 1.0, 0.0) == pytest.approx(1.0)
+
+
+def test_gm_id_peak_and_region_move_with_the_threshold_shift_of_several_fingers():
+    # delvto = 0.1 V um / W: four 1 um fingers sit 0.075 V lower in threshold than one, and so in VGS
+    entry = _gm_id_table([16.2, 16.2, 16.6, 5.0], shift=0.1)
+    assert entry.gm_id_peak(1.0, 1.0, 1.0, 0.0, fingers=4)[0] == pytest.approx(1.925, abs=1e-12)
+    assert direct.region_bottom(entry, 1.0, 1.0, 1.0, 0.0, fingers=4) == pytest.approx(-0.075, abs=1e-12)
+
+
+def test_threshold_shift_is_interpolated_in_length():
+    # delvto = 0.1 V um / W at 0.5 and 1 um, 0.3 V um / W at 2 um: at 1.5 um four 1 um fingers sit
+    # 0.15 V lower in threshold than one, so the table is read at 2.15 V, not at 2.075 V or 2.225 V
+    # as with the shift of the nearest length
+    entry = synthetic(lambda l, w, vsb, vds, vgs: vgs + 0 * l, shift=0.1)
+    entry.data = dict(entry.data)
+    factor = np.array([1.0, 1.0, 3.0, 3.0])[:, None]
+    entry.data["delvto"] = entry.data["delvto"] * factor
+    assert entry.lookup("cgs", 1.5, 1.0, 2.0, 1.0, 0.0, fingers=4) == pytest.approx(2.15, rel=1e-12)
+
+
 @pytest.mark.parametrize("gm_id", [0.01, 80.0])
 def test_gm_id_outside_the_curve_refused(nfet_tt, gm_id):
     with pytest.raises(table.TableError, match="gm/ID = .* outside the table"):
@@ -386,7 +437,7 @@ def test_random_draw_covers_weak_moderate_and_strong_inversion(tmp_path):
         entry = tables.get(sample.device, sample.corner)
         args = (sample.length, sample.finger_width, sample.vgs, sample.vds, sample.vsb, sample.fingers)
         ratios.append(entry.lookup("gm", *args) / entry.lookup("id", *args))
-        assert 2 <= sample.fingers <= 4
+        assert 1 <= sample.fingers <= 8
     assert max(ratios) <= direct.GM_ID_TOP + 0.1
     assert sum(ratio >= 15 for ratio in ratios) >= 10 and sum(ratio < 5 for ratio in ratios) >= 10
     # most sizes and biases lie between nodes
@@ -413,24 +464,24 @@ def test_cgg_is_the_gate_capacitance_of_an_ac_run(nfet_tt, tmp_path):
 
 
 def test_sample_below_the_weak_inversion_region_refused(tmp_path):
-    # VGS = 0.4 V, 0.4 V below vth and below the gm/ID peak of the fixture at 0.7 V
-    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 0.4, 0.05, 0.0)
-    with pytest.raises(table.TableError, match=r"outside the region .*gm/ID peak at VGS 0\.7"):
+    # VGS = 0, where ID/W lies below 1 pA/um; the plateau of gm/ID at 16.2 /V starts at 25 mV
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 0.0, 0.05, 0.0)
+    with pytest.raises(table.TableError, match=r"outside the region .*region from VGS 0\.025 V"):
         direct.compare([sample], FIXTURE, tmp_path, 1, LIMITS)
 
 
-@pytest.mark.parametrize("vgs, vds, gm_id, peak, inside", [
+@pytest.mark.parametrize("vgs, vds, gm_id, bottom, inside", [
     (1.0, 0.05, 24.99, 0.8, True), (1.0, 0.05, 25.01, 0.8, False),  # gm/ID either side of 25 /V
-    (0.801, 0.05, 20.0, 0.8, True), (0.799, 0.05, 20.0, 0.8, False),  # VGS either side of the gm/ID peak
+    (0.801, 0.05, 20.0, 0.8, True), (0.799, 0.05, 20.0, 0.8, False),  # VGS either side of the region's bottom
     (2.0, 0.099, 5.0, 0.8, True), (2.0, 0.101, 5.0, 0.8, False),  # triode limit, off the nodes
     (2.0, 0.25, 5.0, 0.8, True), (2.0, 0.26, 5.0, 0.8, False),  # on a node, then just off it
     (2.0, 2.01, 5.0, 0.8, True), (2.0, 1.99, 5.0, 0.8, False),  # 1 V beyond VGS - vth, either side
 ])
-def test_region_of_the_tolerances_has_sharp_edges(vgs, vds, gm_id, peak, inside):
+def test_region_of_the_tolerances_has_sharp_edges(vgs, vds, gm_id, bottom, inside):
     sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, vgs, vds, 0.0)
     nodes = sweep.default_grid(sweep.DEVICES["nfet_g5v0d10v5"]).vds
     measured = {"id": 1e-6, "gm": gm_id * 1e-6, "vth": 1.0}
-    assert direct.in_region(sample, measured, peak, nodes) is inside
+    assert direct.in_region(sample, measured, bottom, nodes) is inside
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-9, math.nan])
@@ -495,6 +546,36 @@ def test_direct_printout_without_a_value_refused():
     with pytest.raises(table.TableError, match="no value of"):
         direct.parse("@m.xs0.msky130_fd_pr__nfet_g5v0d10v5[id] = 1e-4\n", sweep.DEVICES["nfet_g5v0d10v5"],
                      [sample])
+
+
+def _printout(device, skip=None):
+    names = [build.OP_NAMES[quantity] for quantity in table.QUANTITIES] + list(direct.BODY_CURRENTS)
+    lines = [f"@m.xs0.m{device.model}[{name}] = 1e-6" for name in names if name != skip]
+    return "\n".join(lines + ["i(vd0) = -2e-6"]) + "\n"
+
+
+def test_direct_printout_reads_the_body_currents_and_refuses_one_missing():
+    device = sweep.DEVICES["nfet_g5v0d10v5"]
+    sample = direct.Sample("nfet_g5v0d10v5", "tt", 0.5, 0.45, 2, 3.0, 0.05, 0.0)
+    values = direct.parse(_printout(device), device, [sample])[0]
+    assert values["isub"] == values["ibd"] == 1e-6 and values["terminal"] == 2e-6
+    with pytest.raises(table.TableError, match=r"no value of .*\[ibd\]"):
+        direct.parse(_printout(device, skip="ibd"), device, [sample])
+
+
+def test_terminal_current_is_id_and_the_body_currents(tmp_path):
+    """A second reading of the drain current: the source's current against id + isub - ibd, where
+    impact ionisation (PMOS at sf) and drain leakage (NMOS at ss_hot, 40 pA) are large."""
+    corners = {corner.name: corner for corner in sweep.corners_of(LIMITS)}
+    cases = [direct.Sample("pfet_g5v0d10v5", "sf", 1.9, 6.55, 3, 1.627, 2.5, 0.0),
+             direct.Sample("nfet_g5v0d10v5", "ss_hot", 2.25, 6.05, 4, 0.702, 1.0, 2.318)]
+    shares = []
+    for index, sample in enumerate(cases):
+        values = direct.run_direct(sweep.DEVICES[sample.device], corners[sample.corner], [sample],
+                                   tmp_path / str(index))[0]
+        assert values["terminal"] == pytest.approx(values["id"] + values["isub"] - values["ibd"], rel=1e-3)
+        shares.append((values["isub"] / values["id"], -values["ibd"] / values["id"]))
+    assert shares[0][0] > 0.1 and shares[1][1] > 0.5
 
 
 def test_corners_come_from_the_limits_file():
@@ -570,10 +651,12 @@ def test_native_device_starts_at_its_own_minimum_length():
 
 def test_default_grid_is_the_specified_one():
     grid = sweep.default_grid(sweep.DEVICES["nfet_g5v0d10v5"])
-    assert len(grid.vgs_points) == 141 and grid.vgs_points[-1] == 3.5
+    assert len(grid.vgs_points) == 153 and grid.vgs_points[0] == -0.3 and grid.vgs_points[-1] == 3.5
     assert grid.vds[:6] == (0.05, 0.0625, 0.075, 0.0875, 0.1, 0.25) and grid.vds[-1] == 3.5 and len(grid.vds) == 19
     assert grid.vsb == tuple(0.25 * k for k in range(13))
     assert {0.45, 1.0, 3.0, 10.0} <= set(grid.widths)
+    assert {0.5, 0.55} <= set(sweep.default_grid(sweep.DEVICES["nfet_05v0_nvt"]).widths)
+    assert {2.05, 2.1, 2.15} <= set(sweep.default_grid(sweep.DEVICES["pfet_g5v0d10v5"]).lengths)
     assert all(abs(length * 20 - round(length * 20)) < 1e-9 for length in grid.lengths)
 
 

@@ -64,7 +64,7 @@ vgs = [3.35, 3.5, 0.025]
 device = "pfet_g5v0d10v5"
 corner = "ss_hot"
 lengths = [0.5, 0.55]
-widths = [0.45, 0.55]
+widths = [0.45, 0.5]
 vsb = [2.25, 2.5]
 vds = [1.5, 1.75]
 vgs = [3.025, 3.25, 0.025]
@@ -100,7 +100,7 @@ vgs = [2.4, 2.6, 0.025]
 device = "nfet_05v0_nvt"
 corner = "tt"
 lengths = [0.9, 0.95]
-widths = [0.45, 0.6]
+widths = [0.45, 0.5]
 vsb = [0.0, 0.25]
 vds = [0.05, 0.0625]
 vgs = [1.4, 1.6, 0.025]

@@ -16,15 +16,18 @@ with mirrored signs, so its axes are VSG, VSD and VBS, all positive.
 
 | axis | values |
 |---|---|
-| VGS | 0 to 3.5 V in 25 mV steps (141 points) |
+| VGS | -0.3 to 3.5 V in 25 mV steps (153 points) |
 | VDS | 0.05 to 0.1 V in 12.5 mV steps, then 0.25 V to 3.5 V in 0.25 V steps (19) |
 | VSB | 0 to 3 V in 0.25 V steps (13) |
-| L | 0.5 to 1 um by 0.05 um, 1.1 to 2 um by 0.1 um, 2.2 to 4 um by 0.2 um, and 1.95 um and 3.95 um (33; the native device from 0.9 um, 25) |
+| L | 0.5 to 1 um by 0.05 um, 1.1 to 2 um by 0.1 um, 2.2 to 4 um by 0.2 um, and 1.95 um and 3.95 um (33; the native device from 0.9 um, 25; the PMOS also 2.05, 2.1 and 2.15 um, 36) |
 | finger W | nfet_g5v0d10v5: 0.45, 0.55, 0.7, 0.75, 0.85, 0.95, 1, 1.1, 1.25, 1.5, 2, 2.95, 3, 3.75, 4.95, 5, 5.85, 6.95, 7, 8.25 and 10 um |
-| | pfet_g5v0d10v5: 0.45, 0.55, 0.7, 0.75, 0.85, 0.95, 1, 1.1, 1.25, 1.5, 2, 2.95, 3, 4, 5, 6.95, 7, 8.25 and 10 um |
-| | nfet_05v0_nvt: 0.45, 0.6, 0.75, 0.95, 1, 1.25, 1.5, 2, 3, 4.6, 7, 9.95 and 10 um |
+| | pfet_g5v0d10v5: 0.45, 0.5, 0.55, 0.7, 0.75, 0.85, 0.95, 1, 1.1, 1.25, 1.5, 2, 2.95, 3, 4, 5, 6.95, 7, 8.25 and 10 um |
+| | nfet_05v0_nvt: 0.45, 0.5, 0.55, 0.6, 0.75, 0.95, 1, 1.25, 1.5, 2, 3, 4.6, 7, 9.95 and 10 um |
 
-The fine VDS steps below 0.1 V serve weak inversion, where the triode current
+The sweep starts below 0 V because the lookup moves the VGS of each node by
+its distance in threshold from the query (Lookups), and at hot corners the
+region of the tolerances reaches down to VGS = 0. The fine VDS steps below
+0.1 V serve weak inversion, where the triode current
 rises as 1 - exp(-VDS/Ut). Halfway between nodes 50 mV apart a straight line
 was up to 5.2 % off in ID and 5.8 % in gm there, and halfway between nodes
 12.5 mV apart up to 0.6 % (small tables of the three devices at tt, ss_hot
@@ -53,6 +56,16 @@ bin, the per-width quantities bend in 1/W, most near the lower edge of the
 1 um to 3 um bin, and the interior widths keep 1/W interpolation within about
 1 % in ID and gm. On a first build with 0.45, 1, 3 and 10 um alone, a 5 um
 nfet finger at tt (L = 0.75 um, VGS = 1.795 V, VSB = 3 V) came out 19 % low.
+
+Two more places bend too much for the nodes around them (design review,
+findings 64 and 65). Below 0.6 um the threshold of the native device is not
+linear in 1/W at short length and high VSB: at ss_hot, L = 0.9 um and
+VSB = 2.75 V it is 344.0, 348.7 and 346.4 mV at 0.45, 0.5 and 0.6 um, and a
+lookup at 0.5 um was 9.8 % off in ID. So 0.5 and 0.55 um are nodes of the
+native device, and 0.5 um of the PMOS. Just above the 2 um length edge the
+PMOS current rises and falls again (34.69, 35.97 and 35.22 uA at 2.0, 2.1
+and 2.2 um, tt, VSG = 3.5 V, VSD = 3.25 V, VBS = 1 V), so the PMOS grid
+holds 2.05, 2.1 and 2.15 um as well.
 
 The bin edges come from the kit's model cards
 (libs.tech/combined/continuous/models_fet.spice), and the models are those
@@ -191,13 +204,16 @@ this lookup and these tables (9.6 s before) and wrote the same ranges.
 The check runs the same device with its own operating point at a different
 finger count, and compares each quantity with the table's per-width value
 times the total width. The tolerances below hold from strong inversion down
-to weak inversion: to a gm/ID of 25 /V, or down to the peak of gm/ID where
-the device stays below 25 /V (nfet_g5v0d10v5 at ss_hot peaks at 14.8 /V at
-L = 1.25 um, VDS = 1.5 V and VSB = 0.6 V). VDS
-must lie on a grid node, at 0.1 V or below, or 1 V or more beyond VGS - vth.
-`lodegrid-sizer tables check` refuses a sample outside that region. The
-region is judged on the direct run's gm/ID and on the table's peak of gm/ID
-at the sample's size and bias.
+to weak inversion, to a gm/ID of 25 /V. Where the device stays below 25 /V
+(nfet_g5v0d10v5 at ss_hot peaks at 14.8 /V at L = 1.25 um, VDS = 1.5 V and
+VSB = 0.6 V), the region reaches down the plateau of gm/ID around its peak,
+to the lowest VGS from which gm/ID stays at 95 % of the peak or more, among
+the points where ID/W is 1 pA/um or more. A short NMOS at low VDS holds
+16.2 /V from 0 V to 0.6 V before a small rise to 16.8 /V, and all of that
+plateau is inside. VDS must lie on a grid node, at 0.1 V or below, or 1 V
+or more beyond VGS - vth. `lodegrid-sizer tables check` refuses a sample
+outside that region. The region is judged on the direct run's gm/ID and on
+the table's gm/ID curve at the sample's size and bias.
 
 | quantity | tolerance |
 |---|---|
@@ -262,9 +278,10 @@ module of 91ce1ea loaded beside the new one. Two further draws outside the
 project, 400 samples with seed 2 and 400 drawn by a script of their own,
 held every stored quantity too (worst 1.41 % and 1.11 % in ID).
 
-Outside the region the lookup still answers without a flag. Below the peak
-of gm/ID (deep below threshold, where leakage flattens gm/ID) the moved VGS
-of a node can leave the sweep at 0 V and is extended in a straight line. Near
+Outside the region the lookup still answers without a flag. Below the
+bottom of the region (deep below threshold, where leakage flattens gm/ID)
+the moved VGS of a node can leave the sweep at -0.3 V and is extended in a
+straight line. Near
 the knee of the output curve, gds changes by 30 % to 100 % between two VDS
 nodes. A block owner who sizes a cascode or a current source at such a bias
 should read ID and gm at the VDS node below and take the larger neighbouring
