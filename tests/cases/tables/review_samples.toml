@@ -1,7 +1,8 @@
-# Points at which the lookup missed its tolerances at commit 0f37a04, found by the
-# fresh review of the weak-inversion lookup (doc/design_review.rst, findings 64 to 67),
-# copied from that review's cases. `make tables-check` compares them with direct
-# operating points on the full tables; they need the full grid, so no fixture holds them.
+# Points at which the lookup missed its tolerances: those of the fresh review of the
+# weak-inversion lookup at commit 0f37a04 (doc/design_review.rst, findings 64 to 67),
+# copied from that review's cases, and one of a later draw (finding 72). `make
+# tables-check` compares them with direct operating points on the full tables; they
+# need the full grid, so no fixture holds them.
 
 [[sample]]
 device = "nfet_05v0_nvt"
@@ -167,3 +168,14 @@ vgs = 1.627
 vds = 1.75
 vsb = 0.0
 note = "design review finding 67: PMOS drain terminal current at sf below the 2.5 V limit of the comparison"
+
+[[sample]]
+device = "pfet_g5v0d10v5"
+corner = "ff_cold"
+length = 1.0
+finger_width = 0.75
+fingers = 7
+vgs = 1.369
+vds = 1.5
+vsb = 1.383
+note = "a finger width at the 0.75 um bin edge with seven fingers, where ngspice takes the lower bin; found by a draw with seed 2 outside the project"

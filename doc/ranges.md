@@ -165,9 +165,9 @@ edge order (doc/track_hold.md, Figures of v0), placed with
 sizing.toml of commit f243ff9.
 
 The lookup changed afterwards for weak inversion, and the tables were rebuilt
-with finer VDS steps below 0.1 V (doc/tables.md, Lookups and Build). `make
-ranges` with that lookup and those tables wrote the same ranges.toml and the
-same report as the run above, apart from its time stamp, in 16.5 s.
+on a finer grid (doc/tables.md, Lookups and Build). `make ranges` on commit
+ea521da, with that lookup and those tables, wrote the same ranges.toml and
+the same report as the run above, apart from its time stamp, in 17.6 s.
 
 | gene | low (um) | set by | high (um) | set by | sizing | v0 |
 |---|---|---|---|---|---|---|

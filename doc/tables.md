@@ -169,7 +169,7 @@ the value and the table's span.
 
 Below strong inversion ID and gm grow exponentially with VGS, and through the
 threshold also with VSB and L, so a lookup that is linear between nodes is
-far off there (up to 78 % in ID on the random check below). The lookup
+far off there (up to 85 % in ID on the random check below). The lookup
 therefore works in four ways.
 
 - It interpolates at equal distance from the threshold. At each grid node
@@ -196,7 +196,7 @@ side of the peak of gm/ID over the VGS grid, using only the points where
 ID/W is 1 pA/um or more, and then place it inside the 25 mV step on the same
 interpolation as the lookup. A target above that peak or below the last
 point is refused. A lookup between the nodes of a full table takes about
-0.7 ms, and a whole VGS curve about 3 ms. `make ranges` took 16.5 s with
+0.7 ms, and a whole VGS curve about 3 ms. `make ranges` took 17.6 s with
 this lookup and these tables (9.6 s before) and wrote the same ranges.
 
 ## Accuracy
@@ -224,7 +224,7 @@ the table's gm/ID curve at the sample's size and bias.
 | vth | 3 mV, or 0.3 % above 1 V |
 
 `make tables-check` on the tables of the build below, with the lookup of
-commit 0f37a04, gave these figures.
+commit ea521da, gave these figures. The PMOS biases are VSG, VSD and VBS.
 
 - The 15 strong-inversion samples of tests/cases/tables/samples.toml, one
   per device and corner with two to four fingers each, lie within their
@@ -235,48 +235,105 @@ commit 0f37a04, gave these figures.
   nodes of L, finger width and VSB, all three devices and all five corners)
   lie within their tolerances. The worst are 1.37 % in ID and 1.23 % in gm
   (nfet_05v0_nvt at ss_hot, L = 1.05 um, VSB = 2.9 V, gm/ID 20 /V).
+- The 16 points of tests/cases/tables/review_samples.toml, where an earlier
+  lookup missed (design review, findings 64 to 67 and 72), hold every
+  stored quantity but one case: seven 0.75 um PMOS fingers at ff_cold miss
+  by 7.4 % in ID, because ngspice puts that instance in the model bin below
+  0.75 um (design review, finding 72). Five of their drain terminal
+  currents miss, as below.
 - The random check draws 400 samples with seed 1 inside the region, with
-  sizes on the grid and two to four fingers. Half take VGS uniform over the
-  region and half take gm/ID uniform, so 160 of them lie at gm/ID of 8 /V or
-  more. The 3920 comparisons give the worst figures below, and
-  doc/tables_check.png (from the same run) shows every error against gm/ID.
+  sizes on the grid and one to eight fingers. A third take VGS uniform over
+  the region, a third take gm/ID uniform and a third lie within 0.1 V above
+  the region's bottom, so 274 of them lie at gm/ID of 8 /V or more. The 3938
+  comparisons give the worst figures below, and doc/tables_check.png (from
+  the same run) shows every error against gm/ID.
 
-| quantity | gm/ID below 8 /V (240 samples) | gm/ID 8 /V or more (160 samples) |
+| quantity | gm/ID below 8 /V (126 samples) | gm/ID 8 /V or more (274 samples) |
 |---|---|---|
-| ID | 0.27 % | 0.69 % |
-| gm | 0.22 % | 0.63 % |
-| gds | 2.71 % | 1.13 % |
-| gmb | 0.30 % | 0.75 % |
-| vth | 0.3 mV | 0.3 mV |
-| cgg | 0.08 % | 0.20 % |
-| cgs | 0.16 % | 0.76 % |
-| cgd | 1.56 % | 3.27 % |
-| cdd | 1.44 % | 2.93 % |
+| ID | 0.39 % | 1.43 % |
+| gm | 0.51 % | 1.43 % |
+| gds | 1.02 % | 6.63 % (one miss) |
+| gmb | 0.34 % | 1.36 % |
+| vth | 0.6 mV | 0.5 mV |
+| cgg | 0.21 % | 0.20 % |
+| cgs | 0.25 % | 0.72 % |
+| cgd | 1.88 % | 3.49 % |
+| cdd | 1.73 % | 3.28 % |
 
-Every stored quantity holds its tolerance at all 400 samples. Eight of the
-320 comparisons of the drain terminal current miss, so `make tables-check`
-ends with an error. They are not lookup errors. ID is the channel current,
-and in direct runs of three of them the difference is the body current that
-ngspice reports apart from id (isub and ibd).
+One stored quantity misses in the random check: gds of eight 0.5 um fingers
+of nfet_g5v0d10v5 at ss_hot (L = 0.75 um, VGS = 0.163 V, VDS = 0.326 V,
+VSB = 0.956 V, gm/ID 14.1 /V) is 6.63 % high, where 5 % is allowed. It
+lies between the VDS nodes 0.25 V and 0.5 V in weak inversion.
 
-| sample | gm/ID (1/V) | terminal current against ID | cause, from the direct run |
+The drain terminal current misses 2 % in 41 of the 338 random comparisons
+and in 5 of the review points. They are not lookup errors. ID is the channel
+current, and the terminal current is id + isub - ibd (test
+test_terminal_current_is_id_and_the_body_currents), so the check now reads
+isub and ibd in each direct run. In every miss that body current explains
+the difference to within 1.4 points. Below 1 nA the drain junction's leakage
+(ibd) is a large share, up to 7 times ID at ss_hot, and the PMOS at sf and
+ff_cold carries impact-ionisation current (isub) from about 1.8 V of VSD.
+These are the misses (VGS, VDS and VSB in that order, then the error and
+isub - ibd as a share of the direct run's id):
+
+| sample | gm/ID (1/V) | error | isub - ibd |
 |---|---|---|---|
-| nfet_g5v0d10v5, ss_hot, L = 2.25 um, 4 x 6.05 um, VGS = 0.702 V, VDS = 1 V, VSB = 2.318 V | 19.6 | 53.3 % | ibd 47 pA beside ID of 41 pA |
-| pfet_g5v0d10v5, ss_hot, L = 1.8 um, 2 x 6.4 um, VSG = 0.553 V, VSD = 2.224 V, VBS = 0.543 V | 19.9 | 22.9 % | isub 17 pA and ibd 4 pA beside 71 pA |
-| pfet_g5v0d10v5, ss_hot, L = 3.4 um, 4 x 2.1 um, VSG = 1.09 V, VSD = 0.75 V, VBS = 2.848 V | 21.4 | 13.9 % | not run |
-| pfet_g5v0d10v5, ff_cold, L = 2.05 um, 4 x 6.9 um, VSG = 1.552 V, VSD = 2.5 V, VBS = 0.971 V | 9.3 | 13.8 % | not run |
-| pfet_g5v0d10v5, sf, L = 1.9 um, 3 x 6.55 um, VSG = 1.627 V, VSD = 1.789 V, VBS = 1.633 V | 12.2 | 10.6 % | not run |
-| pfet_g5v0d10v5, sf, L = 1.85 um, 4 x 6.95 um, VSG = 1.893 V, VSD = 1.908 V, VBS = 1.791 V | 5.3 | 6.3 % | isub 2.39 uA beside 35.4 uA |
-| nfet_g5v0d10v5, tt, L = 3.25 um, 3 x 1.2 um, VGS = 0.306 V, VDS = 0.897 V, VSB = 0.008 V | 19.8 | 2.9 % | not run |
-| pfet_g5v0d10v5, ss_hot, L = 3 um, 2 x 5.15 um, VSG = 0.676 V, VSD = 1.75 V, VBS = 0.737 V | 19.0 | 2.6 % | not run |
+| nfet_05v0_nvt, ss_hot, L = 0.9 um, 1 x 0.5 um, 0.198 V, 1.75 V, 2.75 V | 24.8 | 2.22 % | 2.27 % |
+| nfet_g5v0d10v5, ss_hot, L = 2.2 um, 1 x 1 um, 0 V, 1.75 V, 0.125 V | 21.8 | 87.78 % | 725.70 % |
+| nfet_g5v0d10v5, ss_hot, L = 2.1 um, 4 x 9 um, 0.002 V, 0.094 V, 0.125 V | 21.1 | 59.66 % | 149.30 % |
+| pfet_g5v0d10v5, sf, L = 1.9 um, 3 x 6.55 um, 1.627 V, 2.5 V, 0 V | 3.5 | 22.20 % | 28.50 % |
+| pfet_g5v0d10v5, sf, L = 1.9 um, 3 x 6.55 um, 1.627 V, 1.75 V, 0 V | 3.5 | 3.92 % | 4.08 % |
+| nfet_g5v0d10v5, sf, L = 3.2 um, 4 x 3 um, 0.84 V, 1.5 V, 1.773 V | 20.7 | 4.55 % | 4.79 % |
+| nfet_g5v0d10v5, sf, L = 1 um, 4 x 0.5 um, 0.258 V, 0.0708 V, 0.501 V | 17.9 | 13.68 % | 15.92 % |
+| nfet_g5v0d10v5, sf, L = 0.6 um, 8 x 0.8 um, 0.329 V, 0.435 V, 0.953 V | 18.7 | 7.89 % | 8.59 % |
+| nfet_g5v0d10v5, sf, L = 3.45 um, 3 x 1.1 um, 0.78 V, 0.0625 V, 1.439 V | 20.1 | 5.46 % | 5.89 % |
+| nfet_g5v0d10v5, sf, L = 2.2 um, 4 x 2.45 um, 0.2 V, 1.408 V, 0.063 V | 18.3 | 3.76 % | 4.72 % |
+| nfet_g5v0d10v5, sf, L = 1.15 um, 2 x 8.4 um, 0.868 V, 0.1 V, 2.395 V | 21.1 | 4.02 % | 4.19 % |
+| nfet_g5v0d10v5, sf, L = 3.1 um, 7 x 6.6 um, 0.697 V, 0.0563 V, 1.412 V | 21.3 | 2.25 % | 1.92 % |
+| nfet_g5v0d10v5, sf, L = 1.1 um, 1 x 2.6 um, 0.52 V, 1.373 V, 0.975 V | 19.4 | 13.24 % | 15.25 % |
+| pfet_g5v0d10v5, fs, L = 3.7 um, 6 x 0.75 um, 0.814 V, 2.131 V, 0.858 V | 24.6 | 2.63 % | 2.54 % |
+| nfet_g5v0d10v5, ff_cold, L = 2.2 um, 7 x 0.55 um, 0.613 V, 0.058 V, 0.486 V | 22.8 | 4.16 % | 4.11 % |
+| nfet_g5v0d10v5, fs, L = 3.8 um, 7 x 0.55 um, 0.71 V, 1.913 V, 1.038 V | 22.5 | 19.93 % | 24.48 % |
+| nfet_g5v0d10v5, fs, L = 0.6 um, 4 x 6.1 um, 0.935 V, 1.64 V, 2.887 V | 21.5 | 3.07 % | 3.07 % |
+| nfet_g5v0d10v5, fs, L = 3.25 um, 2 x 8.65 um, 0.326 V, 2.318 V, 0.026 V | 21.8 | 3.44 % | 4.03 % |
+| pfet_g5v0d10v5, tt, L = 2.7 um, 3 x 0.8 um, 1.078 V, 2.25 V, 1.368 V | 24.8 | 33.04 % | 49.32 % |
+| nfet_g5v0d10v5, tt, L = 3.75 um, 8 x 0.5 um, 0.93 V, 0.86 V, 2.304 V | 23.9 | 38.99 % | 64.16 % |
+| nfet_g5v0d10v5, tt, L = 0.9 um, 2 x 1.6 um, 0.435 V, 0.1 V, 0.579 V | 18.5 | 5.42 % | 5.59 % |
+| nfet_g5v0d10v5, tt, L = 2.85 um, 7 x 1 um, 0.724 V, 0.0966 V, 1.271 V | 20.0 | 5.73 % | 5.97 % |
+| nfet_g5v0d10v5, tt, L = 0.6 um, 7 x 0.65 um, 0.26 V, 0.75 V, 0.519 V | 17.9 | 13.93 % | 16.12 % |
+| nfet_g5v0d10v5, tt, L = 0.65 um, 7 x 0.65 um, 0.564 V, 1 V, 1.438 V | 19.3 | 13.38 % | 15.52 % |
+| nfet_05v0_nvt, ss_hot, L = 1.1 um, 5 x 0.5 um, -0.3 V, 1.909 V, 0.675 V | 24.0 | 37.34 % | 59.44 % |
+| nfet_05v0_nvt, ss_hot, L = 2 um, 5 x 0.8 um, 0.145 V, 0.25 V, 2.259 V | 24.9 | 3.09 % | 2.86 % |
+| nfet_05v0_nvt, ss_hot, L = 2.05 um, 7 x 2.8 um, -0.126 V, 0.0946 V, 1.05 V | 24.3 | 3.44 % | 3.52 % |
+| pfet_g5v0d10v5, sf, L = 0.55 um, 7 x 0.65 um, 0.642 V, 0.0598 V, 0.445 V | 23.3 | 2.87 % | 1.48 % |
+| pfet_g5v0d10v5, sf, L = 2.1 um, 5 x 8.65 um, 1.794 V, 2 V, 1.67 V | 6.7 | 4.61 % | 4.84 % |
+| pfet_g5v0d10v5, sf, L = 0.65 um, 3 x 3.95 um, 0.799 V, 0.1 V, 0.734 V | 24.7 | 3.04 % | 3.08 % |
+| pfet_g5v0d10v5, ss_hot, L = 3 um, 8 x 0.8 um, 1.067 V, 0.0777 V, 2.976 V | 21.2 | 13.86 % | 15.98 % |
+| pfet_g5v0d10v5, ss_hot, L = 2.05 um, 6 x 2.8 um, 1.226 V, 1.5 V, 2.716 V | 21.6 | 6.93 % | 7.48 % |
+| pfet_g5v0d10v5, ss_hot, L = 2.7 um, 5 x 3.4 um, 1.001 V, 0.0857 V, 2.494 V | 21.7 | 13.24 % | 15.22 % |
+| pfet_g5v0d10v5, ss_hot, L = 0.7 um, 1 x 0.95 um, 0.777 V, 0.055 V, 2.425 V | 21.1 | 68.74 % | 218.28 % |
+| pfet_g5v0d10v5, ss_hot, L = 3.7 um, 1 x 5.35 um, 0.929 V, 1.645 V, 2.122 V | 20.7 | 43.66 % | 77.49 % |
+| pfet_g5v0d10v5, ss_hot, L = 1.8 um, 5 x 1.15 um, 0.855 V, 1.6 V, 2.166 V | 21.0 | 23.46 % | 30.82 % |
+| pfet_g5v0d10v5, ss_hot, L = 0.9 um, 6 x 3.65 um, 0.683 V, 0.05 V, 1.271 V | 19.7 | 2.69 % | 2.74 % |
+| pfet_g5v0d10v5, ff_cold, L = 0.95 um, 5 x 0.65 um, 2.84 V, 2.5 V, 1.712 V | 1.1 | 2.21 % | 2.35 % |
+| nfet_g5v0d10v5, ss_hot, L = 2.7 um, 3 x 0.45 um, 0.189 V, 1.5 V, 0.349 V | 20.2 | 49.66 % | 97.96 % |
+| nfet_g5v0d10v5, ss_hot, L = 3.85 um, 7 x 1.45 um, 0.738 V, 0.5 V, 1.9 V | 22.2 | 33.45 % | 50.17 % |
+| nfet_g5v0d10v5, ss_hot, L = 1.8 um, 6 x 3.95 um, 0.429 V, 2.275 V, 1.313 V | 16.9 | 47.97 % | 91.84 % |
+| nfet_g5v0d10v5, ss_hot, L = 0.55 um, 8 x 0.55 um, -0.091 V, 0.075 V, 0.179 V | 12.8 | 40.90 % | 69.47 % |
+| nfet_g5v0d10v5, ss_hot, L = 0.95 um, 2 x 1 um, 0.439 V, 1.831 V, 1.249 V | 14.5 | 23.64 % | 30.85 % |
+| nfet_g5v0d10v5, ss_hot, L = 1.75 um, 4 x 8.4 um, 0.058 V, 0.0555 V, 0.248 V | 17.1 | 48.94 % | 95.03 % |
+| nfet_g5v0d10v5, ss_hot, L = 0.75 um, 8 x 0.5 um, 0.163 V, 0.326 V, 0.956 V | 14.1 | 62.75 % | 167.18 % |
+| nfet_g5v0d10v5, ss_hot, L = 2.1 um, 4 x 4.9 um, 0.217 V, 0.0959 V, 0.338 V | 16.2 | 14.96 % | 17.18 % |
 
-The same 400 samples and direct runs, looked up with the linear lookup of
-commit 91ce1ea on the same tables, gave 126 misses in ID among the 160
-samples at gm/ID of 8 /V or more (worst 78.4 %), 77 in gm (68.1 %) and 59 in
-gds (89.3 %), and one to four misses each in ID, gm, gds and cgd below 8 /V. That comparison was run outside the project, with the table
-module of 91ce1ea loaded beside the new one. Two further draws outside the
-project, 400 samples with seed 2 and 400 drawn by a script of their own,
-held every stored quantity too (worst 1.41 % and 1.11 % in ID).
+On the same 400 samples and direct runs, the linear lookup of commit
+91ce1ea on the same tables gave 229 misses in ID among the 274 samples at
+gm/ID of 8 /V or more (worst 85.0 %), 156 in gm (78.3 %) and 140 in gds
+(84.1 %). That comparison was run outside the project, with the table module
+of 91ce1ea loaded beside the new one. A second draw outside the project, 400
+samples with seed 2, held every stored quantity (worst 0.3 % in ID below
+8 /V) but at the seven-finger PMOS of finding 72 (7.4 % in ID). An earlier
+draw of 400 by a script of its own, 361 of them inside the region, held every
+stored quantity (worst 0.89 % in ID).
 
 Outside the region the lookup still answers without a flag. Below the
 bottom of the region (deep below threshold, where leakage flattens gm/ID)
@@ -317,16 +374,20 @@ read from the same model cards as the tables' edges.
 
 ## Build
 
-`make tables JOBS=7`, with the sweep code of commit 0f37a04, on this
-machine's 8 cores, swept 280 runs (every finger width of the 15 tables, and
-one threshold-shift run per table) in 683 s wall and 4767 CPU-s
-(build/tables/build.toml). The whole target, with the charts, took 11 min
-48 s wall and at most 11.3 GB resident memory (GNU time). The tables take
-9.7 GB: 869 MB for each table of nfet_g5v0d10v5, 786 MB for pfet_g5v0d10v5
-and 407 MB for nfet_05v0_nvt. The three VDS nodes below 0.1 V add 19 % to
-the sweep points and to the size (8.2 GB with 16 VDS nodes, which swept in
-525 s wall on 8 workers at commit f6ccf5f). On two cores the sweeps would
-take about 40 minutes, which is one reason they stay outside CI.
+`make tables JOBS=6`, with the sweep code of commit ea521da, on this
+machine's 8 cores, swept 295 runs (every finger width of the 15 tables, and
+one threshold-shift run per table) in 1151 s wall and 5009 CPU-s
+(build/tables/build.toml), while a CI run shared the cores for its first
+ten minutes. The whole target, with the charts, took 19 min 38 s wall and at
+most 13.2 GB resident memory (GNU time). The tables take 12.2 GB: 943 MB for
+each table of nfet_g5v0d10v5, 980 MB for pfet_g5v0d10v5 and 510 MB for
+nfet_05v0_nvt. Against the build of commit f6ccf5f (8.2 GB, 525 s wall and
+4105 CPU-s on 8 workers), the three VDS nodes below 0.1 V add 19 % to the
+sweep points, the 12 VGS points below 0 V 8.5 %, and the widths and lengths
+of findings 64 and 65 one run per PMOS table, two per native table and three
+lengths of the PMOS. On
+two cores the sweeps would take about 42 minutes, which is one reason they
+stay outside CI.
 
 The test fixtures are two sets of small tables. tests/cases/tables/ holds
 one table per device and corner: the two grid nodes of the full grid on each
