@@ -14,8 +14,9 @@ ff_cold, as doc/track_hold.md describes.
 The edge-order change was given, at its attempt 17, to one more fresh
 reviewer. The block was then run extracted (findings 27 to 36), and the
 changed design of the gm/ID tables went to another fresh reviewer (37 to
-47), and so did the design of the feasible ranges, whose findings close this
-file (54 to 63).
+47), and so did the design of the feasible ranges (54 to 63). The lookup of
+the tables in weak inversion, the answer to finding 53 of the plan's review,
+went to one more fresh reviewer, whose findings close this file (64 to 72).
 
 The plan review comes first, with its findings 1 to 16 in the project's
 terms. For each, the table gives what v1 does about it and the test or run
@@ -1204,3 +1205,149 @@ from the tests in tests/cases/test_ranges.py, which run on synthetic tables.
        which evaluates them (not built).
      - test_triode_bound_on_the_switch_width_and_length (two fingers) and
        test_pedestal_bounds_on_the_switch_and_the_hold_capacitor.
+
+Findings on the weak-inversion lookup (53, 64 to 72)
+----------------------------------------------------
+
+Finding 53 of the plan's review found the lookup far off below strong
+inversion. The changed lookup of commit 0f37a04 was given, with the
+requirements of the weak-inversion issue and the plan alone, to a fresh
+reviewer, who compared it with direct ngspice operating points on the built
+tables (about 85,000 comparisons in scans along each axis) and planted bugs
+in copies of the tree (findings 64 to 71). Finding 72 came from a later draw.
+The tables and the lookup changed as the fix column says, and no tolerance
+was eased. Figures in the last column come from ``make tables-check`` on
+commit 4d2fc8a with the tables of ``make tables JOBS=6`` on the sweep code of
+commit ea521da (doc/tables.md, Build and Accuracy), and from the tests in
+tests/cases/test_tables.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - 53
+     - Below strong inversion the lookup was far off, because ID and gm were
+       interpolated linearly between VSB nodes 0.25 V apart, between lengths
+       and along VGS, while they grow exponentially. On the 400 samples of
+       make tables-check at commit 4d2fc8a, the linear lookup of commit
+       91ce1ea missed 2 % in ID at 229 of the 274 samples at gm/ID of 8 /V or
+       more, by up to 85.0 %.
+     - medium
+     - The lookup aligns each node on the threshold, weighs the nodes
+       smoothly in L and VSB, interpolates ID, gm, gmb and gds in their
+       logarithm and runs a Catmull-Rom cubic along VGS; VDS has 12.5 mV
+       steps below 0.1 V. The region of the tolerances reaches gm/ID of 25 /V
+       or the plateau of gm/ID below it (doc/tables.md, Lookups and
+       Accuracy).
+     - make tables-check at commit 4d2fc8a (doc/tables.md, Accuracy): every
+       stored quantity of the 400 random samples holds but one gds (6.63 %);
+       tests/cases/tables/weak/samples.toml against direct runs in CI (test_l
+       ookups_in_weak_and_moderate_inversion_against_direct_operating_points)
+       ; the synthetic cases
+       test_current_is_interpolated_in_its_logarithm_and_linear_in_vds,
+       test_gds_is_interpolated_in_its_logarithm_along_vds_too and
+       test_current_is_aligned_on_a_threshold_that_bends_with_vsb_and_length.
+   * - 64
+     - Between the finger widths 0.45 um and 0.6 um the threshold of
+       nfet_05v0_nvt is not linear in 1/W at short length and high VSB
+       (344.0, 348.7 and 346.4 mV at 0.45, 0.5 and 0.6 um, ss_hot, L = 0.9
+       um, VSB = 2.75 V). A one-finger 0.5 um native device there was 9.8 %
+       off in ID and 3.75 mV in vth; the PMOS at 0.5 um 2.1 %.
+     - high
+     - 0.5 um and 0.55 um are nodes of the native device and 0.5 um of the
+       PMOS, one more run per PMOS table and two per native table.
+     - The seven points of the finding in
+       tests/cases/tables/review_samples.toml hold every stored quantity in
+       make tables-check (worst 1.68 % in ID);
+       test_default_grid_is_the_specified_one.
+   * - 65
+     - Just above the 2 um length edge the PMOS current rises and falls again
+       (34.69, 35.97 and 35.22 uA at 2.0, 2.1 and 2.2 um, tt, VSG = 3.5 V,
+       VSD = 3.25 V, VBS = 1 V); between the nodes 2.0 um and 2.2 um gm was
+       2.7 % off and gds at ss_hot 10.5 %.
+     - medium
+     - The PMOS grid holds 2.05, 2.1 and 2.15 um as well.
+     - The three points of the finding in review_samples.toml hold (worst
+       0.25 % in gds); test_default_grid_is_the_specified_one.
+   * - 66
+     - At hot corners the region reached down to VGS = 0, the start of the
+       sweep, and the alignment moved nodes below it, where the logarithm of
+       ID was extended in a straight line: nfet_g5v0d10v5 at ss_hot (L = 2.2
+       um, VGS = 0, VDS = 1.75 V, VSB = 0.125 V) was 3.7 % off in ID.
+     - medium
+     - The VGS sweep starts at -0.3 V (12 more points).
+     - The three points of the finding in review_samples.toml hold every
+       stored quantity; the random draw puts a third of its samples within
+       0.1 V of the region's bottom, down to VGS = -0.3 V, and holds them.
+   * - 67
+     - The drain terminal current misses ID by far more than 2 % below the
+       2.5 V limit of its comparison: the PMOS at sf carries impact-
+       ionisation current (28.5 % of ID at VSD = 2.5 V, VBS = 0), and below 1
+       nA at hot corners the drain junction leaks (7 times ID).
+     - medium
+     - Not fixed in the tables, which store the channel current. The direct
+       runs read isub and ibd, each miss is reported with their share, and
+       doc/tables.md tells a block owner to add both to a leakage figure. The
+       misses stay in signoff/pending.
+     - test_terminal_current_is_id_and_the_body_currents (a second reading of
+       the drain current, id + isub - ibd against the source's current); make
+       tables-check lists 46 terminal misses, each explained by isub - ibd to
+       within 1.4 points (doc/tables.md, Accuracy).
+   * - 68
+     - The random draw never drew one finger or a total width above 40 um,
+       drew only 24 samples below 1 um of finger width and none at VGS below
+       0.05 V.
+     - low
+     - One to eight fingers, half of the finger widths uniform in 1/W, half
+       of the lengths within 0.2 um above a bin edge, and a third of VGS
+       within 0.1 V above the region's bottom.
+     - test_random_draw_covers_weak_moderate_and_strong_inversion; make
+       tables-check (274 of 400 samples at gm/ID of 8 /V or more).
+   * - 69
+     - The region's bottom was the one grid point of largest gm/ID, so a
+       short NMOS holding 16.2 /V from 0 V to 0.6 V before a rise to 16.8 /V
+       was checked above 0.7 V only, and a peak set by the 1 pA/um cut moved
+       with the cut.
+     - low
+     - Where the device stays below 25 /V, the region reaches down the
+       plateau around the peak, to where gm/ID falls below 95 % of it, among
+       the points of 1 pA/um or more.
+     - test_region_starts_at_25_per_volt_or_at_the_bottom_of_the_plateau and
+       test_sample_below_the_weak_inversion_region_refused.
+   * - 70
+     - Three planted bugs passed every test of test_tables.py: a gm/ID peak
+       without the threshold shift of several fingers, the 1 pA/um cut raised
+       to 1 nA/um, and the threshold shift taken at the nearest length.
+     - low
+     - Tests for each.
+     - test_gm_id_peak_and_region_move_with_the_threshold_shift_of_several_fingers,
+       test_region_and_peak_count_currents_from_1_pa_per_um and
+       test_threshold_shift_is_interpolated_in_length. Each of the three
+       bugs, applied to a copy of the tree of commit 4d2fc8a outside the
+       project, made test_tables.py fail.
+   * - 71
+     - The documents stated a linear lookup on 16 VDS nodes.
+     - low
+     - doc/tables.md states the lookup, the grid and the region as built. The
+       plan's text on the tables still gives the VDS nodes 0.05 V and 0.1 V
+       and a linear lookup, and is not the project's to change.
+     - doc/tables.md, Sweeps, Lookups and Accuracy.
+   * - 72
+     - Found after the review, by a draw with seed 2 run outside the project:
+       an instance of several fingers whose finger width lies on a bin edge
+       can take the lower bin in ngspice. Seven 0.75 um PMOS fingers at
+       ff_cold (L = 1 um) sit 5.2 mV lower in vth than the table, as do 5, 10
+       and 14 fingers, while 3, 6, 9 and 12 take the upper bin, and the
+       lookup is 7.4 % off in ID.
+     - low
+     - Not fixed; the lookup cannot know which bin ngspice takes. The
+       extracted layout has one device per finger, which takes the upper bin,
+       and the schematic of track_hold has no finger width on a bin edge with
+       more than one finger.
+     - The point in review_samples.toml stays a listed miss of make
+       tables-check (doc/tables.md, Accuracy).

@@ -33,7 +33,7 @@ make crossings   # every bench at every crossing of the operating range that is 
                  # on the extracted block, outside CI; table in build/crossings/table.md
 make slew        # full-scale input ramps that end at a hold edge, at four slews, outside CI
 make tables      # gm/ID tables of the three 5 V devices at every corner, outside CI:
-                 # build/tables/*.npz (about 10 GB) and their charts in build/tables/plots
+                 # build/tables/*.npz (about 12 GB) and their charts in build/tables/plots
 make tables-check    # the tables' lookups against direct ngspice operating points, from
                      # weak to strong inversion; the chart in build/tables/check/random.png
 make tables-fixture  # the small tables in tests/cases/tables (and weak/) that the tests read

@@ -224,7 +224,7 @@ the table's gm/ID curve at the sample's size and bias.
 | vth | 3 mV, or 0.3 % above 1 V |
 
 `make tables-check` on the tables of the build below, with the lookup of
-commit ea521da, gave these figures. The PMOS biases are VSG, VSD and VBS.
+commit 4d2fc8a, gave these figures. The PMOS biases are VSG, VSD and VBS.
 
 - The 15 strong-inversion samples of tests/cases/tables/samples.toml, one
   per device and corner with two to four fingers each, lie within their
