@@ -15,7 +15,7 @@ from pathlib import Path
 import tomllib
 
 from . import crossings, design as design_mod, grid, kit
-from .tables import table
+from .tables import plot as table_plot, table
 
 BOLTZMANN = 1.380649e-23
 # triode conductance is read as ID / VDS at this VDS
@@ -947,9 +947,4 @@ def plot(path, setup, result, against=()):
     axes.set_title(f"{setup.design.block}: kit's bins (light), tables' span (grey), ranges (blue)")
     if labelled:
         axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    return path
+    return table_plot.save_figure(figure, plt, path, dpi=110)

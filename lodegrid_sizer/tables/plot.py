@@ -50,14 +50,15 @@ def write(entry, path, vds, vsb, width):
     figure.suptitle(f"{entry.device} at {entry.corner} ({entry.header.get('process')}, "
                     f"{entry.header.get('temp'):g} C), finger W = {width:g} um, {sense} = {vds:g} V, "
                     f"{'VBS' if sense == 'VSD' else 'VSB'} = {vsb:g} V")
-    return _save(figure, pyplot, path)
+    return save_figure(figure, pyplot, path)
 
 
-def _save(figure, pyplot, path):
+def save_figure(figure, pyplot, path, dpi=90):
+    """Lay out, write and close a figure; the folder is made if need be."""
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=dpi)
     pyplot.close(figure)
     return path
 
@@ -92,7 +93,7 @@ def check_chart(results, path):
     misses = sum(not result.passed for result in results)
     figure.suptitle(f"table lookups against direct operating points: {len(results)} comparisons, "
                     f"{misses} above their tolerance")
-    return _save(figure, pyplot, path)
+    return save_figure(figure, pyplot, path)
 
 
 def write_all(folder, out, vds, vsb, width):
