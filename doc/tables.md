@@ -237,10 +237,12 @@ commit 4d2fc8a, gave these figures. The PMOS biases are VSG, VSD and VBS.
   (nfet_05v0_nvt at ss_hot, L = 1.05 um, VSB = 2.9 V, gm/ID 20 /V).
 - The 16 points of tests/cases/tables/review_samples.toml, where an earlier
   lookup missed (design review, findings 64 to 67 and 72), hold every
-  stored quantity but one case: seven 0.75 um PMOS fingers at ff_cold miss
-  by 7.4 % in ID, because ngspice puts that instance in the model bin below
-  0.75 um (design review, finding 72). Five of their drain terminal
-  currents miss, as below.
+  stored quantity but at one point. Seven 0.75 um PMOS fingers at ff_cold
+  (L = 1 um, VSG = 1.369 V, VSD = 1.5 V, VBS = 1.383 V) miss by 7.37 % in
+  ID and so in the terminal current, 5.82 % in gm, 8.67 % in gds, 5.76 % in
+  gmb, 5.2 mV in vth and 3.03 % in cgs, because ngspice puts that instance
+  in the model bin below 0.75 um (design review, finding 72). Five more of
+  their drain terminal currents miss, as below.
 - The random check draws 400 samples with seed 1 inside the region, with
   sizes on the grid and one to eight fingers. A third take VGS uniform over
   the region, a third take gm/ID uniform and a third lie within 0.1 V above
