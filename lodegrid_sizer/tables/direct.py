@@ -42,6 +42,8 @@ PAST_KNEE = 1.0
 PLATEAU = 0.95
 # gm/ID from which a sample counts as moderate or weak inversion in the summary, 1/V
 WEAK_GM_ID = 8.0
+# attempts of the random draw per sample asked for, before it gives up
+DRAW_ATTEMPTS = 100
 # Above this the drain terminal also carries the impact-ionisation current to the
 # body, which ID leaves out, so the terminal current is compared only up to it.
 # The drain's currents to the body besides ID, which the tables leave out: the
@@ -308,7 +310,12 @@ def random_samples(tables_folder, corners, count, seed):
     generator = random.Random(seed)
     tables = table.Tables(tables_folder)
     samples = []
+    attempts = 0
     while len(samples) < count:
+        attempts += 1
+        if attempts > DRAW_ATTEMPTS * count:
+            raise table.TableError(f"drew {len(samples)} of {count} samples inside the region in {attempts - 1} "
+                                   f"attempts; the tables in {tables_folder} hold too little of it")
         device = generator.choice(sorted(sweep.DEVICES))
         corner = generator.choice(corners)
         entry = tables.get(device, corner)

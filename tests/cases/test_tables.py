@@ -445,6 +445,20 @@ def test_random_draw_covers_weak_moderate_and_strong_inversion(tmp_path):
     assert sum(sample.length not in (0.5, 1.0, 2.0) for sample in samples) >= 30
 
 
+def test_random_draw_gives_up_on_tables_without_the_region(tmp_path):
+    # ID/W below 1 pA/um everywhere: no gm/ID curve, so no sample can be drawn
+    for device in sweep.DEVICES:
+        _subthreshold_table(tmp_path, device, "tt")
+        path = tmp_path / table.file_name(device, "tt")
+        entry = table.load(path)
+        data = {quantity: entry.values(quantity) for quantity in table.QUANTITIES}
+        data["id"] = data["id"] * 1e-12
+        data["delvto"] = entry.data["delvto"]
+        table.save(path, entry.header, entry.grids, data)
+    with pytest.raises(table.TableError, match="drew 0 of 5 samples inside the region in 500 attempts"):
+        direct.random_samples(tmp_path, ["tt"], 5, 1)
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: cgg is ngspice's intrinsic gate capacitance, without the "
                                        "overlap and junction parts that an AC run sees; see doc/tables.md")
 def test_cgg_is_the_gate_capacitance_of_an_ac_run(nfet_tt, tmp_path):
