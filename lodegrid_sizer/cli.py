@@ -112,15 +112,15 @@ def main(argv=None):
     crossings.add_arguments(commands)
     from .tables import cli as tables_cli
     from .tables import table
-    from . import kit, ranges
+    from . import config, kit, ranges
     tables_cli.add_arguments(commands)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         status = args.run(args)
-    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError, table.TableError,
-            ranges.RangeError, kit.KitError) as error:
+    except (design_mod.DesignError, grid.SizeError, crossings.CrossingError, config.ConfigError,
+            table.TableError, ranges.RangeError, kit.KitError) as error:
         print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -10,8 +10,6 @@ own folder and shares the cores among them), and keeps each bench's printout
 and values.csv. `lodegrid-sizer crossings report` turns them into one table.
 """
 
-from dataclasses import dataclass
-import csv
 import datetime
 import math
 from pathlib import Path
@@ -21,80 +19,15 @@ import sys
 import time
 import tomllib
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+from .config import Corner, PROCESSES, benches, bounds_text, corners, load, read_values, specs
+
 TEMPERATURES = (-40, 125)
 SUPPLIES = (3.135, 3.465)
 PASSIVES = ("low", "high")
-# figures that agree to this count as one supply
-VDD_TOLERANCE = 1e-6
 
 
 class CrossingError(Exception):
-    """A configuration, run or result that the crossings study cannot use."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = None
-    cap: str = None
-
-    def same_point(self, other):
-        return (self.process == other.process and math.isclose(self.vdd, other.vdd, abs_tol=VDD_TOLERANCE)
-                and self.temp == other.temp and self.res == other.res and self.cap == other.cap)
-
-    def toml(self):
-        return (f'[[corner]]\nname = "{self.name}"\nprocess = "{self.process}"\nvdd = {self.vdd:g}\n'
-                f'temp = {self.temp:g}\nres = "{self.res}"\ncap = "{self.cap}"\n')
-
-
-def load(path, root):
-    """The configuration at path with its included files, as a list of tables, the outermost first."""
-    path = Path(path)
-    tables, seen = [], set()
-    while path is not None:
-        full = (root / path).resolve()
-        if full in seen:
-            raise CrossingError(f"{path} includes itself")
-        seen.add(full)
-        if not full.is_file():
-            raise CrossingError(f"no configuration {path} under {root}")
-        try:
-            data = tomllib.loads(full.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise CrossingError(f"{path}: {error}") from None
-        tables.append(data)
-        path = data.get("include")
-    return tables
-
-
-def corners(tables):
-    """Every corner of the configuration and its included files."""
-    found = []
-    for data in tables:
-        for entry in data.get("corner", []):
-            try:
-                found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                    entry.get("res"), entry.get("cap")))
-            except (KeyError, TypeError, ValueError) as error:
-                raise CrossingError(f"corner {entry.get('name', '?')} cannot be read: {error!r}") from None
-    if not found:
-        raise CrossingError("the configuration has no corner")
-    names = [corner.name for corner in found]
-    if len(set(names)) != len(names):
-        raise CrossingError(f"corner names repeat: {', '.join(sorted(names))}")
-    return found
-
-
-def benches(tables):
-    """Names of every bench of the configuration and its included files."""
-    names = [entry["name"] for data in tables for entry in data.get("bench", [])]
-    if not names:
-        raise CrossingError("the configuration has no bench")
-    return names
+    """A run or result that the crossings study cannot use."""
 
 
 def name(process, temp, vdd, passives):
@@ -123,28 +56,6 @@ def configuration(config, points, project):
              f"# Every crossing of the operating range that is no corner of {config}.",
              f'include = "{config}"', f'name = "{project}"', ""]
     return "\n".join(lines) + "\n".join(point.toml() for point in points)
-
-
-def read_values(path):
-    """(row, corner) -> value from a values.csv of signoff sim."""
-    if not path.is_file():
-        raise CrossingError(f"no {path}")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CrossingError(f"{path} has no row, where and value columns")
-        for record in reader:
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise CrossingError(f"{path}: {record['row']} at {record['where']} is "
-                                    f"{record['value']!r}, not a number") from None
-            key = (record["row"], record["where"])
-            if key in values:
-                raise CrossingError(f"{path}: {record['row']} at {record['where']} twice")
-            values[key] = value
-    return values
 
 
 def run(args):
@@ -197,22 +108,8 @@ def run(args):
         raise CrossingError("; ".join(failed))
 
 
-def specs(tables):
-    """Rows of the configuration, {name: its [[spec]] table}, the included rows first."""
-    found = {}
-    for data in reversed(tables):
-        for entry in data.get("spec", []):
-            found[entry["name"]] = entry
-    return found
-
-
 def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"≥ {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"≤ {spec['max']:g}")
-    return " and ".join(parts)
+    return bounds_text(spec.get("min"), spec.get("max"))
 
 
 def meets(spec, value):

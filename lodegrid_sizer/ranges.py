@@ -14,7 +14,7 @@ import math
 from pathlib import Path
 import tomllib
 
-from . import crossings, design as design_mod, grid, kit
+from . import config as configuration, design as design_mod, grid, kit
 from .tables import plot as table_plot, table
 
 BOLTZMANN = 1.380649e-23
@@ -201,8 +201,8 @@ def read_roles(design):
 def read_limits(config, root):
     """The limits of the rows the rules read, from the resolved configuration."""
     try:
-        found = crossings.specs(crossings.load(config, root))
-    except crossings.CrossingError as error:
+        found = configuration.specs(configuration.load(config, root))
+    except configuration.ConfigError as error:
         raise RangeError(f"configuration {config}: {error}") from None
     limits = {}
     for row, bound in ROWS.items():
@@ -219,10 +219,10 @@ def make_points(config, root):
     the configuration includes.
     """
     try:
-        files = crossings.load(config, root)
-        known = crossings.corners(files)
-        tabled = crossings.corners(files[-1:])
-    except crossings.CrossingError as error:
+        files = configuration.load(config, root)
+        known = configuration.corners(files)
+        tabled = configuration.corners(files[-1:])
+    except configuration.ConfigError as error:
         raise RangeError(f"configuration {config}: {error}") from None
     supplies = (min(corner.vdd for corner in known), max(corner.vdd for corner in known))
     points = []

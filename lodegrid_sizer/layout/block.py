@@ -13,7 +13,7 @@ from laygo2.object.physical import Text
 
 from .. import design as design_mod
 from . import tech, templates
-from .cells import (Cell, RING_NET, device_regions, iso_draw, iso_plan, iso_size, mos_params,
+from .parts import (Cell, RING_NET, device_regions, iso_draw, iso_plan, iso_size, mos_params,
                     pin_box, to_nm)
 from .tech import Rules
 

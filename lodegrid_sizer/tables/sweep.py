@@ -5,7 +5,7 @@ from pathlib import Path
 import re
 import tomllib
 
-from .. import crossings, grid as placement, kit
+from .. import config as configuration, grid as placement, kit
 from .table import TableError
 
 PDK = kit.PDK
@@ -182,25 +182,11 @@ def corners_of(config):
     config = Path(config)
     # includes are relative to the project's root, the folder above signoff/
     try:
-        tables = crossings.load(config.resolve(), config.resolve().parent.parent)
-    except crossings.CrossingError as error:
+        tables = configuration.load(config.resolve(), config.resolve().parent.parent)
+        found = configuration.corners(tables)
+    except configuration.ConfigError as error:
         raise TableError(f"configuration {config}: {error}") from None
-    found = []
-    for data in tables:
-        for entry in data.get("corner", []):
-            try:
-                corner = Corner(entry["name"], entry["process"], float(entry["temp"]))
-            except (KeyError, TypeError, ValueError) as error:
-                raise TableError(f"{config}: a corner without name, process or temp ({error})") from None
-            if corner.process not in crossings.PROCESSES:
-                raise TableError(f"{config}: corner {corner.name} has unknown process {corner.process!r}")
-            found.append(corner)
-    names = [corner.name for corner in found]
-    if len(set(names)) != len(names):
-        raise TableError(f"{config}: a corner name appears twice")
-    if not found:
-        raise TableError(f"{config} names no corner")
-    return found
+    return [Corner(corner.name, corner.process, corner.temp) for corner in found]
 
 
 def model_lines(corner):

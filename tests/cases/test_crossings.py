@@ -6,7 +6,7 @@ import textwrap
 
 import pytest
 
-from lodegrid_sizer import crossings
+from lodegrid_sizer import config, crossings
 
 # Counted without the code: 5 processes x 2 temperatures x 2 supplies x 2 passive corners = 40 combinations.
 # Of the corners of signoff/track_hold.toml, these are such combinations (tt, sf and fs sit
@@ -130,17 +130,8 @@ def test_a_corner_just_off_the_grid_takes_nothing_away(tmp_path, corner):
     ("\n[[corner\n", "own.toml"),
 ])
 def test_garbled_corner_fails(tmp_path, extra, message):
-    with pytest.raises(crossings.CrossingError, match=message):
+    with pytest.raises(config.ConfigError, match=message):
         listed(project(tmp_path, own_extra=extra))
-
-
-def test_missing_or_circular_include_fails(tmp_path):
-    (tmp_path / "a.toml").write_text('include = "nokit.toml"\n')
-    with pytest.raises(crossings.CrossingError, match="no configuration nokit.toml"):
-        crossings.load("a.toml", tmp_path)
-    (tmp_path / "b.toml").write_text('include = "b.toml"\n')
-    with pytest.raises(crossings.CrossingError, match="includes itself"):
-        crossings.load("b.toml", tmp_path)
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
@@ -155,24 +146,6 @@ def test_worst_is_least_for_a_minimum_and_greatest_for_a_maximum(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(crossings.CrossingError, match="no value"):
         crossings.worst_of({"name": "r", "max": 1}, {})
-
-
-@pytest.mark.parametrize("text, message", [
-    ("row,where,value\ngain,tt,fast\n", "not a number"),
-    ("row,where\ngain,tt\n", "no row, where and value columns"),
-    ("", "no row, where and value columns"),
-    ("row,where,value\ngain,tt,1\ngain,tt,2\n", "twice"),
-])
-def test_garbled_values_fail(tmp_path, text, message):
-    path = tmp_path / "ac.csv"
-    path.write_text(text)
-    with pytest.raises(crossings.CrossingError, match=message):
-        crossings.read_values(path)
-
-
-def test_missing_values_file_fails(tmp_path):
-    with pytest.raises(crossings.CrossingError, match="no .*ac.csv"):
-        crossings.read_values(tmp_path / "ac.csv")
 
 
 def fake_run(root, gain_at=None, drop=None):

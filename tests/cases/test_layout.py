@@ -1,12 +1,14 @@
 """Layout generator: GDS written, ports labelled on metal, grid, sizes and floorplan area."""
 
+import ast
 import shutil
+from pathlib import Path
 
 import klayout.db
 import pytest
 
 from lodegrid_sizer import design, grid
-from lodegrid_sizer.layout import cells, layers, tech, templates
+from lodegrid_sizer.layout import cells, layers, parts, tech, templates
 
 CELLS = ("track_hold", "switch_core", "hold_cap")
 METALS = ("met1", "met2", "met3", "met4")
@@ -14,7 +16,6 @@ METALS = ("met1", "met2", "met3", "met4")
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    from pathlib import Path
     root = Path(__file__).resolve().parents[2]
     out = tmp_path_factory.mktemp("gds")
     paths = cells.write_all(root / "designs" / "track_hold", out)
@@ -103,7 +104,7 @@ def test_instances_sit_on_the_placement_grid(design_dir):
 
 
 def test_an_origin_off_the_grid_is_refused():
-    cell = cells.Cell("probe")
+    cell = parts.Cell("probe")
     with pytest.raises(ValueError, match="off the placement grid"):
         cell.place("ptap", {"length": 2000, "net": "vss"}, (25, 0), "tap")
 
@@ -219,6 +220,31 @@ def test_a_well_without_its_own_net_on_a_strip_is_refused(design_dir, tmp_path):
                        'nets = { d = "gate", g = "vdd", s = "vss", b = "mid" }')
     with pytest.raises(design.DesignError, match="its tap has no tie"):
         cells.build(d, sizes, "track_hold")
+
+
+def _imports(path, other):
+    """Import statements of a layout module, at any depth, that reach its sibling module other."""
+    target = f"lodegrid_sizer.layout.{other}"
+    found = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names = {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            package = ["lodegrid_sizer", "layout"][:3 - node.level] if node.level else []
+            module = ".".join(package + ([node.module] if node.module else []))
+            names = {module} | {f"{module}.{alias.name}" for alias in node.names}
+        else:
+            continue
+        if any(name == target or name.startswith(target + ".") for name in names):
+            found.append(node)
+    return found
+
+
+def test_block_and_cells_do_not_import_each_other():
+    """The block imports nothing of cells, and cells imports the block only at the top."""
+    folder = Path(cells.__file__).parent
+    assert not _imports(folder / "block.py", "cells")
+    assert all(node.col_offset == 0 for node in _imports(folder / "cells.py", "block"))
 
 
 def test_only_the_block_takes_the_block_generator(design_dir):

@@ -600,9 +600,9 @@ def test_corners_come_from_the_limits_file():
 
 @pytest.mark.parametrize("text, message", [
     ("[[corner]]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 3.3\ntemp = 27\n", "unknown process"),
-    ("[[corner]]\nname = \"x\"\nvdd = 3.3\n", "without name, process or temp"),
+    ("[[corner]]\nname = \"x\"\nvdd = 3.3\n", "corner x cannot be read"),
     ("[[corner]\n", "configuration"),
-    ("kind = \"analog\"\n", "names no corner"),
+    ("kind = \"analog\"\n", "has no corner"),
 ])
 def test_garbled_configuration_refused(tmp_path, text, message):
     (tmp_path / "signoff").mkdir()
