@@ -7,7 +7,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
 .PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings slew tables tables-check \
-	tables-fixture ranges clean
+	tables-fixture ranges evaluate clean
 
 venv: $(VENV)/installed
 
@@ -97,6 +97,14 @@ tables-fixture: venv
 # build/track_hold/ranges.toml, and its chart with the hand sizing in build/track_hold/ranges.png
 ranges: venv
 	$(RUN) -m lodegrid_sizer.cli ranges $(DESIGN) --plot build/track_hold/ranges.png
+
+# one sizing on its own extracted layout through signoff sim, outside CI; the folder holds its
+# views, the signoff output and evaluation.toml, and is emptied first
+SIZING ?= $(DESIGN)/sizing.toml
+CORNERS ?= tt,ss_hot,ff_cold
+FOLDER ?= build/track_hold/evaluate/$(basename $(notdir $(SIZING)))
+evaluate: venv
+	$(RUN) -m lodegrid_sizer.cli evaluate $(DESIGN) --sizing $(SIZING) --corners $(CORNERS) --folder $(FOLDER)
 
 clean:
 	rm -rf build

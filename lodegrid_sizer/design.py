@@ -53,6 +53,8 @@ class Design:
     apart: list = field(default_factory=list)
     # the ranges step's roles and figures, read by lodegrid_sizer.ranges
     ranges: dict = field(default_factory=dict)
+    # benches, their cost and the margins' scales, read by lodegrid_sizer.evaluate
+    evaluate: dict = field(default_factory=dict)
 
     def cell_devices(self, cell):
         return [d for d in self.devices.values() if d.cell == cell]
@@ -157,6 +159,7 @@ def load_design(directory):
     design.shielded = shielded_pairs(layout.get("shielded", []), nets, sensitive, path)
     design.apart = apart_pairs(layout.get("apart", []), nets, path)
     design.ranges = data.get("ranges", {})
+    design.evaluate = data.get("evaluate", {})
     return design
 
 
@@ -253,3 +256,14 @@ def load(directory, sizing=None):
     sizing_path = Path(sizing) if sizing else design.path.parent / "sizing.toml"
     genes = load_sizing(sizing_path, design)
     return design, genes, decode(design, genes)
+
+
+def sizing_text(design, genes, about):
+    """A sizing file of genes, in the design file's device order."""
+    lines = [f"# {design.block} sizing: {about}",
+             "# w and l: finger width and length in 50 nm grid counts; nf: fingers; side: MIM side in grid counts",
+             "", "[genes]"]
+    for name, device in design.devices.items():
+        values = ", ".join(f"{gene} = {genes[name][gene]}" for gene in device.gene_names)
+        lines.append(f"{name} = {{ {values} }}")
+    return "\n".join(lines) + "\n"

@@ -39,12 +39,33 @@ make tables-check    # the tables' lookups against direct ngspice operating poin
 make tables-fixture  # the small tables in tests/cases/tables (and weak/) that the tests read
 make ranges      # feasible ranges of the genes from the built tables, outside CI:
                  # build/track_hold/ranges.toml and the chart build/track_hold/ranges.png
+make evaluate    # the committed sizing judged on its own extracted layout at tt, ss_hot
+                 # and ff_cold (SIZING=, CORNERS=, FOLDER=); its folder is build/track_hold/evaluate/
 ```
 
-Of the sizer's steps (doc/ranges.md and the plan), the gm/ID tables and the
-feasible ranges are built. The evaluation of a candidate through `signoff sim`,
-the search and the sensitivity ranking are not built yet, so the committed
-sizing is still the hand sizing.
+The sizer's steps are these (doc/evaluate.md and the plan):
+
+| step | command | state |
+|---|---|---|
+| gm/ID tables | `lodegrid-sizer tables` | built (doc/tables.md) |
+| feasible ranges | `lodegrid-sizer ranges` | built (doc/ranges.md) |
+| evaluation of one sizing | `lodegrid-sizer evaluate` | built (doc/evaluate.md, doc/benchmarks.md) |
+| NSGA-II and differential-evolution search | `lodegrid-sizer search` | not built yet |
+| Richardson sensitivity ranking | `lodegrid-sizer rank` | not built yet |
+
+So the committed sizing is still the hand sizing.
+
+An evaluation writes the sizing, its netlists and its GDS into its own folder,
+extracts the block, reads the genes back from the extracted netlist, and runs
+the benches settling, pedestal, stress and sfdr through `signoff sim` from the
+project's root, with the views passed through the [vars] gds and netlists of
+signoff/track_hold.toml. It prints every row with its worst figure, corner and
+normalised margin:
+
+```sh
+lodegrid-sizer evaluate designs/track_hold --sizing designs/track_hold/sizing.toml --corners tt,ss_hot,ff_cold
+lodegrid-sizer evaluate designs/track_hold --corners tt,ss_hot --stop-early --folder build/try1
+```
 
 A lookup from Python or the command line (W is the finger width, biases are
 VSG, VSD and VBS for the PMOS; doc/tables.md):
@@ -78,9 +99,9 @@ pyproject.toml lists both beside it.
 
 | path | contents |
 |---|---|
-| lodegrid_sizer/ | the package: grid and genes, the kit's model bins and MIM coefficients, design files, netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/), feasible ranges (ranges.py) |
+| lodegrid_sizer/ | the package: grid and genes, the kit's model bins and MIM coefficients, design files, reader of the signoff configuration (config.py), netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/), feasible ranges (ranges.py), evaluation of a sizing (evaluate.py) |
 | benches/ | ngspice decks of the benches that signoff runs |
-| designs/track_hold/ | design file (devices, nets, wells, the roles and figures of the ranges step) and the chosen sizing |
+| designs/track_hold/ | design file (devices, nets, wells, the roles and figures of the ranges step, the benches and margin scales of the evaluation) and the chosen sizing |
 | cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/cases/ | pytest tests, and the fixture tables they read (tests/cases/tables/, built by `make tables-fixture`) |

@@ -1,0 +1,55 @@
+# Evaluation of a sizing
+
+A sizing is only worth what its extracted layout measures. On the first hand sizes the pedestal spread was 3.4 to 4.0 mV on the schematic and 8.8 to 11.3 mV after extraction, so every candidate of the search is drawn, extracted and simulated by `signoff sim` in a folder of its own, and the project has no simulation runner of its own.
+
+```sh
+lodegrid-sizer evaluate designs/track_hold --sizing designs/track_hold/sizing.toml --corners tt,ss_hot,ff_cold
+make evaluate SIZING=build/try/sizing.toml CORNERS=tt,ss_hot
+```
+
+## Steps
+
+One evaluation does the following, in its folder (by default build/track_hold/evaluate/SIZING, or `--folder DIR`):
+
+1. Everything in the folder is removed. A folder that holds files and no `.lodegrid-evaluation` marker is refused and left as it is, so a mistyped `--folder` never empties a source folder.
+2. The genes are written as sizing.toml, then the schematic netlists (netlists/) and the GDS of every cell (gds/) by the project's own generators. The floorplan area of the block comes from the same layout.
+3. `signoff extract` extracts the block with wire resistance into extraction/, and lodegrid_sizer.extracted reads the genes back from that netlist.
+4. `signoff sim signoff/track_hold.toml BENCH ... --corner C,... --samples 0 -j 1 --out signoff/NAME -D gds=FOLDER/gds -D netlists=FOLDER/netlists` runs from the project's root, so the post scripts find the project's venv. The benches are settling, pedestal, stress and sfdr, from the design file's [evaluate] section. Noise is left out, because its only row (snr) is a stretch row.
+5. The genes are read back once more from the cells.spice of every bench run, which is the netlist that ngspice simulated.
+6. spec/values.csv gives each row's figure at each corner. The result goes to evaluation.toml and the progress to evaluation.log, line by line.
+
+The views reach signoff through the [vars] gds and netlists of signoff/track_hold.toml, whose defaults are the paths that `make build` writes. Two evaluations therefore share no file, and eight can run at once on one machine.
+
+## Rows and margins
+
+An evaluation expects every row whose figure comes from one of its benches and that has no samples: sfdr, settling, stress, pedestal_every_corner, junction_forward, bot_release, hold_edge_order and track_coupling. The locked pedestal row has ten mismatch samples and is judged at tt alone. With `--samples 0` it has no figure, so pedestal_every_corner (the same limit at every corner, without mismatch) stands for it, and the locked row runs with its samples in the final check of the search. The area rows take the floorplan area.
+
+Each row gets its worst figure over the corners and a normalised margin:
+
+| row has | margin |
+|---|---|
+| a minimum | (figure - min) / scale |
+| a maximum | (max - figure) / scale |
+| both | the smaller of the two |
+
+The scale is the limit itself, except where the limit is 0 (bot_release and hold_edge_order, both at least 0 ns). There the design file gives the scale (0.5 ns), so no margin divides by zero. A margin is positive when the row is met, and the worst corner is the one with the least margin. For example, an SFDR of 66 dB has a margin of (66 - 60) / 60 = 0.1.
+
+## When a candidate is infeasible
+
+A candidate is infeasible, with its reason in evaluation.toml and in the printout, when:
+
+- the netlister or the layout generator raises an error (its traceback goes to generator.log);
+- `signoff extract` exits non-zero, or `signoff sim` exits with anything but 0 or 1;
+- values.csv is missing or cannot be read, or an expected row has no figure at a corner;
+- the sizes read back from the extracted or simulated netlist differ from the genes;
+- a row that is not a stretch row misses at a corner.
+
+`signoff sim` exits 1 when a row misses. An exit of 1 with every row met, or of 0 with a row missed, cannot be explained by the figures, so it is infeasible too. Nothing is retried. A gene that is not an integer, or that lies outside the model bins or the MIM sizes, is refused before anything runs (exit 2), and the folder is not touched.
+
+## Stopping early
+
+The search uses `--stop-early`. tt runs first, one `signoff sim` per bench, cheapest first (settling, pedestal, sfdr, stress, by the CPU seconds in the design file), and the evaluation stops at the first row that misses. The other corners run only when every row holds at tt, again one bench at a time. A stopped evaluation prints the rows that did not run as such, and its smallest margin covers the rows that ran.
+
+## Cost
+
+doc/benchmarks.md gives the CPU time of each step for the hand sizing.
