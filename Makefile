@@ -98,13 +98,15 @@ tables-fixture: venv
 ranges: venv
 	$(RUN) -m lodegrid_sizer.cli ranges $(DESIGN) --plot build/track_hold/ranges.png
 
-# one sizing on its own extracted layout through signoff sim, outside CI; the folder holds its
-# views, the signoff output and evaluation.toml, and is emptied first
+# one sizing on its own extracted layout through signoff sim, outside CI; the folder (by default
+# build/track_hold/evaluate/ and the sizing's path) holds its views, the signoff output and
+# evaluation.toml, and is emptied first
 SIZING ?= $(DESIGN)/sizing.toml
 CORNERS ?= tt,ss_hot,ff_cold
-FOLDER ?= build/track_hold/evaluate/$(basename $(notdir $(SIZING)))
+FOLDER ?=
 evaluate: venv
-	$(RUN) -m lodegrid_sizer.cli evaluate $(DESIGN) --sizing $(SIZING) --corners $(CORNERS) --folder $(FOLDER)
+	$(RUN) -m lodegrid_sizer.cli evaluate $(DESIGN) --sizing $(SIZING) --corners $(CORNERS) \
+	  $(if $(FOLDER),--folder $(FOLDER))
 
 clean:
 	rm -rf build

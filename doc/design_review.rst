@@ -16,7 +16,9 @@ reviewer. The block was then run extracted (findings 27 to 36), and the
 changed design of the gm/ID tables went to another fresh reviewer (37 to
 47), and so did the design of the feasible ranges (54 to 63). The lookup of
 the tables in weak inversion, the answer to finding 53 of the plan's review,
-went to one more fresh reviewer, whose findings close this file (64 to 72).
+went to one more fresh reviewer (64 to 72), and so did the evaluation of a
+candidate, whose findings close this file with the coverage of findings 33
+and 48 to 52 of the plan's review (73 to 87).
 
 The plan review comes first, with its findings 1 to 16 in the project's
 terms. For each, the table gives what v1 does about it and the test or run
@@ -1351,3 +1353,226 @@ tests/cases/test_tables.py.
        more than one finger.
      - The point in review_samples.toml stays a listed miss of make
        tables-check (doc/tables.md, Accuracy).
+
+Findings on the evaluation (33, 48 to 52, 73 to 87)
+---------------------------------------------------
+
+Findings 33 and 48 to 52 of the plan's review concern the evaluation of a
+candidate and the search around it. The evaluation step (doc/evaluate.md) of
+commit 644f9dc was given, with the requirements of the evaluate issue and the
+plan alone, to a fresh reviewer, who ran real evaluations at tt (all four
+benches, one bench at a time, on the schematic, two in one folder, one in a
+folder with a space, one with a row limited to tt), wrote cases with a
+stand-in signoff, and planted nine bugs in a copy of the tree (findings 73 to
+87). The step was changed as the fix column says, and no requirement was
+eased. The search, its checkpoint and its final check are not built yet, so
+the parts of 33 and 48 to 52 that belong to them are open, and the last column
+says so. Tests named below are in tests/cases/test_evaluate.py. Fifteen bugs
+planted one at a time in copies of the tree of this change (outside the
+project) each made at least one of them fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - 33
+     - A candidate whose layout or extraction fails has no exit from the
+       search, a worker that re-extracts into the same folder hands on the
+       previous netlist, and a DRC- or LVS-dirty candidate simulates as clean.
+     - medium
+     - Each evaluation empties its own locked folder first; a non-zero exit,
+       a missing file or read-back sizes that differ from the genes make the
+       candidate infeasible with its reason. The final candidates pass
+       ``signoff run --only drc,lvs`` with fall-through.
+     - test_a_stale_values_file_is_never_read (the stand-in leaves its output
+       folder as it was), test_sizes_that_differ_from_the_genes_are_refused_before_any_simulation,
+       test_a_simulated_netlist_that_differs_is_refused,
+       test_a_signoff_that_exits_1_gives_an_infeasible_candidate,
+       test_a_sizing_that_the_generator_refuses_is_infeasible. The DRC and
+       LVS of the final candidates belong to the search and are not built
+       yet.
+   * - 48
+     - bot_release and hold_edge_order have a limit of 0 ns, so a margin
+       divides by zero; their worst corners (ff_cold and fs_cold_3v465_low)
+       were missing from the search corners.
+     - high
+     - The design file's [evaluate] scale gives 0.5 ns for both; a row of
+       limit 0 without a stated scale, or a scale stated for a row whose
+       limit is not 0, is refused. The search corners are taken by each
+       row's worst raw figure.
+     - test_a_figure_just_past_a_limit_has_a_negative_margin (both rows, and
+       a minimum and a maximum row, just past and just inside),
+       test_margins_by_hand, test_a_garbled_evaluate_section_is_refused. The
+       search corners belong to the search and are not built yet.
+   * - 49
+     - The evaluation cost was about 2.4 times too low in the first plan;
+       one evaluation of the four benches at tt took 121 s.
+     - medium
+     - Budgets restated from a run; the benches run cheapest first with a
+       stop at the first miss; noise is left out of the search.
+     - doc/benchmarks.md (one evaluation at tt, its steps, and eight at
+       once); test_stop_early_runs_tt_first_cheapest_bench_first_and_stops_at_the_first_miss,
+       test_stop_early_with_every_row_met_runs_every_bench_at_every_corner;
+       the [evaluate] benches of the design file leave noise out. The
+       smaller default search with the hand sizing in its first population
+       belongs to the search and is not built yet.
+   * - 50
+     - A resumed search offers the same candidates again, judged without a
+       corner that was added.
+     - medium
+     - The checkpoint stores corners, rows, limits, bounds and the
+       generator's version, and a changed resume is refused.
+     - Not built yet: it belongs to the search.
+   * - 51
+     - A copy of the sources in each evaluation folder lacks the venv, so
+       every post script fails.
+     - low
+     - The views reach signoff through the [vars] gds and netlists and
+       ``-D``, with signoff started from the project's root.
+     - test_eight_real_evaluations_at_once_read_back_their_own_sizes (eight
+       sizings with distinct switch widths through the real signoff at
+       once), test_eight_evaluations_share_no_file,
+       test_signoff_runs_from_the_projects_root_with_both_views.
+   * - 52
+     - With ``--samples 0`` the locked pedestal row has no figure, so every
+       individual would be infeasible.
+     - low
+     - The evaluation expects the rows with a bench figure and no samples;
+       pedestal_every_corner stands for the locked row, which runs with its
+       samples in the final check.
+     - test_expected_rows_have_a_bench_figure_and_no_samples, and
+       test_the_hand_sizing_gives_the_figures_of_a_second_signoff_sim, where
+       the expected rows are exactly the rows that signoff judged for the
+       four benches. The final check belongs to the search and is not built
+       yet.
+   * - 73
+     - Two evaluations in one folder clobber each other, and every file
+       named sizing.toml got the same default folder. The hand sizing, run
+       4 s before a second sizing in that folder, came out infeasible (no
+       values.csv) and the folder's record held the second's verdict.
+     - high
+     - The folder is locked through its marker for the whole evaluation,
+       and a held folder is refused before anything is removed. The default
+       folder follows the sizing file's whole path.
+     - test_a_folder_in_use_by_another_evaluation_is_refused_and_kept,
+       test_two_sizings_of_one_name_get_their_own_default_folders; the
+       reviewer's two-evaluation script, run again on this change: the first
+       feasible, the second refused with exit 2.
+   * - 74
+     - A folder whose path holds a space made every candidate infeasible,
+       because signoff puts the netlists path unquoted into the stress
+       bench's command line.
+     - medium
+     - A folder path with any character but letters, digits and
+       ``/._-+=,@%:`` is refused before anything runs.
+     - test_a_folder_that_a_command_line_would_split_is_refused.
+   * - 75
+     - With ``--stop-early`` an area miss was found only after every bench
+       had run at every corner.
+     - medium
+     - The floorplan rows are judged right after the views are written,
+       before extraction.
+     - test_an_area_miss_stops_before_any_simulation (just past and just
+       inside the limit, with and without ``--stop-early``).
+   * - 76
+     - doc/benchmarks.md was missing, and the record could not split the
+       cost.
+     - medium
+     - Each step is recorded with its wall and CPU time (generators,
+       extraction, each ``signoff sim``), and the run is written up.
+     - doc/benchmarks.md.
+   * - 77
+     - The design review named no coverage of findings 48 to 52.
+     - medium
+     - This section.
+     - This section.
+   * - 78
+     - No test ran a stop-early evaluation where every row is met, so
+       planted bugs that ran only the first other corner, or only the two
+       cheapest benches there, passed.
+     - medium
+     - A test of the whole order.
+     - test_stop_early_with_every_row_met_runs_every_bench_at_every_corner;
+       both planted bugs now fail it.
+   * - 79
+     - Planted bugs that dropped the area check, started signoff outside the
+       project's root, counted no CPU time of signoff's children, or left
+       ``-D netlists`` out of ``signoff sim`` passed every test. The stale
+       values.csv test relied on the stand-in emptying its own output
+       folder.
+     - medium
+     - Tests for each.
+     - test_an_area_miss_stops_before_any_simulation,
+       test_signoff_runs_from_the_projects_root_with_both_views,
+       test_the_cpu_of_signoffs_children_is_counted; the stand-in of
+       test_a_stale_values_file_is_never_read keeps its output folder.
+   * - 80
+     - Any figure of the block, such as a width, was given the floorplan
+       area.
+     - low
+     - The floorplan gives area_um2, width_um and height_um, each by name,
+       and a row of another block figure is refused.
+     - test_a_block_figure_that_no_floorplan_gives_is_refused,
+       test_the_floorplan_figures_come_from_the_generators_printout.
+   * - 81
+     - A row with ``corners = ["tt"]`` is judged by signoff at every corner
+       it is given, so signoff exits 1 for a miss at ss_hot, and the
+       evaluation called a sizing infeasible that meets the configuration.
+     - low
+     - A miss at any corner explains an exit of 1; the verdict takes each
+       row at its own corners.
+     - test_a_row_that_names_fewer_corners_is_judged_at_those_alone.
+   * - 82
+     - Figures of a netlist whose read-back failed were still tabulated.
+     - low
+     - The genes are read back from every bench run before any figure is
+       taken.
+     - test_a_simulated_netlist_that_differs_is_refused.
+   * - 83
+     - A values.csv that is not UTF-8 crashed the evaluation, with no
+       record.
+     - low
+     - The reader refuses it as a table that cannot be read.
+     - test_a_values_file_that_is_not_text_is_refused and, in
+       tests/cases/test_config.py, test_a_values_file_that_is_not_text_fails.
+   * - 84
+     - The generators ran inside the evaluation, so an exit or a crash in
+       them left no reason and no record.
+     - low
+     - The netlist and layout generators run as child processes, whose exit
+       status and printout are judged; any other crash of the evaluation is
+       infeasible with its traceback.
+     - test_a_sizing_that_the_generator_refuses_is_infeasible (the real
+       generator refuses a design copy),
+       test_a_crash_of_the_evaluation_is_infeasible_with_its_traceback.
+   * - 85
+     - A scale stated for a row whose limit is not 0 was silently ignored.
+     - low
+     - It is refused.
+     - test_a_garbled_evaluate_section_is_refused.
+   * - 86
+     - Every ``signoff sim`` extracts the block again, so a stop-early
+       evaluation at several corners extracts up to nine times.
+     - low
+     - Not changed. Passing one extracted netlist through the cell's
+       ``extracted`` path of the configuration would also stand in CI's
+       sign-off, where the extraction must be signoff's own. The cost is
+       stated.
+     - doc/benchmarks.md, one evaluation at tt.
+   * - 87
+     - Messages and documents: a folder under /dev/null gave a traceback, a
+       sizing that is a folder was called missing, rows of a failed bench
+       printed as not run, and doc/evaluate.md gave a wrong output path and
+       said tt always runs first.
+     - low
+     - Clear refusals, "no figure" for a bench that ran without the row,
+       and the document as built.
+     - test_a_folder_that_cannot_be_made_is_refused_with_a_message,
+       test_a_sizing_that_is_a_folder_is_named_so,
+       test_the_table_tells_rows_without_a_figure_from_rows_not_run;
+       doc/evaluate.md.

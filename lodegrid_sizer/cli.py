@@ -16,8 +16,12 @@ def _netlist(args):
 
 def _layout(args):
     from .layout import cells
-    for path in cells.write_all(args.design, args.out, args.sizing, args.cell or None):
+    floorplans = {}
+    for path in cells.write_all(args.design, args.out, args.sizing, args.cell or None, floorplans):
         print(f"wrote {path}")
+    if args.floorplan:
+        for cell, (width, height) in floorplans.items():
+            print(f"floorplan {cell} width_um={width:.4f} height_um={height:.4f}")
 
 
 def _picture(args):
@@ -83,6 +87,7 @@ def main(argv=None):
     sub.add_argument("--sizing", help="sizing file (default: DESIGN/sizing.toml)")
     sub.add_argument("--out", default="build/gds")
     sub.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    sub.add_argument("--floorplan", action="store_true", help="print the width and height of each cell")
     sub.set_defaults(run=_layout)
 
     sub = commands.add_parser("picture", help="draw GDS cells into PNG pictures")

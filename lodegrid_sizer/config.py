@@ -165,22 +165,25 @@ def read_values(path):
     if not path.is_file():
         raise ConfigError(f"no {path}")
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ConfigError(f"{path} has no row, where and value columns")
-        for record in reader:
-            if None in record or any(record[key] is None for key in ("row", "where", "value")):
-                raise ConfigError(f"{path} line {reader.line_num}: the columns do not match the header")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ConfigError(f"{path}: {record['row']} at {record['where']} is "
-                                  f"{record['value']!r}, not a number") from None
-            if not math.isfinite(value):
-                raise ConfigError(f"{path}: {record['row']} at {record['where']} is {record['value']!r}")
-            key = (record["row"], record["where"])
-            if key in values:
-                raise ConfigError(f"{path}: {record['row']} at {record['where']} twice")
-            values[key] = value
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise ConfigError(f"{path} has no row, where and value columns")
+            for record in reader:
+                if None in record or any(record[key] is None for key in ("row", "where", "value")):
+                    raise ConfigError(f"{path} line {reader.line_num}: the columns do not match the header")
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise ConfigError(f"{path}: {record['row']} at {record['where']} is "
+                                      f"{record['value']!r}, not a number") from None
+                if not math.isfinite(value):
+                    raise ConfigError(f"{path}: {record['row']} at {record['where']} is {record['value']!r}")
+                key = (record["row"], record["where"])
+                if key in values:
+                    raise ConfigError(f"{path}: {record['row']} at {record['where']} twice")
+                values[key] = value
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise ConfigError(f"{path} cannot be read as a table: {error}") from None
     return values

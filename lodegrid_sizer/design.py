@@ -86,6 +86,8 @@ class MimSize:
 
 def _read_toml(path, what):
     path = Path(path)
+    if path.is_dir():
+        raise DesignError(f"{what} {path} is a folder, not a file")
     if not path.is_file():
         raise DesignError(f"{what} {path} does not exist")
     try:

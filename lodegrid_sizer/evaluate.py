@@ -14,21 +14,26 @@ import math
 import os
 from pathlib import Path
 import shlex
+import fcntl
 import shutil
 import subprocess
+import sys
 import time
 import traceback
 
 from . import config as configuration
 from . import design as design_mod
 from . import extracted, netlist
-from .layout import cells, export
 
 MARKER = ".lodegrid-evaluation"
 # the [vars] of the configuration that place the views
 LAYOUT_VAR = "gds"
 SCHEMATIC_VAR = "netlists"
 EVALUATE_KEYS = ("benches", "seconds", "scale")
+FLOORPLAN_FIGURES = ("area_um2", "width_um", "height_um")
+WATCH_SECONDS = 0.5
+# besides letters and digits, what a folder's path may hold
+SAFE_CHARACTERS = "/._-+=,@%:"
 
 
 class EvaluateError(Exception):
@@ -60,7 +65,8 @@ class Setup:
                 found[name] = at
         return found
 
-    def area_rows(self):
+    def floorplan_rows(self):
+        """Rows of the block's area, width or height, which the floorplan gives."""
         return [row for row in self.rows.values() if row.bench == self.design.block]
 
     def margin(self, row, value):
@@ -107,9 +113,16 @@ class Evaluation:
     corners: list
     feasible: bool = False
     reason: str = ""
-    area_um2: float = None
+    # area_um2, width_um and height_um of the block's floorplan
+    floorplan: dict = None
     rows: dict = field(default_factory=dict)
     steps: list = field(default_factory=list)
+    # benches whose signoff sim ran, with or without figures
+    attempted: set = field(default_factory=set)
+
+    @property
+    def area_um2(self):
+        return self.floorplan["area_um2"] if self.floorplan else None
 
     @property
     def smallest_margin(self):
@@ -165,10 +178,16 @@ def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=N
             raise EvaluateError(f"design file {path}: [evaluate] scale names {name}, which is no row of {config}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise EvaluateError(f"design file {path}: [evaluate] scale of {name} is {value!r}, not a positive number")
+        if 0 not in (rows[name].min, rows[name].max):
+            raise EvaluateError(f"design file {path}: [evaluate] scale names {name}, whose limit is not 0, "
+                                "so its margin takes the limit as its scale")
 
     chosen = {name: row for name, row in rows.items()
               if (row.bench in names and not row.samples) or row.bench == design.block}
     for row in chosen.values():
+        if row.bench == design.block and row.figure.split(".", 1)[1] not in FLOORPLAN_FIGURES:
+            raise EvaluateError(f"row {row.name}: the figure {row.figure} of the block comes from no bench, "
+                                f"and the floorplan gives only {', '.join(FLOORPLAN_FIGURES)}")
         if 0 in (row.min, row.max) and row.name not in scales:
             raise EvaluateError(f"row {row.name} has a limit of 0, so the design file's [evaluate] scale "
                                 "must give the scale of its margin")
@@ -206,23 +225,45 @@ def check_genes(setup, genes):
 
 
 def prepare(folder):
-    """Empty an evaluation folder, or make it; a folder that holds anything else is refused."""
+    """Lock an evaluation folder and empty it, or make it; returns the open lock.
+
+    A folder that holds anything else, or that another evaluation holds, is refused and left
+    as it is. The lock is the marker file, which stays, so it lasts until the lock is closed.
+    """
     folder = Path(folder)
-    if folder.exists():
-        if not folder.is_dir():
+    unsafe = sorted(set(char for char in str(folder) if not (char.isalnum() or char in SAFE_CHARACTERS)))
+    if unsafe:
+        raise EvaluateError(f"the folder {str(folder)!r} holds {''.join(unsafe)!r}, which signoff passes "
+                            "unquoted into the stress bench's command line; give another --folder")
+    try:
+        if folder.exists() and not folder.is_dir():
             raise EvaluateError(f"{folder} is not a folder")
-        entries = list(folder.iterdir())
-        if entries and not (folder / MARKER).is_file():
+        if folder.exists() and any(folder.iterdir()) and not (folder / MARKER).is_file():
             raise EvaluateError(f"{folder} holds files of something other than an evaluation, "
                                 "so it is not emptied; give another --folder")
-        for entry in entries:
-            if entry.is_dir() and not entry.is_symlink():
-                shutil.rmtree(entry)
-            else:
-                entry.unlink()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / MARKER).write_text("an evaluation folder: everything here is removed before each evaluation\n")
-    return folder
+        folder.mkdir(parents=True, exist_ok=True)
+        lock = open(folder / MARKER, "a+")
+    except OSError as error:
+        raise EvaluateError(f"the folder {folder} cannot be made or read: {error}") from None
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        lock.seek(0)
+        holder = lock.read().strip().splitlines()[-1:] or ["?"]
+        lock.close()
+        raise EvaluateError(f"{folder} is in use by another evaluation ({holder[0]})") from None
+    for entry in folder.iterdir():
+        if entry.name == MARKER:
+            continue
+        if entry.is_dir() and not entry.is_symlink():
+            shutil.rmtree(entry)
+        else:
+            entry.unlink()
+    lock.truncate(0)
+    lock.write("an evaluation folder: everything here is removed before each evaluation\n"
+               f"process {os.getpid()}\n")
+    lock.flush()
+    return lock
 
 
 class Log:
@@ -239,8 +280,12 @@ class Log:
             self.progress(text)
 
 
-def run_command(command, root, log_path):
-    """Run a command from the project's root; (status, wall seconds, CPU seconds of it and its children)."""
+def run_command(command, root, log_path, watch=None):
+    """Run a command from the project's root; (status, wall seconds, CPU seconds of it and its children).
+
+    Its output goes to log_path. signoff buffers its printout, so progress comes from watch, which
+    is called twice a second while the command runs.
+    """
     started = time.monotonic()
     with open(log_path, "w") as handle:
         try:
@@ -248,36 +293,67 @@ def run_command(command, root, log_path):
         except OSError as error:
             handle.write(f"{command[0]} cannot start: {error}\n")
             return 127, 0.0, 0.0
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG if watch else 0)
+            if pid:
+                break
+            watch()
+            time.sleep(WATCH_SECONDS)
         process.returncode = os.waitstatus_to_exitcode(status)
+    if watch:
+        watch()
     return process.returncode, time.monotonic() - started, usage.ru_utime + usage.ru_stime
 
 
-def write_views(setup, genes, sizes, folder, schematic, result, log):
-    """The sizing, its netlists and (unless schematic) its GDS in the folder; sets the floorplan area."""
+def write_views(setup, genes, folder, schematic, result, log):
+    """The sizing, its netlists and (unless schematic) its GDS in the folder, each generator a child process."""
     design = setup.design
     sizing = folder / "sizing.toml"
     sizing.write_text(design_mod.sizing_text(design, genes, "the genes of this evaluation"))
-    started, cpu = time.monotonic(), time.thread_time()
-    try:
-        netlist.write_all(setup.design_dir, folder / "netlists", sizing)
-        if not schematic:
-            for cell in cells.layout_cells(design):
-                drawn = cells.build(design, sizes, cell)
-                export.write_gds(drawn, folder / "gds" / f"{cell}.gds")
-                if cell == design.block:
-                    box = export.bounding_box(drawn)
-                    width, height = (box[1] - box[0]) / 1000.0
-                    result.area_um2 = float(width * height)
-    except Exception as error:
-        (folder / "generator.log").write_text(traceback.format_exc())
-        raise Infeasible(f"the generator refused the sizing: {type(error).__name__}: {error} "
-                         f"(traceback in {folder / 'generator.log'})") from None
-    finally:
-        result.steps.append(Step("views" if not schematic else "netlists", "lodegrid_sizer.netlist and layout",
-                                 time.monotonic() - started, time.thread_time() - cpu, 0))
-    log(f"views written in {result.steps[-1].seconds:.1f} s"
-        + (f", floorplan {result.area_um2:.1f} um2" if result.area_um2 is not None else ""))
+    generator = [sys.executable, "-m", "lodegrid_sizer.cli"]
+    steps = [("netlist", generator + ["netlist", str(setup.design_dir), "--sizing", str(sizing),
+                                      "--out", str(folder / "netlists")])]
+    if not schematic:
+        steps.append(("layout", generator + ["layout", str(setup.design_dir), "--sizing", str(sizing),
+                                             "--out", str(folder / "gds"), "--floorplan"]))
+    for name, command in steps:
+        printout = folder / f"{name}.txt"
+        status, seconds, cpu = run_command(command, setup.root, printout)
+        result.steps.append(Step(name, shlex.join(command), seconds, cpu, status))
+        if status:
+            lines = printout.read_text(errors="replace").strip().splitlines()
+            raise Infeasible(f"the {name} generator exited {status}: {lines[-1] if lines else 'no output'} "
+                             f"(see {printout})")
+    if not schematic:
+        result.floorplan = read_floorplan(folder / "layout.txt", design.block)
+    log(f"views written in {sum(step.seconds for step in result.steps):.1f} s"
+        + (f", floorplan {result.area_um2:.1f} um2" if result.floorplan else ""))
+
+
+def read_floorplan(path, cell):
+    """{area_um2, width_um, height_um} of a cell from the layout generator's printout."""
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == ["floorplan", cell]:
+            try:
+                found = dict(word.split("=", 1) for word in words[2:])
+                width, height = float(found["width_um"]), float(found["height_um"])
+            except (KeyError, ValueError) as error:
+                raise Infeasible(f"{path}: cannot read the floorplan line {line!r} ({error})") from None
+            if not (math.isfinite(width) and math.isfinite(height) and width > 0 and height > 0):
+                raise Infeasible(f"{path}: the floorplan of {cell} is {width} by {height} um")
+            return {"area_um2": width * height, "width_um": width, "height_um": height}
+    raise Infeasible(f"the layout generator printed no floorplan of {cell} (see {path})")
+
+
+def check_floorplan(setup, result):
+    """Rows of the floorplan, judged before any simulation."""
+    if not result.floorplan:
+        return
+    for row in setup.floorplan_rows():
+        value = result.floorplan[row.figure.split(".", 1)[1]]
+        if not row.stretch and setup.margin(row, value) < 0:
+            raise Infeasible(f"{row.name} misses: floorplan {value:.5g} {row.unit} ({row.limit_text()})")
 
 
 def variables(folder):
@@ -329,8 +405,22 @@ def simulate(setup, genes, folder, name, benches, corners, schematic, result, fi
     command = (["signoff", "sim", setup.config, *benches, "--corner", ",".join(corners), "--samples", "0",
                 "-j", "1", "--out", str(out)] + variables(folder) + (["--schematic"] if schematic else []))
     log(f"[{name}] {' '.join(benches)} at {','.join(corners)}")
-    status, seconds, cpu = run_command(command, setup.root, folder / "signoff" / f"{name}.txt")
+
+    # each bench run as signoff opens its folder
+    runs = len(benches) * len(corners)
+    seen = []
+
+    def watch():
+        for bench in benches:
+            for corner in corners:
+                if (bench, corner) not in seen and (out / "spec" / bench / corner).is_dir():
+                    seen.append((bench, corner))
+                    log(f"[{name}] {bench} at {corner} ({len(seen)} of {runs})")
+
+    status, seconds, cpu = run_command(command, setup.root, folder / "signoff" / f"{name}.txt",
+                                       watch if runs > 1 else None)
     result.steps.append(Step(name, shlex.join(command), seconds, cpu, status))
+    result.attempted.update(benches)
     printout = folder / "signoff" / f"{name}.txt"
     if status not in (0, 1):
         raise Infeasible(f"signoff sim exited {status} (see {printout})")
@@ -341,15 +431,10 @@ def simulate(setup, genes, folder, name, benches, corners, schematic, result, fi
                          f"(see {printout})") from None
 
     # every expected row of these benches at every corner
-    expected = setup.expected(corners)
-    missing = [f"{row} at {corner}" for row, at in expected.items() if setup.rows[row].bench in benches
-               for corner in at if (row, corner) not in values]
+    expected = {row: at for row, at in setup.expected(corners).items() if setup.rows[row].bench in benches}
+    missing = [f"{row} at {corner}" for row, at in expected.items() for corner in at if (row, corner) not in values]
     if missing:
         raise Infeasible(f"no figure for {', '.join(missing)} (signoff sim exited {status}, see {printout})")
-    for row, at in expected.items():
-        if setup.rows[row].bench in benches:
-            for corner in at:
-                figures[(row, corner)] = values[(row, corner)]
 
     # the netlist that each run simulated
     for bench in benches:
@@ -357,12 +442,17 @@ def simulate(setup, genes, folder, name, benches, corners, schematic, result, fi
             cells_file = out / "spec" / bench / corner / "cells.spice"
             read_back(setup, genes, cells_file, folder / "netlists" if schematic else None)
 
-    misses = [(row, corner) for row, at in expected.items() if setup.rows[row].bench in benches
-              and not setup.rows[row].stretch for corner in at
+    for row, at in expected.items():
+        for corner in at:
+            figures[(row, corner)] = values[(row, corner)]
+    misses = [(row, corner) for row, at in expected.items() if not setup.rows[row].stretch for corner in at
               if setup.margin(setup.rows[row], figures[(row, corner)]) < 0]
+    # signoff judges every row at every corner it is given, also a row that names fewer corners
+    judged = [(row, corner) for (row, corner) in values if row in expected and not setup.rows[row].stretch
+              and setup.margin(setup.rows[row], values[(row, corner)]) < 0]
     log(f"[{name}] done in {seconds:.0f} s ({cpu:.0f} CPU-s), "
         + (f"{len(misses)} misses" if misses else "every row met"))
-    if status == 1 and not misses:
+    if status == 1 and not judged:
         raise Infeasible(f"signoff sim exited 1 though every row of {', '.join(benches)} is met (see {printout})")
     if status == 0 and misses:
         raise Infeasible(f"signoff sim exited 0 though {misses[0][0]} misses at {misses[0][1]} (see {printout})")
@@ -374,8 +464,8 @@ def tabulate(setup, figures, result):
     for name in setup.rows:
         row = setup.rows[name]
         if row.bench == setup.design.block:
-            if result.area_um2 is not None:
-                value = result.area_um2
+            if result.floorplan:
+                value = result.floorplan[row.figure.split(".", 1)[1]]
                 result.rows[name] = RowResult(row, {"floorplan": value}, "floorplan", value,
                                               setup.margin(row, value))
             continue
@@ -393,8 +483,16 @@ def describe_misses(setup, misses, figures):
 def evaluate(setup, genes, corners, folder, stop_early=False, schematic=False, progress=print):
     """Judge one sizing in folder; returns its Evaluation. Refusals raise EvaluateError before anything runs."""
     corners = check_corners(setup, corners)
-    sizes = check_genes(setup, genes)
-    folder = prepare(Path(folder).resolve())
+    check_genes(setup, genes)
+    folder = Path(folder).resolve()
+    lock = prepare(folder)
+    try:
+        return run_evaluation(setup, genes, corners, folder, stop_early, schematic, progress)
+    finally:
+        lock.close()
+
+
+def run_evaluation(setup, genes, corners, folder, stop_early, schematic, progress):
     log = Log(folder, progress)
     (folder / "signoff").mkdir()
     result = Evaluation(folder=folder, genes=genes, corners=corners)
@@ -402,7 +500,8 @@ def evaluate(setup, genes, corners, folder, stop_early=False, schematic=False, p
     log(f"evaluation in {folder}: corners {','.join(corners)}, benches {','.join(setup.benches)}"
         + (", schematic" if schematic else "") + (", stop early" if stop_early else ""))
     try:
-        write_views(setup, genes, sizes, folder, schematic, result, log)
+        write_views(setup, genes, folder, schematic, result, log)
+        check_floorplan(setup, result)
         if not schematic:
             extract(setup, genes, folder, result, log)
         if not stop_early:
@@ -419,12 +518,13 @@ def evaluate(setup, genes, corners, folder, stop_early=False, schematic=False, p
                                       figures, log)
                     if misses:
                         raise Infeasible(describe_misses(setup, misses, figures))
-        for row in setup.area_rows():
-            if result.area_um2 is not None and not row.stretch and setup.margin(row, result.area_um2) < 0:
-                raise Infeasible(f"{row.name} misses: floorplan {result.area_um2:.1f} um2 ({row.limit_text()})")
         result.feasible = True
     except Infeasible as error:
         result.reason = str(error)
+    except Exception as error:
+        # A fault of the evaluation itself stops this candidate, not a search around it.
+        (folder / "crash.log").write_text(traceback.format_exc())
+        result.reason = f"the evaluation crashed: {type(error).__name__}: {error} (traceback in {folder / 'crash.log'})"
     tabulate(setup, figures, result)
     write_record(result, setup)
     log("feasible" if result.feasible else f"infeasible: {result.reason}")
@@ -440,8 +540,8 @@ def write_record(result, setup):
     lines = ["# Written by lodegrid-sizer evaluate.", f"feasible = {str(result.feasible).lower()}",
              f"reason = {toml_string(result.reason)}", f"corners = {list(result.corners)!r}".replace("'", '"'),
              f"config = {toml_string(setup.config)}"]
-    if result.area_um2 is not None:
-        lines.append(f"area_um2 = {result.area_um2:.4f}")
+    if result.floorplan:
+        lines += [f"{key} = {value:.4f}" for key, value in result.floorplan.items()]
     if result.smallest_margin is not None:
         lines.append(f"smallest_margin = {result.smallest_margin:.6g}")
     for name, row in result.rows.items():
@@ -458,17 +558,28 @@ def table_text(setup, result):
     """Every expected row with its worst figure, corner and margin."""
     lines = [f"{'row':24s} {'worst':>10s} {'unit':5s} {'corner':20s} {'limit':>10s} {'margin':>8s}"]
     for name, row in setup.rows.items():
-        if row.bench == setup.design.block and result.area_um2 is None:
+        if row.bench == setup.design.block and not result.floorplan:
             continue
         label = name + (" (stretch)" if row.stretch else "")
         if name not in result.rows:
-            lines.append(f"{label:24s} {'not run':>10s} {row.unit:5s}")
+            state = "no figure" if row.bench in result.attempted else "not run"
+            lines.append(f"{label:24s} {state:>10s} {row.unit:5s}")
             continue
         found = result.rows[name]
         flag = "" if found.met else "  miss"
-        lines.append(f"{label:24s} {found.worst:10.4g} {row.unit:5s} {found.corner:20s} "
+        lines.append(f"{label:24s} {found.worst:10.5g} {row.unit:5s} {found.corner:20s} "
                      f"{row.limit_text():>10s} {found.margin:+8.3f}{flag}")
     return "\n".join(lines)
+
+
+def default_folder(setup, sizing):
+    """build/BLOCK/evaluate/NAME, where NAME is the sizing's path with its folders joined by _."""
+    sizing = Path(sizing).resolve()
+    try:
+        parts = sizing.relative_to(setup.root).with_suffix("").parts
+    except ValueError:
+        parts = sizing.with_suffix("").parts[1:]
+    return setup.root / "build" / setup.design.block / "evaluate" / "_".join(parts)
 
 
 def run(args):
@@ -480,7 +591,7 @@ def run(args):
     except design_mod.DesignError as error:
         raise EvaluateError(str(error)) from None
     corners = [corner.strip() for corner in args.corners.split(",")]
-    folder = Path(args.folder) if args.folder else setup.root / "build" / setup.design.block / "evaluate" / sizing.stem
+    folder = Path(args.folder) if args.folder else default_folder(setup, sizing)
     result = evaluate(setup, genes, corners, folder, stop_early=args.stop_early, schematic=args.schematic)
     print()
     print(table_text(setup, result))

@@ -92,8 +92,9 @@ def area_um2(design_dir, cell, sizing=None):
     return float(width * height)
 
 
-def write_all(design_dir, out_dir, sizing=None, cells=None):
-    """Write out_dir/CELL.gds for each cell; returns the paths."""
+def write_all(design_dir, out_dir, sizing=None, cells=None, floorplans=None):
+    """Write out_dir/CELL.gds for each cell; returns the paths. floorplans, a dict, gets each
+    cell's (width, height) in um."""
     design, _, sizes = design_mod.load(design_dir, sizing)
     names = cells or layout_cells(design)
     unknown = [cell for cell in names if cell not in design.cells]
@@ -101,5 +102,9 @@ def write_all(design_dir, out_dir, sizing=None, cells=None):
         raise design_mod.DesignError(f"unknown cells: {', '.join(unknown)}")
     written = []
     for cell in names:
-        written.append(export.write_gds(build(design, sizes, cell), Path(out_dir) / f"{cell}.gds"))
+        drawn = build(design, sizes, cell)
+        written.append(export.write_gds(drawn, Path(out_dir) / f"{cell}.gds"))
+        if floorplans is not None:
+            box = export.bounding_box(drawn)
+            floorplans[cell] = tuple(float(size) for size in (box[1] - box[0]) / 1000.0)
     return written

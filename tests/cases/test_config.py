@@ -96,3 +96,10 @@ def test_unknown_process_fails(tmp_path):
     write(tmp_path, "own.toml", '[[corner]]\nname = "x"\nprocess = "nokit"\nvdd = 1\ntemp = 27\n')
     with pytest.raises(config.ConfigError, match="unknown process 'nokit'"):
         config.corners(config.load("own.toml", tmp_path))
+
+
+def test_a_values_file_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_bytes(b"row,where,value\n\xff\xfe\x00\x81\n")
+    with pytest.raises(config.ConfigError, match="cannot be read as a table"):
+        config.read_values(path)

@@ -3,13 +3,13 @@ and with the real one."""
 
 from concurrent.futures import ThreadPoolExecutor
 import copy
+import dataclasses
 import json
 import os
 from pathlib import Path
 import shutil
 import subprocess
 import sys
-import textwrap
 
 import pytest
 
@@ -28,56 +28,7 @@ FIGURES = {
                "hold_edge_order": 0.1452, "track_coupling": 0.0239},
 }
 
-STAND_IN = textwrap.dedent('''\
-    import json, os, shutil, sys
-    from pathlib import Path
-
-    # A stand-in for signoff: it runs nothing and writes what its plan says.
-    plan = json.loads(Path(os.environ["STAND_IN_PLAN"]).read_text())
-    args = sys.argv[1:]
-    with open(plan["log"], "a") as handle:
-        handle.write(json.dumps(args) + "\\n")
-    options = {args[i]: args[i + 1] for i in range(len(args) - 1) if args[i] in ("--out", "--to", "--corner")}
-    action = args[0]
-    out = Path(options["--out"])
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    step = plan.get(action, {})
-    if action == "extract":
-        if step.get("netlist"):
-            Path(options["--to"]).mkdir(parents=True, exist_ok=True)
-            shutil.copy(step["netlist"], Path(options["--to"]) / "track_hold.spice")
-        sys.exit(step.get("status", 0))
-    benches = []
-    for arg in args[2:]:
-        if arg.startswith("-"):
-            break
-        benches.append(arg)
-    corners = options["--corner"].split(",")
-    lines = ["row,where,value,unit,netlist"]
-    missed = False
-    for bench in benches:
-        for corner in corners:
-            run = out / "spec" / bench / corner
-            run.mkdir(parents=True)
-            if step.get("netlist"):
-                shutil.copy(step["netlist"], run / "cells.spice")
-            figures = dict(plan["figures"][bench])
-            change = plan.get("change", {}).get(corner, {})
-            figures.update({row: value for row, value in change.items() if row in figures})
-            for row, value in figures.items():
-                if row not in plan.get("drop", []):
-                    missed = missed or [row, corner] in plan.get("misses", [])
-                    lines.append(f"{row},{corner},{value},,layout")
-    if step.get("write", True):
-        text = "\\n".join(lines) + "\\n"
-        (out / "spec" / "values.csv").write_text(step.get("garble", text))
-    status = step.get("status", 0)
-    if status == "by_figures":
-        status = 1 if missed else 0
-    sys.exit(status)
-''')
+STAND_IN = Path(__file__).resolve().parent / "stand_in_signoff.py"
 
 
 @pytest.fixture(scope="module")
@@ -111,7 +62,7 @@ class StandIn:
         self.bin = tmp_path / "bin"
         self.bin.mkdir()
         script = self.bin / "signoff"
-        script.write_text(f"#!{sys.executable}\n" + STAND_IN)
+        script.write_text(f"#!{sys.executable}\nimport runpy\nrunpy.run_path({str(STAND_IN)!r}, run_name='__main__')\n")
         script.chmod(0o755)
         self.log = tmp_path / "calls.jsonl"
         self.path = tmp_path / "plan.json"
@@ -125,9 +76,12 @@ class StandIn:
         self.path.write_text(json.dumps(self.plan))
 
     def calls(self):
+        """Each call's arguments; the folder that each ran in goes to self.folders."""
         if not self.log.exists():
             return []
-        return [json.loads(line) for line in self.log.read_text().splitlines()]
+        calls = [json.loads(line) for line in self.log.read_text().splitlines()]
+        self.folders = [call[-1].removeprefix("cwd=") for call in calls]
+        return [call[:-1] for call in calls]
 
 
 def run_quietly(setup, genes, corners, folder, **options):
@@ -177,7 +131,8 @@ def test_worst_corner_of_a_maximum_is_the_greatest(setup, order, tmp_path):
 
 
 def test_smallest_margin_leaves_out_stretch_rows(setup, tmp_path):
-    result = evaluate.Evaluation(folder=tmp_path, genes={}, corners=["tt"], area_um2=12000.0)
+    result = evaluate.Evaluation(folder=tmp_path, genes={}, corners=["tt"],
+                                 floorplan={"area_um2": 12000.0, "width_um": 120.0, "height_um": 100.0})
     evaluate.tabulate(setup, {("sfdr", "tt"): 66.0}, result)
     assert result.rows["area_small"].margin < 0
     assert result.smallest_margin == pytest.approx(0.1)
@@ -189,7 +144,7 @@ def test_expected_rows_have_a_bench_figure_and_no_samples(setup):
                              "bot_release", "hold_edge_order", "track_coupling"}
     assert "pedestal" not in expected and "snr" not in expected
     assert all(at == ["tt", "ss_hot"] for at in expected.values())
-    assert [row.name for row in setup.area_rows()] == ["area", "area_small"]
+    assert [row.name for row in setup.floorplan_rows()] == ["area", "area_small"]
 
 
 # refusals before anything runs
@@ -210,11 +165,13 @@ def design_copy(tmp_path, extra="", drop=None):
     ("scale = { bot_release = 0.5, hold_edge_order = 0.5 }\n", "", "row bot_release has a limit of 0"),
     ("scale = { bot_release = 0.5, hold_edge_order = 0.5 }\n", "scale = { bot_release = 0.5, hold_edge_order = 0 }\n",
      "scale of hold_edge_order is 0"),
-    ("seconds = { settling = 8, pedestal = 19, stress = 58, sfdr = 34 }\n",
-     "seconds = { settling = 8, pedestal = 19, stress = 58 }\n", "seconds gives sfdr None"),
+    ("seconds = { settling = 8.3, pedestal = 19.7, stress = 49.2, sfdr = 35.2 }\n",
+     "seconds = { settling = 8.3, pedestal = 19.7, stress = 49.2 }\n", "seconds gives sfdr None"),
     ('benches = ["settling", "pedestal", "stress", "sfdr"]\n', 'benches = ["settling", "nokit"]\n',
      r"benches \['nokit'\] are not distinct benches"),
     ("", "speed = 1\n", "unknown keys"),
+    ("scale = { bot_release = 0.5, hold_edge_order = 0.5 }\n",
+     "scale = { bot_release = 0.5, hold_edge_order = 0.5, sfdr = 10 }\n", "sfdr, whose limit is not 0"),
 ])
 def test_a_garbled_evaluate_section_is_refused(tmp_path, drop, extra, message):
     with pytest.raises(evaluate.EvaluateError, match=message):
@@ -335,6 +292,7 @@ def test_a_stale_values_file_is_never_read(setup, genes, tmp_path, monkeypatch, 
     stale = tmp_path / "evaluation" / "signoff" / "all" / "spec" / "values.csv"
     assert stale.is_file()
     stand_in.plan["sim"]["write"] = False
+    stand_in.plan["keep_out"] = True
     stand_in.save()
     result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
     assert not result.feasible
@@ -363,13 +321,15 @@ def test_a_missing_expected_row_is_refused(setup, genes, tmp_path, monkeypatch, 
     assert "no figure for hold_edge_order at tt, hold_edge_order at ff_cold" in result.reason
 
 
-def test_sizes_that_differ_from_the_genes_are_refused(setup, genes, tmp_path, monkeypatch, extracted_block):
-    StandIn(tmp_path, monkeypatch, extracted_block)
+def test_sizes_that_differ_from_the_genes_are_refused_before_any_simulation(setup, genes, tmp_path, monkeypatch,
+                                                                          extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
     other = copy.deepcopy(genes)
     other["mbot_gnd"]["nf"] = 2
     result = run_quietly(setup, other, ["tt"], tmp_path / "evaluation")
     assert not result.feasible
-    assert "differ from the genes: mbot_gnd.nf 2 read back as 3" in result.reason
+    assert "extraction/track_hold.spice differ from the genes: mbot_gnd.nf 2 read back as 3" in result.reason
+    assert [call[0] for call in stand_in.calls()] == ["extract"]
 
 
 def test_a_simulated_netlist_that_differs_is_refused(setup, genes, tmp_path, monkeypatch, extracted_block):
@@ -381,6 +341,7 @@ def test_a_simulated_netlist_that_differs_is_refused(setup, genes, tmp_path, mon
     result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
     assert not result.feasible
     assert "signoff/all/spec/settling/tt/cells.spice" in result.reason and "msw.w 50 read back as 49" in result.reason
+    assert "sfdr" not in result.rows
 
 
 def test_stop_early_runs_tt_first_cheapest_bench_first_and_stops_at_the_first_miss(
@@ -473,3 +434,212 @@ def test_eight_real_evaluations_at_once_read_back_their_own_sizes(genes, tmp_pat
     errors = [float(line.split()[1]) for output in outputs for line in output.splitlines()
               if line.startswith("settling ")]
     assert len(errors) == 8 and len(set(errors)) > 1
+
+
+def test_a_sizing_that_the_generator_refuses_is_infeasible(genes, tmp_path, monkeypatch, extracted_block):
+    """No sizing inside the bins was found that the layout generator refuses: a draw of 400 random
+    sizings across the bins (seed 5, a script outside the project) drew every block whole. So the
+    real generator refuses the sizing on a copy of the design whose cbd sits in switch_core, a cell
+    that then mixes isolated transistors and a MIM capacitor."""
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    folder = design_copy(tmp_path)
+    text = (folder / "design.toml").read_text()
+    old = 'nets = { top = "trk_bd", bottom = "vss" }\ncell = "track_hold"'
+    assert old in text
+    (folder / "design.toml").write_text(text.replace(old, old.replace('"track_hold"', '"switch_core"')))
+    setup = evaluate.load_setup(folder, CONFIG, ROOT)
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
+    assert not result.feasible
+    assert result.reason.startswith("the layout generator exited 2: lodegrid-sizer: error: "
+                                    "no layout generator for cell switch_core")
+    assert stand_in.calls() == []
+    assert [step.name for step in result.steps] == ["netlist", "layout"]
+
+
+def test_a_crash_of_the_evaluation_is_infeasible_with_its_traceback(setup, genes, tmp_path, monkeypatch,
+                                                                  extracted_block):
+    StandIn(tmp_path, monkeypatch, extracted_block)
+
+    def broken(*args):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(evaluate, "read_back", broken)
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
+    assert not result.feasible and result.reason.startswith("the evaluation crashed: OSError: disk full")
+    assert "Traceback" in (tmp_path / "evaluation" / "crash.log").read_text()
+    assert "feasible = false" in (tmp_path / "evaluation" / "evaluation.toml").read_text()
+
+
+@pytest.mark.parametrize("name", ["with space", "quote'd", "dollar$netlists", "semi;colon"])
+def test_a_folder_that_a_command_line_would_split_is_refused(setup, genes, tmp_path, name):
+    with pytest.raises(evaluate.EvaluateError, match="unquoted into the stress bench's command line"):
+        run_quietly(setup, genes, ["tt"], tmp_path / name)
+    assert not (tmp_path / name).exists()
+
+
+def test_a_folder_in_use_by_another_evaluation_is_refused_and_kept(setup, genes, tmp_path, monkeypatch,
+                                                                  extracted_block):
+    StandIn(tmp_path, monkeypatch, extracted_block)
+    folder = tmp_path / "evaluation"
+    lock = evaluate.prepare(folder)
+    (folder / "sizing.toml").write_text("the other evaluation's\n")
+    try:
+        with pytest.raises(evaluate.EvaluateError, match=f"in use by another evaluation \\(process {os.getpid()}\\)"):
+            run_quietly(setup, genes, ["tt"], folder)
+        assert (folder / "sizing.toml").read_text() == "the other evaluation's\n"
+    finally:
+        lock.close()
+    assert run_quietly(setup, genes, ["tt"], folder).feasible
+
+
+def test_two_sizings_of_one_name_get_their_own_default_folders(setup, tmp_path):
+    first = evaluate.default_folder(setup, ROOT / "build" / "a" / "sizing.toml")
+    second = evaluate.default_folder(setup, ROOT / "build" / "b" / "sizing.toml")
+    outside = evaluate.default_folder(setup, tmp_path / "sizing.toml")
+    assert first == ROOT / "build" / "track_hold" / "evaluate" / "build_a_sizing"
+    assert len({first, second, outside}) == 3
+    assert evaluate.default_folder(setup, DESIGN / "sizing.toml").name == "designs_track_hold_sizing"
+
+
+def test_stop_early_with_every_row_met_runs_every_bench_at_every_corner(setup, genes, tmp_path, monkeypatch,
+                                                                        extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    result = run_quietly(setup, genes, ["ff_cold", "tt", "ss_hot"], tmp_path / "evaluation", stop_early=True)
+    assert result.feasible, result.reason
+    sims = [(call[2], call[call.index("--corner") + 1]) for call in stand_in.calls() if call[0] == "sim"]
+    cheapest = ["settling", "pedestal", "sfdr", "stress"]
+    assert sims == [(bench, "tt") for bench in cheapest] + [(bench, "ff_cold,ss_hot") for bench in cheapest]
+    assert all(set(row.figures) == {"tt", "ff_cold", "ss_hot"} for name, row in result.rows.items()
+               if row.corner != "floorplan")
+
+
+def changed_row(setup, name, **limits):
+    rows = dict(setup.rows)
+    rows[name] = dataclasses.replace(rows[name], **limits)
+    return dataclasses.replace(setup, rows=rows)
+
+
+@pytest.mark.parametrize("stop_early", [False, True])
+def test_an_area_miss_stops_before_any_simulation(setup, genes, tmp_path, monkeypatch, extracted_block,
+                                                  stop_early):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    # the hand sizing's floorplan is 2286.525 um2
+    tight = changed_row(setup, "area", max=2286.5)
+    result = run_quietly(tight, genes, ["tt", "ss_hot"], tmp_path / "evaluation", stop_early=stop_early)
+    assert not result.feasible and result.reason == "area misses: floorplan 2286.5 um2 (≤ 2286.5)"
+    assert stand_in.calls() == []
+    assert result.rows["area"].margin < 0
+    roomy = changed_row(setup, "area", max=2286.6)
+    assert run_quietly(roomy, genes, ["tt"], tmp_path / "evaluation", stop_early=stop_early).feasible
+
+
+def test_signoff_runs_from_the_projects_root_with_both_views(setup, genes, tmp_path, monkeypatch,
+                                                            extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "evaluation"
+    assert run_quietly(setup, genes, ["tt"], folder).feasible
+    calls = stand_in.calls()
+    assert stand_in.folders == [str(ROOT)] * len(calls)
+    for call in calls:
+        views = [call[i + 1] for i in range(len(call) - 1) if call[i] == "-D"]
+        assert views == [f"gds={folder / 'gds'}", f"netlists={folder / 'netlists'}"]
+
+
+def test_the_cpu_of_signoffs_children_is_counted(setup, genes, tmp_path, monkeypatch, extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    stand_in.plan["burn"] = True
+    stand_in.save()
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
+    assert all(step.cpu >= 0.3 for step in result.steps if step.name in ("extraction", "all"))
+
+
+def test_a_row_that_names_fewer_corners_is_judged_at_those_alone(setup, genes, tmp_path, monkeypatch,
+                                                                extracted_block):
+    """signoff judges every row at every corner it is given, so it exits 1 for a miss where the row
+    does not apply."""
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    stand_in.plan["change"] = {"ss_hot": {"settling": 0.2}}
+    stand_in.plan["misses"] = [["settling", "ss_hot"]]
+    stand_in.save()
+    typical = changed_row(setup, "settling", corners=("tt",))
+    result = run_quietly(typical, genes, ["tt", "ss_hot"], tmp_path / "evaluation")
+    assert result.feasible, result.reason
+    assert result.rows["settling"].figures == {"tt": 0.001846}
+    result = run_quietly(setup, genes, ["tt", "ss_hot"], tmp_path / "evaluation")
+    assert not result.feasible and result.reason.startswith("settling misses at ss_hot: 0.2 %")
+
+
+def test_a_values_file_that_is_not_text_is_refused(setup, genes, tmp_path, monkeypatch, extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    stand_in.plan["sim"]["garble_hex"] = "726f772c77686572652c76616c75650aff fe 00 81".replace(" ", "")
+    stand_in.save()
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
+    assert not result.feasible and "cannot be read as a table" in result.reason
+    assert "feasible = false" in (tmp_path / "evaluation" / "evaluation.toml").read_text()
+
+
+def test_a_block_figure_that_no_floorplan_gives_is_refused(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "track_hold.limits.toml", tmp_path / "signoff")
+    extra = '\n[[spec]]\nname = "wiring"\nfigure = "track_hold.wiring_ff"\nmax = 100\n'
+    (tmp_path / CONFIG).write_text((ROOT / CONFIG).read_text() + extra)
+    with pytest.raises(evaluate.EvaluateError, match="floorplan gives only area_um2, width_um, height_um"):
+        evaluate.load_setup(DESIGN, CONFIG, tmp_path)
+    extra = '\n[[spec]]\nname = "width"\nfigure = "track_hold.width_um"\nmax = 100\nunit = "um"\n'
+    (tmp_path / CONFIG).write_text((ROOT / CONFIG).read_text() + extra)
+    assert evaluate.load_setup(DESIGN, CONFIG, tmp_path).rows["width"].bench == "track_hold"
+
+
+def test_the_floorplan_figures_come_from_the_generators_printout(tmp_path, setup):
+    printout = tmp_path / "layout.txt"
+    printout.write_text("wrote x.gds\nfloorplan track_hold width_um=60.5000 height_um=37.7938\n")
+    floorplan = evaluate.read_floorplan(printout, "track_hold")
+    assert floorplan == {"area_um2": pytest.approx(60.5 * 37.7938), "width_um": 60.5, "height_um": 37.7938}
+    for text in ("wrote x.gds\n", "floorplan track_hold width_um=60.5\n", "floorplan track_hold width_um=a height_um=1\n",
+                 "floorplan track_hold width_um=0 height_um=1\n"):
+        printout.write_text(text)
+        with pytest.raises(evaluate.Infeasible):
+            evaluate.read_floorplan(printout, "track_hold")
+
+
+def test_a_folder_that_cannot_be_made_is_refused_with_a_message(setup, genes):
+    with pytest.raises(evaluate.EvaluateError, match="cannot be made or read"):
+        run_quietly(setup, genes, ["tt"], Path("/dev/null/evaluation"))
+
+
+def test_the_table_tells_rows_without_a_figure_from_rows_not_run(setup, genes, tmp_path, monkeypatch,
+                                                                extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    stand_in.plan["change"] = {"tt": {"settling": 0.11}}
+    stand_in.plan["misses"] = [["settling", "tt"]]
+    stand_in.save()
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation", stop_early=True)
+    text = evaluate.table_text(setup, result)
+    assert "miss" in [line for line in text.splitlines() if line.startswith("settling")][0]
+    assert "not run" in [line for line in text.splitlines() if line.startswith("sfdr")][0]
+    stand_in.plan["change"] = {}
+    stand_in.plan["drop"] = ["sfdr"]
+    stand_in.save()
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
+    text = evaluate.table_text(setup, result)
+    assert "no figure" in [line for line in text.splitlines() if line.startswith("sfdr")][0]
+
+
+def test_a_sizing_that_is_a_folder_is_named_so(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "lodegrid_sizer.cli", "evaluate", str(DESIGN), "--sizing",
+                          str(tmp_path), "--folder", str(tmp_path / "evaluation")], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 2 and f"sizing file {tmp_path} is a folder, not a file" in run.stderr
+
+
+def test_a_stretch_row_that_misses_gates_nothing(setup, genes, tmp_path, monkeypatch, extracted_block):
+    stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
+    stand_in.plan["change"] = {"tt": {"track_coupling": 0.2}}
+    stand_in.save()
+    stretched = changed_row(setup, "track_coupling", stretch=True)
+    result = run_quietly(stretched, genes, ["tt", "ss_hot"], tmp_path / "evaluation", stop_early=True)
+    assert result.feasible, result.reason
+    assert result.rows["track_coupling"].margin == pytest.approx(-1.0)
+    assert result.smallest_margin > 0
+    assert len([call for call in stand_in.calls() if call[0] == "sim"]) == 8

@@ -9,16 +9,18 @@ make evaluate SIZING=build/try/sizing.toml CORNERS=tt,ss_hot
 
 ## Steps
 
-One evaluation does the following, in its folder (by default build/track_hold/evaluate/SIZING, or `--folder DIR`):
+One evaluation does the following, in its folder. The folder is `--folder DIR`, or by default build/track_hold/evaluate/ followed by the sizing file's path with its folders joined by underscores (designs_track_hold_sizing for the committed sizing).
 
-1. Everything in the folder is removed. A folder that holds files and no `.lodegrid-evaluation` marker is refused and left as it is, so a mistyped `--folder` never empties a source folder.
-2. The genes are written as sizing.toml, then the schematic netlists (netlists/) and the GDS of every cell (gds/) by the project's own generators. The floorplan area of the block comes from the same layout.
+1. The folder is locked through its `.lodegrid-evaluation` marker, and everything else in it is removed. A folder that holds files and no marker, or that another evaluation holds locked, is refused and left as it is, so a mistyped `--folder` never empties a source folder and two evaluations never share one.
+2. The genes are written as sizing.toml. Then `lodegrid-sizer netlist` and `lodegrid-sizer layout --floorplan`, each a child process, write the schematic netlists (netlists/) and the GDS of every cell (gds/). The layout generator prints each cell's width and height, which give the floorplan rows (area and area_small). A floorplan row that misses ends the evaluation before anything is simulated.
 3. `signoff extract` extracts the block with wire resistance into extraction/, and lodegrid_sizer.extracted reads the genes back from that netlist.
-4. `signoff sim signoff/track_hold.toml BENCH ... --corner C,... --samples 0 -j 1 --out signoff/NAME -D gds=FOLDER/gds -D netlists=FOLDER/netlists` runs from the project's root, so the post scripts find the project's venv. The benches are settling, pedestal, stress and sfdr, from the design file's [evaluate] section. Noise is left out, because its only row (snr) is a stretch row.
-5. The genes are read back once more from the cells.spice of every bench run, which is the netlist that ngspice simulated.
-6. spec/values.csv gives each row's figure at each corner. The result goes to evaluation.toml and the progress to evaluation.log, line by line.
+4. `signoff sim signoff/track_hold.toml BENCH ... --corner C,... --samples 0 -j 1 --out FOLDER/signoff/NAME -D gds=FOLDER/gds -D netlists=FOLDER/netlists` runs from the project's root, so the post scripts find the project's venv. The benches are settling, pedestal, stress and sfdr, from the design file's [evaluate] section. Noise is left out, because its only row (snr) is a stretch row.
+5. The genes are read back once more from the cells.spice of every bench run, which is the netlist that ngspice simulated, before any of its figures is taken.
+6. spec/values.csv gives each row's figure at each corner. The result goes to evaluation.toml and the progress to evaluation.log, line by line, with a line as each bench run starts.
 
-The views reach signoff through the [vars] gds and netlists of signoff/track_hold.toml, whose defaults are the paths that `make build` writes. Two evaluations therefore share no file, and eight can run at once on one machine.
+The views reach signoff through the [vars] gds and netlists of signoff/track_hold.toml, whose defaults are the paths that `make build` writes. Two evaluations therefore share no file, and eight can run at once on one machine. signoff puts the netlists path unquoted into the stress bench's command line, so a folder whose path holds a space or a shell character other than `/._-+=,@%:` is refused.
+
+Each `signoff sim` extracts the block again and compares it with the schematic before it simulates, so an evaluation extracts once for its own read-back and once more for every `signoff sim` (about 2 CPU-s each, doc/benchmarks.md).
 
 ## Rows and margins
 
@@ -38,17 +40,17 @@ The scale is the limit itself, except where the limit is 0 (bot_release and hold
 
 A candidate is infeasible, with its reason in evaluation.toml and in the printout, when:
 
-- the netlister or the layout generator raises an error (its traceback goes to generator.log);
+- the netlist or layout generator exits non-zero (its printout is netlist.txt or layout.txt), or the layout generator prints no floorplan of the block;
 - `signoff extract` exits non-zero, or `signoff sim` exits with anything but 0 or 1;
 - values.csv is missing or cannot be read, or an expected row has no figure at a corner;
 - the sizes read back from the extracted or simulated netlist differ from the genes;
 - a row that is not a stretch row misses at a corner.
 
-`signoff sim` exits 1 when a row misses. An exit of 1 with every row met, or of 0 with a row missed, cannot be explained by the figures, so it is infeasible too. Nothing is retried. A gene that is not an integer, or that lies outside the model bins or the MIM sizes, is refused before anything runs (exit 2), and the folder is not touched.
+`signoff sim` exits 1 when a row misses. It judges every row at every corner that it is given, also a row whose `corners` name fewer, while the evaluation judges a row only at its own corners. An exit of 1 with no row missed at any corner, or of 0 with a row missed, cannot be explained by the figures, so it is infeasible too. A crash of the evaluation itself is infeasible with its traceback in crash.log. Nothing is retried. A gene that is not an integer, or that lies outside the model bins or the MIM sizes, is refused before anything runs (exit 2), and the folder is not touched.
 
 ## Stopping early
 
-The search uses `--stop-early`. tt runs first, one `signoff sim` per bench, cheapest first (settling, pedestal, sfdr, stress, by the CPU seconds in the design file), and the evaluation stops at the first row that misses. The other corners run only when every row holds at tt, again one bench at a time. A stopped evaluation prints the rows that did not run as such, and its smallest margin covers the rows that ran.
+The search uses `--stop-early`. tt runs first (or the first corner given, where tt is not among them), one `signoff sim` per bench, cheapest first (settling, pedestal, sfdr, stress, by the CPU seconds in the design file), and the evaluation stops at the first row that misses. The other corners run only when every row holds at tt, together, again one bench at a time. A stopped evaluation prints the rows of the benches that did not run as "not run" (and those of a bench that ran without giving them as "no figure"), and its smallest margin covers the rows that ran.
 
 ## Cost
 
