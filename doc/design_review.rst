@@ -1437,7 +1437,7 @@ project) each made at least one of them fail.
      - test_eight_real_evaluations_at_once_read_back_their_own_sizes (eight
        sizings with distinct switch widths through the real signoff at
        once), test_eight_evaluations_share_no_file,
-       test_signoff_runs_from_the_projects_root_with_both_views.
+       test_signoff_runs_from_the_projects_root_with_both_views_and_one_thread.
    * - 52
      - With ``--samples 0`` the locked pedestal row has no figure, so every
        individual would be infeasible.
@@ -1508,7 +1508,7 @@ project) each made at least one of them fail.
      - medium
      - Tests for each.
      - test_an_area_miss_stops_before_any_simulation,
-       test_signoff_runs_from_the_projects_root_with_both_views,
+       test_signoff_runs_from_the_projects_root_with_both_views_and_one_thread,
        test_the_cpu_of_signoffs_children_is_counted; the stand-in of
        test_a_stale_values_file_is_never_read keeps its output folder.
    * - 80

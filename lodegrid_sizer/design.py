@@ -201,21 +201,25 @@ def load_sizing(path, design):
     genes = data.get("genes")
     if not isinstance(genes, dict):
         raise DesignError(f"sizing file {path} has no [genes] table")
+    return check_genes(design, genes, f"sizing file {path}")
+
+
+def check_genes(design, genes, source="the genes"):
+    """A copy of genes, {device: {gene: count}}, once every device has exactly its integer genes."""
     missing = sorted(set(design.devices) - set(genes))
     extra = sorted(set(genes) - set(design.devices))
     if missing:
-        raise DesignError(f"sizing file {path} has no genes for {', '.join(missing)}")
+        raise DesignError(f"{source} has no genes for {', '.join(missing)}")
     if extra:
-        raise DesignError(f"sizing file {path} names devices the design lacks: {', '.join(extra)}")
+        raise DesignError(f"{source} names devices the design lacks: {', '.join(extra)}")
     result = {}
     for name, device in design.devices.items():
         entry = genes[name]
         if not isinstance(entry, dict) or sorted(entry) != sorted(device.gene_names):
-            raise DesignError(f"sizing file {path}: {name} needs genes {list(device.gene_names)}")
+            raise DesignError(f"{source}: {name} needs genes {list(device.gene_names)}")
         for gene, value in entry.items():
             if isinstance(value, bool) or not isinstance(value, int):
-                raise DesignError(f"sizing file {path}: {name}.{gene} = {value!r} is not an "
-                                  "integer grid count")
+                raise DesignError(f"{source}: {name}.{gene} = {value!r} is not an integer grid count")
         result[name] = dict(entry)
     return result
 

@@ -32,6 +32,8 @@ SCHEMATIC_VAR = "netlists"
 EVALUATE_KEYS = ("benches", "seconds", "scale")
 FLOORPLAN_FIGURES = ("area_um2", "width_um", "height_um")
 WATCH_SECONDS = 0.5
+# NumPy's BLAS starts a thread a core in every generator and post script, and evaluations share the cores
+ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
 # besides letters and digits, what a folder's path may hold
 SAFE_CHARACTERS = "/._-+=,@%:"
 
@@ -207,19 +209,8 @@ def check_corners(setup, corners):
 
 def check_genes(setup, genes):
     """Decoded sizes of genes; a gene off the grid or outside the model bins is refused."""
-    design = setup.design
-    if set(genes) != set(design.devices):
-        raise EvaluateError(f"the genes name {sorted(set(genes) ^ set(design.devices))}, "
-                            "which differ from the design's devices")
-    for name, device in design.devices.items():
-        entry = genes[name]
-        if not isinstance(entry, dict) or sorted(entry) != sorted(device.gene_names):
-            raise EvaluateError(f"{name} needs genes {list(device.gene_names)}")
-        for gene, value in entry.items():
-            if isinstance(value, bool) or not isinstance(value, int):
-                raise EvaluateError(f"{name}.{gene} = {value!r} is not an integer grid count")
     try:
-        return design_mod.decode(design, genes)
+        return design_mod.decode(setup.design, design_mod.check_genes(setup.design, genes))
     except design_mod.DesignError as error:
         raise EvaluateError(str(error)) from None
 
@@ -289,7 +280,8 @@ def run_command(command, root, log_path, watch=None):
     started = time.monotonic()
     with open(log_path, "w") as handle:
         try:
-            process = subprocess.Popen(command, cwd=root, stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(command, cwd=root, stdout=handle, stderr=subprocess.STDOUT,
+                                       env={**os.environ, **ONE_THREAD})
         except OSError as error:
             handle.write(f"{command[0]} cannot start: {error}\n")
             return 127, 0.0, 0.0

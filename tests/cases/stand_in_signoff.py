@@ -15,7 +15,8 @@ def main():
     plan = json.loads(Path(os.environ["STAND_IN_PLAN"]).read_text())
     args = sys.argv[1:]
     with open(plan["log"], "a") as handle:
-        handle.write(json.dumps(args + ["cwd=" + os.getcwd()]) + "\n")
+        threads = os.environ.get("OPENBLAS_NUM_THREADS", "unset")
+        handle.write(json.dumps(args + [f"threads={threads}", "cwd=" + os.getcwd()]) + "\n")
     options = {args[i]: args[i + 1] for i in range(len(args) - 1) if args[i] in ("--out", "--to", "--corner")}
     action = args[0]
 

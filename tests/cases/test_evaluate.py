@@ -81,7 +81,8 @@ class StandIn:
             return []
         calls = [json.loads(line) for line in self.log.read_text().splitlines()]
         self.folders = [call[-1].removeprefix("cwd=") for call in calls]
-        return [call[:-1] for call in calls]
+        self.threads = [call[-2].removeprefix("threads=") for call in calls]
+        return [call[:-2] for call in calls]
 
 
 def run_quietly(setup, genes, corners, folder, **options):
@@ -114,20 +115,17 @@ def test_a_row_with_both_limits_takes_the_nearer_one(setup):
     assert setup.margin(row, 1.2) == pytest.approx((1.2 - 1.0) / 1.0)
 
 
-@pytest.mark.parametrize("order", [(70.0, 65.0), (65.0, 70.0)])
-def test_worst_corner_of_a_minimum_is_the_least(setup, order, tmp_path):
-    result = evaluate.Evaluation(folder=tmp_path, genes={}, corners=["tt", "ss_hot"])
-    evaluate.tabulate(setup, {("sfdr", "tt"): order[0], ("sfdr", "ss_hot"): order[1]}, result)
-    assert result.rows["sfdr"].worst == 65.0
-    assert result.rows["sfdr"].corner == ("ss_hot" if order[1] == 65.0 else "tt")
-
-
-@pytest.mark.parametrize("order", [(3.40, 3.50), (3.50, 3.40)])
-def test_worst_corner_of_a_maximum_is_the_greatest(setup, order, tmp_path):
-    result = evaluate.Evaluation(folder=tmp_path, genes={}, corners=["tt", "ff_cold"])
-    evaluate.tabulate(setup, {("stress", "tt"): order[0], ("stress", "ff_cold"): order[1]}, result)
-    assert result.rows["stress"].worst == 3.50
-    assert result.rows["stress"].corner == ("ff_cold" if order[1] == 3.50 else "tt")
+@pytest.mark.parametrize("row, corners, values, worst, corner", [
+    ("sfdr", ["tt", "ss_hot"], (70.0, 65.0), 65.0, "ss_hot"),
+    ("sfdr", ["tt", "ss_hot"], (65.0, 70.0), 65.0, "tt"),
+    ("stress", ["tt", "ff_cold"], (3.40, 3.50), 3.50, "ff_cold"),
+    ("stress", ["tt", "ff_cold"], (3.50, 3.40), 3.50, "tt"),
+])
+def test_worst_corner_is_the_least_of_a_minimum_and_the_greatest_of_a_maximum(setup, tmp_path, row, corners,
+                                                                             values, worst, corner):
+    result = evaluate.Evaluation(folder=tmp_path, genes={}, corners=corners)
+    evaluate.tabulate(setup, {(row, where): value for where, value in zip(corners, values)}, result)
+    assert (result.rows[row].worst, result.rows[row].corner) == (worst, corner)
 
 
 def test_smallest_margin_leaves_out_stretch_rows(setup, tmp_path):
@@ -533,7 +531,7 @@ def test_an_area_miss_stops_before_any_simulation(setup, genes, tmp_path, monkey
     assert run_quietly(roomy, genes, ["tt"], tmp_path / "evaluation", stop_early=stop_early).feasible
 
 
-def test_signoff_runs_from_the_projects_root_with_both_views(setup, genes, tmp_path, monkeypatch,
+def test_signoff_runs_from_the_projects_root_with_both_views_and_one_thread(setup, genes, tmp_path, monkeypatch,
                                                             extracted_block):
     stand_in = StandIn(tmp_path, monkeypatch, extracted_block)
     monkeypatch.chdir(tmp_path)
@@ -541,6 +539,7 @@ def test_signoff_runs_from_the_projects_root_with_both_views(setup, genes, tmp_p
     assert run_quietly(setup, genes, ["tt"], folder).feasible
     calls = stand_in.calls()
     assert stand_in.folders == [str(ROOT)] * len(calls)
+    assert stand_in.threads == ["1"] * len(calls)
     for call in calls:
         views = [call[i + 1] for i in range(len(call) - 1) if call[i] == "-D"]
         assert views == [f"gds={folder / 'gds'}", f"netlists={folder / 'netlists'}"]

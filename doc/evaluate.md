@@ -20,6 +20,8 @@ One evaluation does the following, in its folder. The folder is `--folder DIR`, 
 
 The views reach signoff through the [vars] gds and netlists of signoff/track_hold.toml, whose defaults are the paths that `make build` writes. Two evaluations therefore share no file, and eight can run at once on one machine. signoff puts the netlists path unquoted into the stress bench's command line, so a folder whose path holds a space or a shell character other than `/._-+=,@%:` is refused.
 
+Every child process gets one BLAS thread (OMP_NUM_THREADS, OPENBLAS_NUM_THREADS and MKL_NUM_THREADS set to 1), because NumPy would otherwise start a thread a core in each generator and post script, while the evaluations share the cores and ngspice runs on one thread.
+
 Each `signoff sim` extracts the block again and compares it with the schematic before it simulates, so an evaluation extracts once for its own read-back and once more for every `signoff sim` (about 2 CPU-s each, doc/benchmarks.md).
 
 ## Rows and margins
