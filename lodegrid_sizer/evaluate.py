@@ -10,11 +10,11 @@ figure from being trusted makes the candidate infeasible, with its reason.
 """
 
 from dataclasses import dataclass, field
+import fcntl
 import math
 import os
 from pathlib import Path
 import shlex
-import fcntl
 import shutil
 import subprocess
 import sys
@@ -193,8 +193,8 @@ def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=N
         if 0 in (row.min, row.max) and row.name not in scales:
             raise EvaluateError(f"row {row.name} has a limit of 0, so the design file's [evaluate] scale "
                                 "must give the scale of its margin")
-    return Setup(root=root, config=str(config), design=design, design_dir=Path(design_dir), corners=corners,
-                 benches=names, seconds={name: float(seconds[name]) for name in names}, rows=chosen,
+    return Setup(root=root, config=str(config), design=design, design_dir=Path(design_dir).resolve(),
+                 corners=corners, benches=names, seconds={name: float(seconds[name]) for name in names}, rows=chosen,
                  scales={name: float(value) for name, value in scales.items()})
 
 

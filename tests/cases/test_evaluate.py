@@ -642,3 +642,9 @@ def test_a_stretch_row_that_misses_gates_nothing(setup, genes, tmp_path, monkeyp
     assert result.rows["track_coupling"].margin == pytest.approx(-1.0)
     assert result.smallest_margin > 0
     assert len([call for call in stand_in.calls() if call[0] == "sim"]) == 8
+
+
+def test_a_design_named_from_another_folder_reaches_the_generators(monkeypatch):
+    monkeypatch.chdir(ROOT / "designs")
+    setup = evaluate.load_setup("track_hold", CONFIG, ROOT)
+    assert setup.design_dir == DESIGN
