@@ -14,6 +14,7 @@ import sys
 import pytest
 
 from lodegrid_sizer import config, design, evaluate
+from lodegrid_sizer.layout import cells
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "track_hold"
@@ -240,6 +241,8 @@ def test_a_met_sizing_is_feasible_with_every_row(setup, genes, tmp_path, monkeyp
     assert result.feasible, result.reason
     assert set(result.rows) == set(setup.rows)
     assert result.rows["stress"].worst == 3.3959 and result.rows["area"].corner == "floorplan"
+    # the floorplan of the generator's printout is the one that the area test compares with signoff's
+    assert result.area_um2 == pytest.approx(cells.area_um2(DESIGN, "track_hold"), rel=1e-9)
     record = (tmp_path / "evaluation" / "evaluation.toml").read_text()
     assert "feasible = true" in record
     actions = [call[0] for call in stand_in.calls()]
@@ -550,7 +553,8 @@ def test_the_cpu_of_signoffs_children_is_counted(setup, genes, tmp_path, monkeyp
     stand_in.plan["burn"] = True
     stand_in.save()
     result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
-    assert all(step.cpu >= 0.3 for step in result.steps if step.name in ("extraction", "all"))
+    # 0.3 CPU-s in the child, and the stand-in's own start; a count twice over would reach 0.6 s
+    assert all(0.3 <= step.cpu < 0.6 for step in result.steps if step.name in ("extraction", "all"))
 
 
 def test_a_row_that_names_fewer_corners_is_judged_at_those_alone(setup, genes, tmp_path, monkeypatch,
