@@ -87,9 +87,14 @@ def layout_cells(design):
 def area_um2(design_dir, cell, sizing=None):
     """Bounding-box area of a cell in um2, from its floorplan, without writing GDS."""
     design, _, sizes = design_mod.load(design_dir, sizing)
-    box = export.bounding_box(build(design, sizes, cell))
-    width, height = (box[1] - box[0]) / 1000.0
-    return float(width * height)
+    width, height = floorplan_um(build(design, sizes, cell))
+    return width * height
+
+
+def floorplan_um(drawn):
+    """(width, height) in um of the bounding box of a drawn cell."""
+    box = export.bounding_box(drawn)
+    return tuple(float(size) for size in (box[1] - box[0]) / 1000.0)
 
 
 def write_all(design_dir, out_dir, sizing=None, cells=None, floorplans=None):
@@ -105,6 +110,5 @@ def write_all(design_dir, out_dir, sizing=None, cells=None, floorplans=None):
         drawn = build(design, sizes, cell)
         written.append(export.write_gds(drawn, Path(out_dir) / f"{cell}.gds"))
         if floorplans is not None:
-            box = export.bounding_box(drawn)
-            floorplans[cell] = tuple(float(size) for size in (box[1] - box[0]) / 1000.0)
+            floorplans[cell] = floorplan_um(drawn)
     return written
