@@ -7,7 +7,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 DESIGN ?= designs/track_hold
 
 .PHONY: venv build netlist layout pictures test signoff sim sfdr-full crossings slew tables tables-check \
-	tables-fixture ranges evaluate clean
+	tables-fixture ranges evaluate bands clean
 
 venv: $(VENV)/installed
 
@@ -104,9 +104,18 @@ ranges: venv
 SIZING ?= $(DESIGN)/sizing.toml
 CORNERS ?= tt,ss_hot,ff_cold
 FOLDER ?=
+PARASITICS ?= rc
 evaluate: venv
 	$(RUN) -m lodegrid_sizer.cli evaluate $(DESIGN) --sizing $(SIZING) --corners $(CORNERS) \
-	  $(if $(FOLDER),--folder $(FOLDER))
+	  --parasitics $(PARASITICS) $(if $(FOLDER),--folder $(FOLDER))
+
+# guard bands of the rows that the search evaluates with capacitance alone, outside CI: the hand
+# sizing and eight sizings drawn inside build/track_hold/ranges.toml (make ranges first), each with
+# c and rc at tt and every search corner; rewrites the bands at the end of the design file
+DRAWS ?= 8
+SEED ?= 1
+bands: venv
+	$(RUN) -m lodegrid_sizer.cli bands $(DESIGN) --draws $(DRAWS) --seed $(SEED) --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -113,9 +113,11 @@ def main(argv=None):
     sub.add_argument("--plot", help="PNG of the ranges with the sizings")
     sub.set_defaults(run=_ranges)
 
-    from . import crossings, evaluate
+    from . import bands, crossings, evaluate, junctions
     crossings.add_arguments(commands)
     evaluate.add_arguments(commands)
+    bands.add_arguments(commands)
+    junctions.add_arguments(commands)
     from .tables import cli as tables_cli
     from .tables import table
     from . import config, kit, ranges
@@ -126,7 +128,8 @@ def main(argv=None):
     try:
         status = args.run(args)
     except (design_mod.DesignError, grid.SizeError, crossings.CrossingError, config.ConfigError,
-            evaluate.EvaluateError, table.TableError, ranges.RangeError, kit.KitError) as error:
+            evaluate.EvaluateError, bands.BandError, table.TableError, ranges.RangeError,
+            kit.KitError) as error:
         print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -55,6 +55,12 @@ class Design:
     ranges: dict = field(default_factory=dict)
     # benches, their cost and the margins' scales, read by lodegrid_sizer.evaluate
     evaluate: dict = field(default_factory=dict)
+    # the search corners and the runs that named them
+    search: dict = field(default_factory=dict)
+    # guard bands, the runs that measured them and their sizings, read by lodegrid_sizer.bands
+    bands: list = field(default_factory=list)
+    band_runs: list = field(default_factory=list)
+    band_sizings: dict = field(default_factory=dict)
 
     def cell_devices(self, cell):
         return [d for d in self.devices.values() if d.cell == cell]
@@ -162,6 +168,13 @@ def load_design(directory):
     design.apart = apart_pairs(layout.get("apart", []), nets, path)
     design.ranges = data.get("ranges", {})
     design.evaluate = data.get("evaluate", {})
+    design.search = data.get("search", {})
+    design.bands = data.get("band", [])
+    design.band_runs = data.get("band_run", [])
+    design.band_sizings = data.get("band_sizing", {})
+    for key, wanted in (("search", dict), ("band", list), ("band_run", list), ("band_sizing", dict)):
+        if not isinstance(data.get(key, wanted()), wanted):
+            raise DesignError(f"design file {path}: {key} must be a {'table' if wanted is dict else 'list of tables'}")
     return design
 
 

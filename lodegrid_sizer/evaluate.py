@@ -3,7 +3,9 @@
 An evaluation writes the sizing, its schematic netlists and its GDS into a
 folder of its own, extracts the block and reads the genes back, and runs the
 search benches with `signoff sim` from the project's root, the views reaching
-signoff through the configuration's [vars]. Each expected row (a bench figure
+signoff through the configuration's [vars]. The search runs settling, pedestal
+and sfdr on an extraction with capacitance alone and holds their rows to limits
+tightened by the design file's guard bands. Each expected row (a bench figure
 without samples, and the block's area from the floorplan) gets its worst figure
 over the corners and a normalised margin, positive when met. Whatever keeps a
 figure from being trusted makes the candidate infeasible, with its reason.
@@ -21,6 +23,7 @@ import sys
 import time
 import traceback
 
+from . import bands as bands_mod
 from . import config as configuration
 from . import design as design_mod
 from . import extracted, netlist
@@ -29,7 +32,10 @@ MARKER = ".lodegrid-evaluation"
 # the [vars] of the configuration that place the views
 LAYOUT_VAR = "gds"
 SCHEMATIC_VAR = "netlists"
-EVALUATE_KEYS = ("benches", "seconds", "scale")
+# the [vars] entry of the block's extraction, "rc" unless an evaluation sets "c"
+PARASITICS_VAR = "parasitics"
+PARASITICS = ("c", "rc")
+EVALUATE_KEYS = ("benches", "seconds", "scale", "capacitance_alone")
 FLOORPLAN_FIGURES = ("area_um2", "width_um", "height_um")
 WATCH_SECONDS = 0.5
 # NumPy's BLAS starts a thread a core in every generator and post script, and evaluations share the cores
@@ -55,6 +61,22 @@ class Setup:
     seconds: dict
     rows: dict
     scales: dict
+    # benches that an evaluation with --parasitics c runs with capacitance alone
+    capacitance_alone: list = field(default_factory=list)
+    bands: bands_mod.Bands = field(default_factory=bands_mod.Bands)
+
+    def guarded_rows(self):
+        """Expected rows of the benches that may run with capacitance alone, which guard bands hold."""
+        return [name for name, row in self.rows.items() if row.bench in self.capacitance_alone]
+
+    def extraction(self, bench, parasitics):
+        """The extraction that a bench runs on in an evaluation with the given parasitics."""
+        return "c" if parasitics == "c" and bench in self.capacitance_alone else "rc"
+
+    def search_corners(self):
+        """tt and the corners of the design file's [search] worst, in the order first named."""
+        worst = self.design.search.get("worst", {})
+        return list(dict.fromkeys(["tt", *worst.values()]))
 
     def expected(self, corners):
         """{row: [corner, ...]} of the bench rows that an evaluation at corners must give."""
@@ -71,13 +93,17 @@ class Setup:
         """Rows of the block's area, width or height, which the floorplan gives."""
         return [row for row in self.rows.values() if row.bench == self.design.block]
 
-    def margin(self, row, value):
-        """(value - limit) / scale with the sign that makes a met row positive; the least side of two."""
+    def margin(self, row, value, band=0.0):
+        """(value - limit) / scale with the sign that makes a met row positive; the least side of two.
+
+        A guard band tightens the limit (a minimum rises by it, a maximum falls by it), while the
+        scale stays the specification's limit or the stated scale.
+        """
         sides = []
         if row.min is not None:
-            sides.append((value - row.min) / self.scale(row, row.min))
+            sides.append((value - (row.min + band)) / self.scale(row, row.min))
         if row.max is not None:
-            sides.append((row.max - value) / self.scale(row, row.max))
+            sides.append(((row.max - band) - value) / self.scale(row, row.max))
         return min(sides)
 
     def scale(self, row, limit):
@@ -93,6 +119,9 @@ class RowResult:
     corner: str
     worst: float
     margin: float
+    # the guard band applied at the worst corner, and the extraction of the row's bench
+    band: float = 0.0
+    extraction: str = "rc"
 
     @property
     def met(self):
@@ -113,6 +142,11 @@ class Evaluation:
     folder: Path
     genes: dict
     corners: list
+    parasitics: str = "rc"
+    # (row, corner) -> the guard band applied there
+    bands: dict = field(default_factory=dict)
+    # bench -> the extraction that it ran on
+    extractions: dict = field(default_factory=dict)
     feasible: bool = False
     reason: str = ""
     # area_um2, width_um and height_um of the block's floorplan
@@ -139,8 +173,11 @@ class Infeasible(Exception):
     """A candidate whose figures cannot be trusted or that misses a row."""
 
 
-def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=None):
-    """The setup of a design's evaluations, checked against its configuration."""
+def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=None, capacitance_only=False):
+    """The setup of a design's evaluations, checked against its configuration.
+
+    capacitance_only keeps the benches that run with capacitance alone, as the bands need.
+    """
     root = Path(root).resolve()
     design = design_mod.load_design(design_dir)
     try:
@@ -151,7 +188,7 @@ def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=N
         variables = configuration.variables(tables)
     except configuration.ConfigError as error:
         raise EvaluateError(f"configuration {config}: {error}") from None
-    missing = [name for name in (LAYOUT_VAR, SCHEMATIC_VAR) if name not in variables]
+    missing = [name for name in (LAYOUT_VAR, SCHEMATIC_VAR, PARASITICS_VAR) if name not in variables]
     if missing:
         raise EvaluateError(f"configuration {config} has no [vars] {', '.join(missing)}, through which an "
                             "evaluation passes its own views")
@@ -161,6 +198,9 @@ def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=N
     unknown = sorted(set(section) - set(EVALUATE_KEYS))
     if unknown:
         raise EvaluateError(f"design file {path}: [evaluate] has unknown keys {unknown}")
+    if variables[PARASITICS_VAR] != "rc":
+        raise EvaluateError(f"configuration {config}: [vars] {PARASITICS_VAR} is "
+                            f"{variables[PARASITICS_VAR]!r}, and the sign-off extracts with wire resistance, \"rc\"")
     names = list(benches or section.get("benches", []))
     if not names:
         raise EvaluateError(f"design file {path}: [evaluate] names no benches")
@@ -168,6 +208,14 @@ def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=N
     if strange or len(set(names)) != len(names):
         raise EvaluateError(f"benches {strange or names} are not distinct benches of {config} "
                             f"({', '.join(known_benches)})")
+    alone = section.get("capacitance_alone", [])
+    if not isinstance(alone, list) or not all(name in section.get("benches", []) for name in alone):
+        raise EvaluateError(f"design file {path}: [evaluate] capacitance_alone {alone!r} must list benches "
+                            "of its benches")
+    if capacitance_only:
+        names = [name for name in names if name in alone]
+        if not names:
+            raise EvaluateError(f"design file {path}: [evaluate] names no bench that runs with capacitance alone")
     seconds = section.get("seconds", {})
     for name in names:
         value = seconds.get(name)
@@ -193,9 +241,21 @@ def load_setup(design_dir, config="signoff/track_hold.toml", root=".", benches=N
         if 0 in (row.min, row.max) and row.name not in scales:
             raise EvaluateError(f"row {row.name} has a limit of 0, so the design file's [evaluate] scale "
                                 "must give the scale of its margin")
+    search = design.search.get("worst", {})
+    if not isinstance(search, dict) or not all(row in rows and corner in corners for row, corner in search.items()):
+        raise EvaluateError(f"design file {path}: [search] worst {search!r} must map rows of {config} "
+                            "to its corners")
+    try:
+        found_bands = bands_mod.read(design, rows)
+    except bands_mod.BandError as error:
+        raise EvaluateError(str(error)) from None
+    strange = sorted({corner for _, corner in found_bands.bands if corner not in corners})
+    if strange:
+        raise EvaluateError(f"design file {path}: bands at {strange}, which are no corners of {config}")
     return Setup(root=root, config=str(config), design=design, design_dir=Path(design_dir).resolve(),
                  corners=corners, benches=names, seconds={name: float(seconds[name]) for name in names}, rows=chosen,
-                 scales={name: float(value) for name, value in scales.items()})
+                 scales={name: float(value) for name, value in scales.items()}, capacitance_alone=list(alone),
+                 bands=found_bands)
 
 
 def check_corners(setup, corners):
@@ -391,12 +451,20 @@ def read_back(setup, genes, path, schematic_of=None):
         raise Infeasible(f"the sizes read back from {path} differ from the genes: {', '.join(differ)}")
 
 
-def simulate(setup, genes, folder, name, benches, corners, schematic, result, figures, log):
-    """One signoff sim of benches at corners; adds their figures, raises Infeasible on a failure or a miss."""
+def simulate(setup, genes, folder, name, benches, corners, schematic, result, figures, log, extraction="rc"):
+    """One signoff sim of benches at corners; adds their figures, raises Infeasible on a failure.
+
+    Returns the misses, judged against the limits tightened by the evaluation's guard bands.
+    """
     out = folder / "signoff" / name
     command = (["signoff", "sim", setup.config, *benches, "--corner", ",".join(corners), "--samples", "0",
-                "-j", "1", "--out", str(out)] + variables(folder) + (["--schematic"] if schematic else []))
-    log(f"[{name}] {' '.join(benches)} at {','.join(corners)}")
+                "-j", "1", "--out", str(out)] + variables(folder)
+               + (["--schematic"] if schematic else ["-D", f"{PARASITICS_VAR}={extraction}"] if extraction != "rc"
+                  else []))
+    for bench in benches:
+        result.extractions[bench] = "schematic" if schematic else extraction
+    log(f"[{name}] {' '.join(benches)} at {','.join(corners)}"
+        + ("" if schematic else f", extracted with {'capacitance alone' if extraction == 'c' else 'wire resistance'}"))
 
     # each bench run as signoff opens its folder
     runs = len(benches) * len(corners)
@@ -438,21 +506,24 @@ def simulate(setup, genes, folder, name, benches, corners, schematic, result, fi
         for corner in at:
             figures[(row, corner)] = values[(row, corner)]
     misses = [(row, corner) for row, at in expected.items() if not setup.rows[row].stretch for corner in at
-              if setup.margin(setup.rows[row], figures[(row, corner)]) < 0]
-    # signoff judges every row at every corner it is given, also a row that names fewer corners
+              if setup.margin(setup.rows[row], figures[(row, corner)], result.bands.get((row, corner), 0.0)) < 0]
+    # signoff judges every row at every corner it is given against its own limit, also a row that
+    # names fewer corners, and knows no guard band
     judged = [(row, corner) for (row, corner) in values if row in expected and not setup.rows[row].stretch
               and setup.margin(setup.rows[row], values[(row, corner)]) < 0]
+    unbanded = [(row, corner) for row, at in expected.items() if not setup.rows[row].stretch for corner in at
+                if setup.margin(setup.rows[row], figures[(row, corner)]) < 0]
     log(f"[{name}] done in {seconds:.0f} s ({cpu:.0f} CPU-s), "
         + (f"{len(misses)} misses" if misses else "every row met"))
     if status == 1 and not judged:
         raise Infeasible(f"signoff sim exited 1 though every row of {', '.join(benches)} is met (see {printout})")
-    if status == 0 and misses:
-        raise Infeasible(f"signoff sim exited 0 though {misses[0][0]} misses at {misses[0][1]} (see {printout})")
+    if status == 0 and unbanded:
+        raise Infeasible(f"signoff sim exited 0 though {unbanded[0][0]} misses at {unbanded[0][1]} (see {printout})")
     return misses
 
 
 def tabulate(setup, figures, result):
-    """Each row's worst figure over its corners, by least margin; the first corner wins a tie."""
+    """Each row's worst figure over its corners, by least margin with its bands; the first corner wins a tie."""
     for name in setup.rows:
         row = setup.rows[name]
         if row.bench == setup.design.block:
@@ -463,43 +534,89 @@ def tabulate(setup, figures, result):
             continue
         at = {corner: figures[(name, corner)] for corner in result.corners if (name, corner) in figures}
         if at:
-            corner = min(at, key=lambda where: setup.margin(row, at[where]))
-            result.rows[name] = RowResult(row, at, corner, at[corner], setup.margin(row, at[corner]))
+            bands = {corner: result.bands.get((name, corner), 0.0) for corner in at}
+            corner = min(at, key=lambda where: setup.margin(row, at[where], bands[where]))
+            result.rows[name] = RowResult(row, at, corner, at[corner], setup.margin(row, at[corner], bands[corner]),
+                                          bands[corner], result.extractions.get(row.bench, "rc"))
 
 
-def describe_misses(setup, misses, figures):
-    return "; ".join(f"{row} misses at {corner}: {figures[(row, corner)]:.4g} {setup.rows[row].unit} "
-                     f"({setup.rows[row].limit_text()})" for row, corner in misses)
+def describe_misses(setup, misses, figures, bands):
+    texts = []
+    for row, corner in misses:
+        band = bands.get((row, corner), 0.0)
+        texts.append(f"{row} misses at {corner}: {figures[(row, corner)]:.4g} {setup.rows[row].unit} "
+                     f"({setup.rows[row].limit_text()}" + (f", guard band {band:.4g}" if band else "") + ")")
+    return "; ".join(texts)
 
 
-def evaluate(setup, genes, corners, folder, stop_early=False, schematic=False, progress=print):
-    """Judge one sizing in folder; returns its Evaluation. Refusals raise EvaluateError before anything runs."""
+def check_parasitics(parasitics):
+    if parasitics not in PARASITICS:
+        raise EvaluateError(f"parasitics {parasitics!r} is neither {' nor '.join(PARASITICS)}")
+    return parasitics
+
+
+def guard_bands(setup, corners, parasitics, guard):
+    """(row, corner) -> band of the guarded rows that run with capacitance alone; a missing band is refused."""
+    if parasitics != "c" or not guard:
+        return {}
+    found = {}
+    expected = setup.expected(corners)
+    for row in setup.guarded_rows():
+        if setup.rows[row].stretch:
+            continue
+        for corner in expected.get(row, []):
+            try:
+                found[(row, corner)] = setup.bands.get(row, corner).value
+            except bands_mod.BandError as error:
+                raise EvaluateError(str(error)) from None
+    return found
+
+
+def evaluate(setup, genes, corners, folder, stop_early=False, schematic=False, progress=print, parasitics="rc",
+             guard=True):
+    """Judge one sizing in folder; returns its Evaluation. Refusals raise EvaluateError before anything runs.
+
+    With parasitics "c" the benches of [evaluate] capacitance_alone run with capacitance alone, and
+    their rows are held to the guard bands, unless guard is False, as when the bands are measured.
+    """
     corners = check_corners(setup, corners)
     check_genes(setup, genes)
+    check_parasitics(parasitics)
+    if schematic and parasitics != "rc":
+        raise EvaluateError("the schematic has no extraction, so it takes no parasitics")
+    bands = guard_bands(setup, corners, parasitics, guard)
     folder = Path(folder).resolve()
     lock = prepare(folder)
     try:
-        return run_evaluation(setup, genes, corners, folder, stop_early, schematic, progress)
+        return run_evaluation(setup, genes, corners, folder, stop_early, schematic, progress, parasitics, bands)
     finally:
         lock.close()
 
 
-def run_evaluation(setup, genes, corners, folder, stop_early, schematic, progress):
+def run_evaluation(setup, genes, corners, folder, stop_early, schematic, progress, parasitics="rc", bands=None):
     log = Log(folder, progress)
     (folder / "signoff").mkdir()
-    result = Evaluation(folder=folder, genes=genes, corners=corners)
+    result = Evaluation(folder=folder, genes=genes, corners=corners, parasitics=parasitics, bands=dict(bands or {}))
     figures = {}
     log(f"evaluation in {folder}: corners {','.join(corners)}, benches {','.join(setup.benches)}"
-        + (", schematic" if schematic else "") + (", stop early" if stop_early else ""))
+        + (", schematic" if schematic else f", parasitics {parasitics}") + (", stop early" if stop_early else ""))
     try:
         write_views(setup, genes, folder, schematic, result, log)
         check_floorplan(setup, result)
         if not schematic:
             extract(setup, genes, folder, result, log)
+        extraction = {bench: setup.extraction(bench, parasitics) for bench in setup.benches}
         if not stop_early:
-            misses = simulate(setup, genes, folder, "all", setup.benches, corners, schematic, result, figures, log)
+            # one signoff sim for each extraction, and every figure before any verdict
+            misses = []
+            for kind in ("c", "rc"):
+                group = [bench for bench in setup.benches if extraction[bench] == kind]
+                if group:
+                    name = "all" if len(group) == len(setup.benches) else f"all-{kind}"
+                    misses += simulate(setup, genes, folder, name, group, corners, schematic, result, figures, log,
+                                       kind)
             if misses:
-                raise Infeasible(describe_misses(setup, misses, figures))
+                raise Infeasible(describe_misses(setup, misses, figures, result.bands))
         else:
             first = "tt" if "tt" in corners else corners[0]
             stages = [(first, [first]), ("others", [c for c in corners if c != first])]
@@ -507,9 +624,9 @@ def run_evaluation(setup, genes, corners, folder, stop_early, schematic, progres
             for stage, at in stages:
                 for bench in cheapest if at else []:
                     misses = simulate(setup, genes, folder, f"{stage}-{bench}", [bench], at, schematic, result,
-                                      figures, log)
+                                      figures, log, extraction[bench])
                     if misses:
-                        raise Infeasible(describe_misses(setup, misses, figures))
+                        raise Infeasible(describe_misses(setup, misses, figures, result.bands))
         result.feasible = True
     except Infeasible as error:
         result.reason = str(error)
@@ -531,7 +648,9 @@ def write_record(result, setup):
     """evaluation.toml: the verdict, each row's worst figure and margin, and each step's time."""
     lines = ["# Written by lodegrid-sizer evaluate.", f"feasible = {str(result.feasible).lower()}",
              f"reason = {toml_string(result.reason)}", f"corners = {list(result.corners)!r}".replace("'", '"'),
-             f"config = {toml_string(setup.config)}"]
+             f"config = {toml_string(setup.config)}", f"parasitics = {toml_string(result.parasitics)}",
+             "extractions = {" + ", ".join(f"{bench} = {toml_string(kind)}"
+                                           for bench, kind in result.extractions.items()) + "}"]
     if result.floorplan:
         lines += [f"{key} = {value:.4f}" for key, value in result.floorplan.items()]
     if result.smallest_margin is not None:
@@ -539,7 +658,11 @@ def write_record(result, setup):
     for name, row in result.rows.items():
         lines += ["", f"[row.{name}]", f"worst = {row.worst:.6g}", f"corner = {toml_string(row.corner)}",
                   f"margin = {row.margin:.6g}", f"stretch = {str(row.row.stretch).lower()}",
+                  f"extraction = {toml_string(row.extraction)}",
                   "figures = {" + ", ".join(f"{toml_string(c)} = {v:.6g}" for c, v in row.figures.items()) + "}"]
+        applied = {corner: result.bands[(name, corner)] for corner in row.figures if (name, corner) in result.bands}
+        if applied:
+            lines.append("bands = {" + ", ".join(f"{toml_string(c)} = {v:.6g}" for c, v in applied.items()) + "}")
     for step in result.steps:
         lines += ["", "[[step]]", f"name = {toml_string(step.name)}", f"command = {toml_string(step.command)}",
                   f"seconds = {step.seconds:.2f}", f"cpu = {step.cpu:.2f}", f"status = {step.status}"]
@@ -547,8 +670,9 @@ def write_record(result, setup):
 
 
 def table_text(setup, result):
-    """Every expected row with its worst figure, corner and margin."""
-    lines = [f"{'row':24s} {'worst':>10s} {'unit':5s} {'corner':20s} {'limit':>10s} {'margin':>8s}"]
+    """Every expected row with its worst figure, corner, guard band, extraction and margin."""
+    lines = [f"{'row':24s} {'worst':>10s} {'unit':5s} {'corner':20s} {'limit':>10s} {'band':>8s} "
+             f"{'extraction':10s} {'margin':>8s}"]
     for name, row in setup.rows.items():
         if row.bench == setup.design.block and not result.floorplan:
             continue
@@ -559,8 +683,9 @@ def table_text(setup, result):
             continue
         found = result.rows[name]
         flag = "" if found.met else "  miss"
+        where = "floorplan" if found.corner == "floorplan" else found.extraction
         lines.append(f"{label:24s} {found.worst:10.5g} {row.unit:5s} {found.corner:20s} "
-                     f"{row.limit_text():>10s} {found.margin:+8.3f}{flag}")
+                     f"{row.limit_text():>10s} {found.band:8.4g} {where:10s} {found.margin:+8.3f}{flag}")
     return "\n".join(lines)
 
 
@@ -584,7 +709,8 @@ def run(args):
         raise EvaluateError(str(error)) from None
     corners = [corner.strip() for corner in args.corners.split(",")]
     folder = Path(args.folder) if args.folder else default_folder(setup, sizing)
-    result = evaluate(setup, genes, corners, folder, stop_early=args.stop_early, schematic=args.schematic)
+    result = evaluate(setup, genes, corners, folder, stop_early=args.stop_early, schematic=args.schematic,
+                      parasitics=args.parasitics)
     print()
     print(table_text(setup, result))
     print()
@@ -604,6 +730,9 @@ def add_arguments(commands):
     sub.add_argument("--stop-early", action="store_true",
                      help="tt first and one bench at a time, cheapest first, stopping at the first miss")
     sub.add_argument("--schematic", action="store_true", help="simulate the schematic netlists, not the layout")
+    sub.add_argument("--parasitics", default="rc", choices=PARASITICS,
+                     help="c: the benches of [evaluate] capacitance_alone run with capacitance alone and their "
+                          "rows are held to the guard bands; stress always runs with wire resistance (default rc)")
     sub.add_argument("--benches", help="these benches, with commas between them (default: the design file's)")
     sub.add_argument("--config", default="signoff/track_hold.toml")
     sub.add_argument("--root", default=".", help="the project's root, from which signoff runs")
