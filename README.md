@@ -40,7 +40,10 @@ make tables-fixture  # the small tables in tests/cases/tables (and weak/) that t
 make ranges      # feasible ranges of the genes from the built tables, outside CI:
                  # build/track_hold/ranges.toml and the chart build/track_hold/ranges.png
 make evaluate    # the committed sizing judged on its own extracted layout at tt, ss_hot
-                 # and ff_cold (SIZING=, CORNERS=, FOLDER=); its folder is build/track_hold/evaluate/
+                 # and ff_cold (SIZING=, CORNERS=, FOLDER=, PARASITICS=c|rc); its folder is
+                 # build/track_hold/evaluate/
+make bands       # guard bands of the rows evaluated with capacitance alone, at every search corner,
+                 # from the hand sizing and eight drawn sizings, written into the design file
 ```
 
 The sizer's steps are these (doc/evaluate.md and the plan):
@@ -65,7 +68,15 @@ normalised margin:
 ```sh
 lodegrid-sizer evaluate designs/track_hold --sizing designs/track_hold/sizing.toml --corners tt,ss_hot,ff_cold
 lodegrid-sizer evaluate designs/track_hold --corners tt,ss_hot --stop-early --folder build/try1
+lodegrid-sizer evaluate designs/track_hold --corners tt,sf_hot_3v465_high --parasitics c
 ```
+
+The search evaluates with `--parasitics c`: settling, pedestal and sfdr run on an extraction
+with capacitance alone and are held to the guard bands at the end of the design file, while
+stress keeps wire resistance. The sign-off always extracts with wire resistance ([vars]
+parasitics of signoff/track_hold.toml, "rc"). `lodegrid-sizer junctions GDS NETLIST` compares
+each net's source and drain junctions in an extracted netlist with the drawn diffusion
+(doc/evaluate.md).
 
 A lookup from Python or the command line (W is the finger width, biases are
 VSG, VSD and VBS for the PMOS; doc/tables.md):
@@ -99,7 +110,7 @@ pyproject.toml lists both beside it.
 
 | path | contents |
 |---|---|
-| lodegrid_sizer/ | the package: grid and genes, the kit's model bins and MIM coefficients, design files, reader of the signoff configuration (config.py), netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/), feasible ranges (ranges.py), evaluation of a sizing (evaluate.py) |
+| lodegrid_sizer/ | the package: grid and genes, the kit's model bins and MIM coefficients, design files, reader of the signoff configuration (config.py), netlister, laygo2 layout of the cells and the whole block (layout/), reader of extracted netlists, bench measurements (measure/), gm/ID tables and their lookup (tables/), feasible ranges (ranges.py), evaluation of a sizing (evaluate.py), guard bands of the evaluation with capacitance alone (bands.py), drawn against extracted junctions (junctions.py) |
 | benches/ | ngspice decks of the benches that signoff runs |
 | designs/track_hold/ | design file (devices, nets, wells, the roles and figures of the ranges step, the benches and margin scales of the evaluation) and the chosen sizing |
 | cells/ | generated schematic netlists, written by `lodegrid-sizer netlist` |
