@@ -34,7 +34,7 @@ CLOCK_WINDOW = 20e-9
 # terminal pairs and junctions listed by name after the worst, largest first
 LISTED = 10
 SIMULATOR_FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|interrupted", re.IGNORECASE | re.MULTILINE)
-WAVES = "stress.txt"
+WAVES = "stress.raw"
 # One thread keeps runs repeatable, and hsa reads the kit's HSPICE-style models.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -321,8 +321,7 @@ def deck(fragment, header, netlist, nets, title):
     probes = [f"v({net})" for net in nets]
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "", fragment.rstrip(), ""]
     lines += [".save " + " ".join(probes[i:i + 8]) for i in range(0, len(probes), 8)]
-    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {WAVES} " + " ".join(probes), ".endc", ".end"]
+    lines += [".control", "run", "set filetype=binary", f"write {WAVES} " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -343,8 +342,9 @@ def simulate(folder, deck_path, log_path):
 
 
 def load(path, nets, until):
-    """Time and {net: voltage} from the waveform file, ground included."""
-    data = waves.read(path, needs=[f"v({net})" for net in nets], until=until)
+    """Time and {net: voltage} from a binary raw or a wrdata file, ground included."""
+    reader = waves.read_raw if Path(path).suffix == ".raw" else waves.read
+    data = reader(path, needs=[f"v({net})" for net in nets], until=until)
     volts = {net: data[f"v({net})"] for net in nets}
     volts["0"] = np.zeros_like(data.time)
     return data.time, volts

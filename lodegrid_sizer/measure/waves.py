@@ -1,4 +1,4 @@
-"""Waveforms written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+"""Waveforms that ngspice writes, as wrdata text (wr_singlescale, wr_vecnames) or as a binary raw file."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -73,17 +73,85 @@ def read(path, needs=(), until=None):
         rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    time = data[:, 0]
+    return checked(path, names, np.array(rows).T.copy(), needs, until)
+
+
+def checked(path, names, columns, needs, until):
+    """Waves from one row of values per vector, time first, after the checks common to both files."""
+    time = columns[0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    columns = {name: data[:, i] for i, name in enumerate(names) if i}
-    waves = Waves(time=time, columns=columns, path=path)
+    waves = Waves(time=time, columns={name: columns[i] for i, name in enumerate(names) if i}, path=path)
     for name in needs:
         waves[name]
     if until is not None and time[-1] < until * (1 - 1e-6):
         raise MeasureError(f"{path}: the transient stops at {time[-1]:g} s, before {until:g} s")
     return waves
+
+
+def raw_header(path, text):
+    """Vector names and point count from the header of a binary raw file."""
+    lines = text.split("\n")
+    fields = {}
+    for number, line in enumerate(lines, start=1):
+        if line.strip() == "Variables:":
+            break
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasureError(f"{path}:{number}: not a header line: {line[:80]!r}")
+        fields[key.strip().lower()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: the header lists no variables")
+    flags = fields.get("flags", "").lower().split()
+    if "real" not in flags or "complex" in flags:
+        raise MeasureError(f"{path}: the data are not real (flags {fields.get('flags')!r})")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header has no variable or point count") from None
+
+    # vectors, one line each
+    names = []
+    for index, line in enumerate(lines[number:], start=0):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 3 or words[0] != str(index):
+            raise MeasureError(f"{path}: variable {index} is not listed in order: {line[:80]!r}")
+        names.append(words[1].lower())
+    if len(names) != count or not names or names[0] != "time" or len(set(names)) != count:
+        raise MeasureError(f"{path}: {len(names)} distinct variables starting with time, "
+                           f"where the header counts {count}")
+    return names, points
+
+
+def read_raw(path, needs=(), until=None):
+    """Read a binary raw file of ngspice's write; refuse a missing, empty, garbled or truncated one.
+
+    needs and until are as in read. The values are little-endian doubles, point by point.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: the simulator wrote no waveform file")
+    content = path.read_bytes()
+    if not content:
+        raise MeasureError(f"{path}: the waveform file is empty")
+    marker = b"\nBinary:\n"
+    end = content.find(marker)
+    if end < 0:
+        raise MeasureError(f"{path}: no header ending in a Binary: line")
+    names, points = raw_header(path, content[:end].decode("ascii", errors="replace"))
+    body = memoryview(content)[end + len(marker):]
+    size = points * len(names) * 8
+    if len(body) != size:
+        raise MeasureError(f"{path}: {len(body)} bytes of values where {points} points of "
+                           f"{len(names)} vectors take {size}")
+    if points < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    columns = np.frombuffer(body, dtype="<f8").reshape(points, len(names)).T.copy()
+    if not np.all(np.isfinite(columns)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return checked(path, names, columns, needs, until)
 
 
 def crossings(time, values, level, rising):
