@@ -22,7 +22,9 @@ Vnoise noisy src dc 0 trrandom(2 {1/fs} 75n {noise_rms} 0)
 Icharge 0 vout pulse(0 10u 60n 1n 1n 20n 1)
 Btemp temp_c 0 V=temper
 
-.tran 0.1n {tstop} 0 0.2n
+* A 1 ns step ceiling keeps every figure within its tolerance of a 0.2 ns one
+* (doc/benchmarks.md, Bench settings).
+.tran 0.1n {tstop} 0 1n
 
 .control
 * noise-free run, then kT/C of the capacitance that holds vout

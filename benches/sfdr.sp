@@ -11,7 +11,9 @@ Rsrc src vin 50
 Vclk clk 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n {1/fs})
 Cload vout 0 50f
 
-.tran 0.1n {tstop} 0 0.2n
+* A 1 ns step ceiling keeps every figure within its tolerance of a 0.2 ns one
+* (doc/benchmarks.md, Bench settings).
+.tran 0.1n {tstop} 0 1n
 
 .control
 run
