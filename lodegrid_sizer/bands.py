@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 import math
 from pathlib import Path
 import subprocess
+import threading
 import tomllib
 
 from . import design as design_mod
@@ -318,8 +319,13 @@ def run(args):
     folder = Path(args.folder) if args.folder else setup.root / "build" / design.block / "bands"
     print(f"bands of {', '.join(setup.guarded_rows())} at {', '.join(corners)}: {len(sizings)} sizings, "
           f"each with c and rc, {args.jobs} at once, in {folder}", flush=True)
-    results = measure(setups, sizings, corners, folder, args.jobs,
-                      progress=lambda text: print(text, flush=True))
+    lock = threading.Lock()
+
+    def progress(text):
+        with lock:
+            print(text, flush=True)
+
+    results = measure(setups, sizings, corners, folder, args.jobs, progress)
     table = differences_of(setups, results, sizings, corners)
     report = report_text(setup.rows, table, results)
     (folder / "bands.md").write_text(report)
