@@ -317,6 +317,7 @@ def run(args):
     for index, genes in enumerate(draw_sizings(design, hand, span, args.draws, args.seed), start=1):
         sizings[f"draw{args.seed}_{index}"] = genes
     folder = Path(args.folder) if args.folder else setup.root / "build" / design.block / "bands"
+    commit = git_commit(setup.root)
     print(f"bands of {', '.join(setup.guarded_rows())} at {', '.join(corners)}: {len(sizings)} sizings, "
           f"each with c and rc, {args.jobs} at once, in {folder}", flush=True)
     lock = threading.Lock()
@@ -339,7 +340,7 @@ def run(args):
     run_name = f"draw{args.seed}"
     found = read(design, setup.rows)
     found.runs[run_name] = {"name": run_name, "command": " ".join(["lodegrid-sizer"] + args.argv),
-                            "commit": git_commit(setup.root)}
+                            "commit": commit}
     for name in sizings:
         found.sizings[name] = sizings[name]
     for (row, corner), entries in table.items():
