@@ -110,12 +110,14 @@ evaluate: venv
 	  --parasitics $(PARASITICS) $(if $(FOLDER),--folder $(FOLDER))
 
 # guard bands of the rows that the search evaluates with capacitance alone, outside CI: the hand
-# sizing and eight sizings drawn inside build/track_hold/ranges.toml (make ranges first), each with
-# c and rc at tt and every search corner; rewrites the bands at the end of the design file
+# sizing and eight sizings drawn inside build/track_hold/ranges.toml (make ranges first), each gene
+# within SPREAD times the hand value, each sizing with c and rc at tt and every search corner;
+# rewrites the bands at the end of the design file
 DRAWS ?= 8
 SEED ?= 1
+SPREAD ?= 1.5
 bands: venv
-	$(RUN) -m lodegrid_sizer.cli bands $(DESIGN) --draws $(DRAWS) --seed $(SEED) --jobs $(JOBS)
+	$(RUN) -m lodegrid_sizer.cli bands $(DESIGN) --draws $(DRAWS) --seed $(SEED) --spread $(SPREAD) --jobs $(JOBS)
 
 clean:
 	rm -rf build

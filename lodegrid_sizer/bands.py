@@ -204,8 +204,14 @@ def raise_band(design, rows, row, corner, candidate, genes, difference, run, com
 
 # measurement
 
-def draw_sizings(design, hand, span, count, seed, attempts=100):
-    """count sizings with every gene drawn uniformly inside its range, in a fixed order from seed."""
+def draw_sizings(design, hand, span, count, seed, spread=None, attempts=100):
+    """count sizings drawn inside the ranges, in a fixed order from seed.
+
+    Without spread each gene is uniform over its range. With spread, each gene is log-uniform
+    between the hand value divided and multiplied by spread, within its range, because most
+    sizings drawn over the whole ranges do not work at all (the gate never turns the switch
+    off), and a band needs figures.
+    """
     import numpy as np
 
     generator = np.random.default_rng(seed)
@@ -214,6 +220,15 @@ def draw_sizings(design, hand, span, count, seed, attempts=100):
         for _ in range(attempts):
             genes = {name: dict(entry) for name, entry in hand.items()}
             for (name, gene), (low, high) in span.items():
+                if spread and low < high:
+                    value = hand[name][gene]
+                    low, high = max(low, math.ceil(value / spread)), min(high, math.floor(value * spread))
+                    if low >= high:
+                        genes[name][gene] = min(max(value, low), high)
+                        continue
+                    picked = math.exp(generator.uniform(math.log(low - 0.5), math.log(high + 0.5)))
+                    genes[name][gene] = min(max(round(picked), low), high)
+                    continue
                 genes[name][gene] = int(generator.integers(low, high + 1))
             try:
                 design_mod.decode(design, genes)
@@ -314,7 +329,7 @@ def run(args):
         raise BandError(str(error)) from None
     corners = evaluate.check_corners(setup, setup.search_corners())
     sizings = {HAND: hand}
-    for index, genes in enumerate(draw_sizings(design, hand, span, args.draws, args.seed), start=1):
+    for index, genes in enumerate(draw_sizings(design, hand, span, args.draws, args.seed, args.spread), start=1):
         sizings[f"draw{args.seed}_{index}"] = genes
     folder = Path(args.folder) if args.folder else setup.root / "build" / design.block / "bands"
     commit = git_commit(setup.root)
@@ -358,6 +373,9 @@ def add_arguments(commands):
     sub.add_argument("--ranges", default="build/track_hold/ranges.toml", help="ranges of the drawn sizings")
     sub.add_argument("--draws", type=int, default=8, help="sizings drawn inside the ranges besides the hand sizing")
     sub.add_argument("--seed", type=int, default=1)
+    sub.add_argument("--spread", type=float, default=1.5,
+                     help="each searched gene within the hand value divided and multiplied by this, and within "
+                          "its range; 0 draws over the whole ranges")
     sub.add_argument("--jobs", type=int, default=1, help="evaluations at once, one core each")
     sub.add_argument("--folder", help="the runs' folder (default: build/BLOCK/bands)")
     sub.add_argument("--config", default="signoff/track_hold.toml")
