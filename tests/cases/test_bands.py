@@ -294,3 +294,18 @@ def test_the_design_files_bands_cover_the_search_corners():
         for corner in corners:
             assert setup.bands.get(row, corner).value >= 0
             assert setup.bands.get(row, corner).run in setup.bands.runs
+
+
+def test_a_spread_keeps_each_drawn_gene_near_the_hand_sizing_and_inside_its_range(genes):
+    found_design = design.load_design(DESIGN)
+    span = {(name, gene): (value, value) for name, entry in genes.items() for gene, value in entry.items()}
+    span[("msw", "w")] = (9, 200)
+    # the range stops short of the spread above the hand value of 460
+    span[("cboost", "side")] = (90, 500)
+    drawn = bands.draw_sizings(found_design, genes, span, 16, seed=3, spread=1.5)
+    assert drawn == bands.draw_sizings(found_design, genes, span, 16, seed=3, spread=1.5)
+    widths = [sizing["msw"]["w"] for sizing in drawn]
+    sides = [sizing["cboost"]["side"] for sizing in drawn]
+    assert all(34 <= value <= 75 for value in widths) and len(set(widths)) > 4
+    assert all(307 <= value <= 500 for value in sides)
+    assert any(value < 50 for value in widths) and any(value > 50 for value in widths)
