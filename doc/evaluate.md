@@ -72,7 +72,40 @@ lodegrid-sizer bands designs/track_hold --draws 8 --seed 1 --jobs 4
 
 It takes the hand sizing and eight sizings drawn uniformly inside build/track_hold/ranges.toml (`make ranges`) with the given seed, evaluates each with c and with rc on settling, pedestal and sfdr, each bench in its own evaluation, and rewrites the design file from the marker line of its bands down. The table of differences goes to build/track_hold/bands/bands.md. A search corner without a band cannot be evaluated with capacitance alone, so `--parasitics c` refuses it before anything runs. lodegrid_sizer.bands.raise_band raises the band of a row at a corner to a candidate's own difference and adds the candidate to the band's sizings. The search's final check calls it when a candidate that held a row with capacitance alone misses it with wire resistance, so the next run cannot return the same candidate.
 
-BANDS_TABLE
+The bands in the design file come from this run on commit bb4a26c, 54 evaluations on six cores in about 16 minutes:
+
+```sh
+make ranges
+lodegrid-sizer bands designs/track_hold --draws 8 --seed 1 --spread 1.5 --jobs 6
+```
+
+Each gene of the eight drawn sizings lies within 1.5 times the hand value either way, and inside its range. A first run with genes drawn over the whole ranges gave no sfdr figure for any of its first five sizings, because the gate never pulled the switch off at the hold edge, so a band cannot be taken there. Every one of the nine sizings below gave every figure. Five of them miss pedestal_every_corner at some corners, with both extractions alike, and their differences count all the same. The favourable differences, c better than rc in the row's unit:
+
+| row | corner | band | hand | draw1_1 | draw1_2 | draw1_3 | draw1_4 | draw1_5 | draw1_6 | draw1_7 | draw1_8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| settling (%) | tt | 0.001056 | -0.000573 | -0.003157 | +0.001056 | -0.002411 | -0.000398 | -0.000796 | -0.000151 | -0.000951 | -0.002033 |
+| settling (%) | sf_hot_3v465_low | 0 | -0.002851 | -0.005331 | -0.001883 | -0.004184 | -0.003009 | -0.002886 | -0.002596 | -0.003205 | -0.004698 |
+| settling (%) | fs_cold_3v465_high | 0.002471 | +0.001309 | +0.000985 | +0.002471 | +0.000433 | +0.001082 | +0.000783 | +0.001902 | +0.001219 | +0.001829 |
+| settling (%) | fs_hot_3v465_low | 0 | -0.002718 | -0.004353 | -0.002845 | -0.004547 | -0.003651 | -0.004747 | -0.00152 | -0.00166 | -0.001422 |
+| settling (%) | sf_hot_3v465_high | 0.001385 | +0.00011 | -0.002202 | +0.001385 | -0.001596 | +4.8e-05 | -0.000468 | +0.000828 | +5e-06 | -0.000927 |
+| settling (%) | ff_cold | 0.003764 | +0.001983 | +0.000968 | +0.003764 | +0.001003 | +0.002406 | +0.002196 | +0.00214 | +0.001223 | +0.001279 |
+| settling (%) | fs_cold_3v465_low | 0 | -0.002009 | -0.003525 | -0.001201 | -0.003579 | -0.002355 | -0.002706 | -0.001771 | -0.002333 | -0.001903 |
+| pedestal_every_corner (mV) | tt | 0.0093 | +0.0008 | +0.0093 | +0.0072 | -0.029 | +0.0035 | -0.0418 | -0.0477 | +0.0055 | -0.0076 |
+| pedestal_every_corner (mV) | sf_hot_3v465_low | 0 | -0.0202 | -0.0054 | -0.0048 | -0.0503 | -0.0054 | -0.0763 | -0.0992 | -0.0103 | -0.0327 |
+| pedestal_every_corner (mV) | fs_cold_3v465_high | 0.0119 | +0.0027 | +0.0119 | +0.0093 | -0.0336 | +0.0047 | -0.0449 | -0.0503 | +0.0083 | -0.0066 |
+| pedestal_every_corner (mV) | fs_hot_3v465_low | 0.0021 | -0.0091 | +0.0002 | +0.0021 | -0.0395 | -0.0011 | -0.052 | -0.061 | -0.0007 | -0.0183 |
+| pedestal_every_corner (mV) | sf_hot_3v465_high | 0 | -0.0139 | -0.0085 | -0.0066 | -0.0392 | -0.0048 | -0.0552 | -0.0795 | -0.0139 | -0.0292 |
+| pedestal_every_corner (mV) | ff_cold | 0.0083 | -0.0032 | +0.0083 | +0.0043 | -0.0449 | +0.0028 | -0.069 | -0.083 | -0.0001 | -0.0175 |
+| pedestal_every_corner (mV) | fs_cold_3v465_low | 0.0161 | -0.0011 | +0.0161 | +0.0141 | -0.0529 | +0.0054 | -0.0689 | -0.0835 | +0.0143 | -0.0082 |
+| sfdr (dB) | tt | 0.234 | +0.171 | +0.082 | -0.443 | -0.129 | -0.145 | +0.234 | -0.051 | -0.117 | -0.29 |
+| sfdr (dB) | sf_hot_3v465_low | 0.321 | +0.277 | +0.118 | -0.131 | +0.077 | -0.019 | +0.321 | +0.176 | +0.1 | -0.098 |
+| sfdr (dB) | fs_cold_3v465_high | 0.248 | +0.248 | +0.108 | -0.651 | -0.273 | -0.16 | +0.228 | -0.26 | -0.144 | -0.367 |
+| sfdr (dB) | fs_hot_3v465_low | 0.095 | -0.039 | -0.051 | -0.478 | -0.163 | -0.226 | +0.095 | -0.04 | -0.186 | -0.337 |
+| sfdr (dB) | sf_hot_3v465_high | 0.338 | +0.275 | +0.13 | -0.146 | +0.042 | -0.051 | +0.338 | +0.248 | +0.104 | -0.113 |
+| sfdr (dB) | ff_cold | 0.488 | +0.366 | +0.207 | -0.106 | -0.057 | +0.156 | +0.488 | -0.255 | +0.203 | -0.24 |
+| sfdr (dB) | fs_cold_3v465_low | 0.231 | -0.026 | -0.019 | -0.53 | -0.221 | -0.062 | +0.231 | -0.336 | -0.122 | -0.377 |
+
+Settling differs by at most 0.0038 % of a 0.1 % limit and pedestal by at most 16 uV of 5 mV, so those bands cost little. sfdr is the one that matters: capacitance alone reads it up to 0.49 dB better (ff_cold, draw1_5), and the hand sizing alone would have given 0.37 dB there. The differences run both ways for every row, which is why the band is taken as the largest favourable one and not as the mean.
 
 ## Search corners
 
