@@ -72,7 +72,7 @@ lodegrid-sizer bands designs/track_hold --draws 8 --seed 1 --jobs 4
 
 It takes the hand sizing and eight sizings drawn uniformly inside build/track_hold/ranges.toml (`make ranges`) with the given seed, evaluates each with c and with rc on settling, pedestal and sfdr, each bench in its own evaluation, and rewrites the design file from the marker line of its bands down. The table of differences goes to build/track_hold/bands/bands.md. A search corner without a band cannot be evaluated with capacitance alone, so `--parasitics c` refuses it before anything runs. lodegrid_sizer.bands.raise_band raises the band of a row at a corner to a candidate's own difference and adds the candidate to the band's sizings. The search's final check calls it when a candidate that held a row with capacitance alone misses it with wire resistance, so the next run cannot return the same candidate.
 
-The bands in the design file come from this run on commit bb4a26c, 54 evaluations on six cores in about 16 minutes:
+The bands in the design file come from this run on commit bb4a26c, 54 evaluations on six cores in 12 minutes of wall time:
 
 ```sh
 make ranges
