@@ -684,8 +684,10 @@ def table_text(setup, result):
         found = result.rows[name]
         flag = "" if found.met else "  miss"
         where = "floorplan" if found.corner == "floorplan" else found.extraction
+        banded = (name, found.corner) in result.bands
+        band = f"{found.band:8.4g}" if banded else f"{'-':>8s}"
         lines.append(f"{label:24s} {found.worst:10.5g} {row.unit:5s} {found.corner:20s} "
-                     f"{row.limit_text():>10s} {found.band:8.4g} {where:10s} {found.margin:+8.3f}{flag}")
+                     f"{row.limit_text():>10s} {band} {where:10s} {found.margin:+8.3f}{flag}")
     return "\n".join(lines)
 
 

@@ -309,3 +309,16 @@ def test_a_spread_keeps_each_drawn_gene_near_the_hand_sizing_and_inside_its_rang
     assert all(34 <= value <= 75 for value in widths) and len(set(widths)) > 4
     assert all(307 <= value <= 500 for value in sides)
     assert any(value < 50 for value in widths) and any(value > 50 for value in widths)
+
+
+def test_the_table_gives_each_rows_band_and_extraction(tmp_path, genes):
+    entries = [("sfdr", "tt", [0.17]), ("settling", "tt", [0.0]), ("pedestal_every_corner", "tt", [0.01])]
+    setup = evaluate.load_setup(design_with_bands(tmp_path, entries), CONFIG, ROOT)
+    result = evaluate.Evaluation(folder=tmp_path, genes={}, corners=["tt"], parasitics="c",
+                                 bands={(row, "tt"): differences[0] for row, _, differences in entries},
+                                 extractions={"sfdr": "c", "settling": "c", "pedestal": "c", "stress": "rc"})
+    evaluate.tabulate(setup, {("sfdr", "tt"): 66.0, ("settling", "tt"): 0.002, ("stress", "tt"): 3.4}, result)
+    lines = {line.split()[0]: line for line in evaluate.table_text(setup, result).splitlines()[1:]}
+    assert lines["sfdr"].split()[6:9] == ["0.17", "c", "+0.097"]
+    assert lines["settling"].split()[6:8] == ["0", "c"]
+    assert lines["stress"].split()[6:8] == ["-", "rc"]
