@@ -1576,3 +1576,109 @@ project) each made at least one of them fail.
        test_a_sizing_that_is_a_folder_is_named_so,
        test_the_table_tells_rows_without_a_figure_from_rows_not_run;
        doc/evaluate.md.
+
+Findings on the cost of a bench run (91, 93 to 97)
+--------------------------------------------------
+
+Finding 91 of the plan's review and findings 93 to 97 of the review of the
+search with capacitance alone concern the cost of CI on two cores and the
+evaluation that the search will use. They were answered as the fix column
+says, and no limit, corner, row, sample, bench or fault was dropped. Tests
+named below are in tests/cases/test_bands.py unless another file is named.
+The search, its checkpoint and the rank are not built yet, so the parts of 94
+and 95 that belong to them are open, and the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 91
+     - The 18-corner sign-off took 6,687 CPU-s on 60fd770, 56 minutes on 2
+       cores, before pytest, the install and the build, while CI must end
+       within 60 minutes on a machine of 2 cores.
+     - high where CI has 2 cores
+     - CI is measured on 8 cores and pinned to 2, with the CPU of every
+       stage; .ci/run prints each stage's wall and CPU time. The cuts are
+       those of finding 97.
+     - CI_RUNS
+   * - 93
+     - With capacitance alone, stress at sf_hot_3v465_high reads 3.5639 V
+       against 3.6114 V with wire resistance, on another device pair, because
+       the two extractions give net mid different junctions.
+     - high
+     - The stress bench and its rows keep wire resistance in the search
+       (``--parasitics c`` reaches settling, pedestal and sfdr alone). The
+       drawn diffusion settles the junction: neither extraction is right.
+       Capacitance alone puts all the n+ of mid (4.55 um2) on mgate_dummy's
+       source, where one 0.57 um2 strip is drawn; wire resistance gives that
+       source no junction. The sign-off's loss moves stress at
+       sf_hot_3v465_high by 7.3 mV (pessimistic) and junction_forward at
+       fs_hot_3v465_low by 1.6 mV (optimistic), so stress, junction_forward
+       and bot_release stand in signoff/pending as 'tool:' rows. No design
+       change was made for it.
+     - test_capacitance_alone_reaches_three_benches_and_never_stress (both
+       forms of the evaluation); in tests/cases/test_junctions.py,
+       test_extracted_junctions_match_the_drawn_diffusion over every net of
+       the hand sizing with both extractions, mid a listed miss for each;
+       the run with the drawn junction put back (doc/evaluate.md, Junctions
+       of net mid).
+   * - 94
+     - The rank's derivatives with capacitance alone can follow another
+       branch than the rc margin, and a base from one extraction with points
+       from the other turns their offset into a slope.
+     - high
+     - evaluation.toml records the extraction of every bench and row, which
+       the rank's checkpoint will take over. The rank keeps stress and its
+       rows on wire resistance, as the evaluation does.
+     - test_capacitance_alone_reaches_three_benches_and_never_stress (the
+       record's extractions). The rank and its tests of branches and offsets
+       are not built yet (the sensitivity issue).
+   * - 95
+     - A guard band that proves too small returns the same candidates, and a
+       checkpoint without the bands and the extraction resumes against other
+       limits.
+     - medium
+     - lodegrid_sizer.bands.raise_band raises the band of a row at a corner
+       to a candidate's own difference, adds the candidate and its genes to
+       the band's sizings and writes the design file back; a band can only
+       be raised where one was measured, so a corner that joins the search
+       corners is measured first.
+     - test_a_raised_band_and_its_candidate_are_written_back,
+       test_a_band_can_only_be_raised_where_one_was_measured,
+       test_a_band_at_a_corner_that_has_none_is_refused. The final check
+       that calls it and the checkpoint that stores bands and extractions
+       belong to the search, which is not built yet.
+   * - 96
+     - "Limit less a guard band" loosens a minimum row, a tightened limit as
+       the scale gives hold_edge_order a scale of 0.011 ns, and an unsigned
+       band takes 13 mV from junction_forward.
+     - medium
+     - A maximum row is held to max - band and a minimum row to min + band;
+       the scale stays the limit or the stated scale; a band is the largest
+       difference in the favourable direction and never negative; stress and
+       junction_forward take no band, because they always run with wire
+       resistance.
+     - test_a_band_makes_a_figure_near_its_limit_miss (sfdr 60.1 dB with
+       0.17 dB, pedestal_every_corner 4.995 mV with 10 uV, stress 3.626 V
+       with 4.6 mV, hold_edge_order 0.005 ns with 11 ps),
+       test_a_band_never_changes_a_margins_scale (hold_edge_order 0.030 ns
+       keeps +0.038), test_an_evaluation_with_capacitance_alone_holds_the_band,
+       test_the_worst_corner_counts_each_corners_own_band,
+       test_favourable_is_c_reading_better_than_rc,
+       test_a_band_is_the_greatest_favourable_difference_and_never_negative.
+   * - 97
+     - CI pinned to 2 cores on a clean clone of ec06a66 took 4,885 s, 81
+       minutes, against 60.
+     - high where CI has 2 cores
+     - Step ceilings of 1 ns for the sfdr, noise and settling benches and
+       0.5 ns for pedestal, each shown within its tolerance at tt, ss_hot,
+       ff_cold and the worst corner of each of its rows; the stress bench
+       writes a binary raw file (its ceiling stays 0.2 ns, because every
+       larger one moved track_max_top by more than 1 mV); pytest folds and
+       workers as doc/benchmarks.md says.
+     - CI_RUNS

@@ -71,3 +71,39 @@ It took 350 s of wall time and 351 CPU-s (one `signoff sim` of the four benches 
 | bot_release | 0.4851 ns | ff_cold | ≥ 0 | +0.970 |
 | hold_edge_order | 0.1384 ns | ff_cold | ≥ 0 | +0.277 |
 | track_coupling | 0.0239 V | tt | ≤ 0.1 | +0.761 |
+
+## Bench settings
+
+The sign-off's benches are cut where their CPU goes, and a setting is taken only where every figure that its bench prints stays within a numerical tolerance of the old setting at tt, ss_hot, ff_cold and the worst corner of each of the bench's rows. The tolerances are 0.05 dB for sfdr and snr, 10 uV for pedestals, 2 % of the figure for settling, 1 mV for the stress figures and the other voltages, and 5 ps for every instant or delay. The old figures are those of CI's sign-off run on a clean clone of ec06a66 (8 cores, below). The new ones were run by `signoff sim` on the same rc-extracted views, one core, with the deck's ceiling changed.
+
+| bench | step ceiling | corners compared | largest change of a row's figure | largest change of any printed figure |
+|---|---|---|---|---|
+| sfdr | 0.2 ns to 1 ns | tt, ss_hot, ff_cold, sf_hot_3v465_low (sfdr), and fs_cold_3v465_high, fs_hot_3v465_low, tt_hot_3v465_low | sfdr_db -0.027 dB (fs_cold_3v465_high) | gate_slew_min_v_per_ns -0.016 V/ns of 6.7; turnoff_spread_ps_per_v +0.09 ps/V |
+| noise | 0.2 ns to 1 ns | tt, ss_hot, ff_cold, tt_hot_3v465_low (snr), and the three above | snr_db -0.016 dB (fs_hot_3v465_low) | snr_quiet_db up to 1.7 dB, see below |
+| settling | 0.2 ns to 1 ns | tt, ss_hot, ff_cold, fs_cold_3v465_high (settling), and the three above | error_pct +0.000015 % of 0.0011 % (1.3 %) | none larger |
+| pedestal | 0.2 ns to 0.5 ns | tt, ss_hot, ff_cold, fs_hot_3v465_low (pedestal_every_corner), tt with its ten mismatch samples (pedestal), and fs_cold_3v465_high, sf_hot_3v465_low, tt_hot_3v465_low | variation_mv +1.1 uV (tt, sample 10) | body_after_turnoff_ns +4.0 ps (ff_cold) |
+
+The pedestal bench was first tried at 1 ns, where its body-ground instants moved by 6.1 ps at sf_hot_3v465_low, so it takes 0.5 ns. snr_quiet_db is the SNR of the noise bench's noise-free run, 113 dB to 121 dB, which is the simulator's own numerical floor and no row. It moved by up to 1.7 dB with the ceiling, as a floor of numerical noise does, while snr_db, the row's figure, moved by at most 0.016 dB. At tt on the rc-extracted block one sfdr run took 38.9 CPU-s at 0.2 ns, 22.6 CPU-s at 1 ns and 25.2 CPU-s at 2 ns (`signoff sim signoff/track_hold.toml sfdr --corner tt --samples 0 -j 1`, one core each, one after the other), so 1 ns is about the cheapest ceiling as well.
+
+The stress bench keeps its 0.2 ns ceiling. Every larger one (0.25, 0.3, 0.5 and 1 ns) kept its five row figures within tolerance, but moved track_max_top by 6.2, 3.7, 2.6 and 1.4 mV at tt. `.options klu` failed the operating point, and `.options bypass=1` saved nothing. ngspice's transient is about 88 % of the bench's CPU (44.4 CPU-s of about 50 at tt), of which about 58 % is factoring the matrix. What was cut is the rest: the bench now writes a binary raw file (63.5 MB at tt) in place of wrdata text (127 MB), read with NumPy, which also made the analysis faster. Old and new ran side by side on the same views at tt, ss_hot, ff_cold, sf_hot_3v465_high (stress), fs_hot_3v465_low (junction_forward), fs_cold_3v465_low (hold_edge_order) and sf_hot_3v465_low (track_coupling), on a tree of ec06a66 with the [vars] parasitics entry of signoff/track_hold.toml, once with the old and once with the new stress.py. Every printed figure is alike except hold_bg_lag_ns at two corners, by 0.1 ps in its last digit. The mean CPU of a run fell from 55.3 to 50.1 CPU-s, and the peak memory from about 580 MB to about 280 MB.
+
+## The four benches at tt, extracted in three ways
+
+One run of commit 9be347c on a loaded machine (the evaluation of the Done-when command of the cost issue on two other cores and pytest on two more), each way on a core of its own, at the same time:
+
+```sh
+lodegrid-sizer evaluate designs/track_hold --corners tt --stop-early --schematic --folder build/bench4/schematic
+lodegrid-sizer evaluate designs/track_hold --corners tt --stop-early --parasitics rc --folder build/bench4/rc
+lodegrid-sizer evaluate designs/track_hold --corners tt --stop-early --parasitics c --folder build/bench4/mix
+signoff sim signoff/track_hold.toml BENCH --corner tt --samples 0 -j 1 -D parasitics=c ...   # each bench, c throughout
+```
+
+| bench (CPU-s) | schematic | capacitance alone | wire resistance | the search's mix |
+|---|---|---|---|---|
+| settling | 2.7 | 3.2 | 6.0 | 3.1 (c) |
+| pedestal | 4.2 | 5.6 | 15.7 | 5.9 (c) |
+| sfdr | 6.0 | 8.0 | 24.6 | 8.0 (c) |
+| stress | 10.4 | 13.8 | 50.2 | 50.5 (rc) |
+| all four | 23.2 | 30.6 | 96.5 | 67.4 |
+
+Each figure on the extracted block includes the extraction that every `signoff sim` makes (about 2 CPU-s), and the evaluations add 4.5 CPU-s of views and their own extraction. Every row was met in every column. With the new step ceilings, wire resistance costs about 3.1 times capacitance alone, and the stress bench with wire resistance is 75 % of the search's mix. The same benches before the ceilings (the cost issue's figures, measured on ec06a66 outside the project) cost 40.2, 52.4 and 174.0 CPU-s on the schematic, with capacitance alone and with wire resistance.
