@@ -27,8 +27,9 @@ layout: venv
 pictures: layout
 	$(RUN) -m lodegrid_sizer.cli picture build/gds/*.gds --out build/pictures
 
+# two pytest-xdist workers; the tests of the xdist group "simulation" run on one of them in turn
 test: venv
-	$(RUN) -m pytest -q -rx
+	$(RUN) -m pytest -q -rx -n 2 --dist loadgroup
 
 signoff: build
 	signoff run signoff/track_hold.toml

@@ -10,6 +10,7 @@ from pathlib import Path
 import shutil
 import subprocess
 import sys
+import threading
 
 import pytest
 
@@ -44,22 +45,62 @@ def genes():
 
 
 @pytest.fixture(scope="module")
-def extracted_block(built_copy, tmp_path_factory):
+def extracted_block(extraction):
     """The hand sizing's block, extracted with wire resistance by the real signoff."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH, so the block cannot be extracted")
-    out = tmp_path_factory.mktemp("extracted")
-    run = subprocess.run(["signoff", "extract", CONFIG, "track_hold", "--out", str(out / "signoff"),
-                          "--to", str(out), "-D", f"gds={built_copy / 'build' / 'gds'}",
-                          "-D", f"netlists={built_copy / 'cells'}"], cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return out / "track_hold.spice"
+    copy, problem = extraction
+    assert not problem, problem
+    return copy / "build" / "extracted" / "track_hold.spice"
+
+
+# views of each design and genes, drawn once by the real generators
+VIEWS = {}
+VIEWS_LOCK = threading.Lock()
+WRITE_VIEWS = evaluate.write_views
+
+
+def shared_views(setup, genes, folder, schematic, result, log):
+    """write_views, whose files, steps and log lines are copied from the first evaluation of the same views."""
+    key = (str(setup.design_dir), (setup.design_dir / "design.toml").read_text(), json.dumps(genes, sort_keys=True),
+           schematic)
+    with VIEWS_LOCK:
+        if key not in VIEWS:
+            lines, before = [], len(result.steps)
+
+            def recorded(text):
+                lines.append(text)
+                log(text)
+
+            WRITE_VIEWS(setup, genes, folder, schematic, result, recorded)
+            files = {path.relative_to(folder): path.read_bytes() for path in folder.rglob("*")
+                     if path.is_file() and path.name not in (evaluate.MARKER, "evaluation.log")}
+            VIEWS[key] = (folder, files, result.steps[before:], lines)
+            return
+    first, files, steps, lines = VIEWS[key]
+    for relative, data in files.items():
+        path = folder / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            data = data.decode().replace(str(first), str(folder)).encode()
+        except UnicodeDecodeError:
+            pass
+        path.write_bytes(data)
+    result.steps += [dataclasses.replace(step, command=step.command.replace(str(first), str(folder)))
+                     for step in steps]
+    if not schematic:
+        result.floorplan = evaluate.read_floorplan(folder / "layout.txt", setup.design.block)
+    for line in lines:
+        log(line)
 
 
 class StandIn:
-    """A signoff on PATH that writes what its plan says and logs every call."""
+    """A signoff on PATH that writes what its plan says and logs every call.
+
+    The netlist and layout generators take about 3 CPU-s an evaluation, so the views of each
+    design and genes are drawn by the real generators once in a session and copied after that.
+    """
 
     def __init__(self, tmp_path, monkeypatch, netlist):
+        monkeypatch.setattr(evaluate, "write_views", shared_views)
         self.bin = tmp_path / "bin"
         self.bin.mkdir()
         script = self.bin / "signoff"
@@ -156,7 +197,9 @@ def design_copy(tmp_path, extra="", drop=None):
     if drop:
         assert drop in text
         text = text.replace(drop, "")
-    path.write_text(text + extra)
+    # extra lines go into the [evaluate] section, which other tables follow
+    assert text.count("\n[evaluate]\n") == 1
+    path.write_text(text.replace("\n[evaluate]\n", "\n[evaluate]\n" + extra))
     return folder
 
 
@@ -390,12 +433,13 @@ def test_eight_evaluations_share_no_file(setup, genes, tmp_path, monkeypatch, ex
     assert len(set(outs)) == len(outs)
 
 
-# the real signoff
+# the real signoff, on the pytest-xdist worker of the other real simulations
 
 def figures_of(values):
     return {key: float(f"{value:.4g}") for key, value in values.items()}
 
 
+@pytest.mark.xdist_group("simulation")
 def test_the_hand_sizing_gives_the_figures_of_a_second_signoff_sim(setup, genes, built_copy, tmp_path):
     """Evaluate at tt against signoff sim of the same benches on the views that make build writes."""
     second = ["signoff", "sim", CONFIG, *setup.benches, "--corner", "tt", "--samples", "0", "-j", "4",
@@ -414,6 +458,7 @@ def test_the_hand_sizing_gives_the_figures_of_a_second_signoff_sim(setup, genes,
     assert figures_of(ours) == figures_of(values)
 
 
+@pytest.mark.xdist_group("simulation")
 def test_eight_real_evaluations_at_once_read_back_their_own_sizes(genes, tmp_path):
     """Eight sizings with distinct switch widths, each through the command at once, settling at tt."""
     runs = []

@@ -18,6 +18,10 @@ from lodegrid_sizer import grid
 from test_settling_pedestal_second_simulation import run_post, signoff_deck, simulate
 from test_stress_second_simulation import header
 
+# One pytest-xdist worker runs every real simulation in turn, so that the 120 s time-outs
+# of these ngspice runs never share two cores with eight evaluations at once.
+pytestmark = pytest.mark.xdist_group("simulation")
+
 ROOT = Path(__file__).resolve().parents[2]
 LOAD_F = 50e-15
 

@@ -1,8 +1,6 @@
 """Genes to layout to the sizes that Magic extracts, and the reader of the extracted netlists."""
 
 from pathlib import Path
-import shutil
-import subprocess
 import tomllib
 
 import pytest
@@ -21,19 +19,6 @@ def laid_out_cells():
     for entry in data.get("cell", []):
         layouts[entry["name"]] = entry.get("layout", library.get("layout", ""))
     return [cell for cell, layout in layouts.items() if layout]
-
-
-@pytest.fixture(scope="module")
-def extraction(built_copy):
-    """The built copy of the project, and what `signoff extract` said."""
-    copy = built_copy
-    if shutil.which("signoff") is None:
-        return copy, "signoff is not on PATH, so the layout cannot be extracted"
-    run = subprocess.run(["signoff", "extract", CONFIG, *laid_out_cells()], cwd=copy,
-                         capture_output=True, text=True, timeout=600)
-    if run.returncode:
-        return copy, f"signoff extract exited {run.returncode}:\n{run.stdout}\n{run.stderr}"
-    return copy, ""
 
 
 def test_some_cell_is_laid_out():

@@ -18,6 +18,10 @@ import pytest
 
 from lodegrid_sizer.measure import stress
 
+# One pytest-xdist worker runs every real simulation in turn, so that the 120 s time-outs
+# of these ngspice runs never share two cores with eight evaluations at once.
+pytestmark = pytest.mark.xdist_group("simulation")
+
 ROOT = Path(__file__).resolve().parents[2]
 FRAGMENT = ROOT / "benches" / "stress.sp"
 NETLIST = ROOT / "cells" / "track_hold.spice"
