@@ -27,7 +27,8 @@ FIGURES = {
     "pedestal": {"pedestal_every_corner": 3.949},
     "sfdr": {"sfdr": 77.674},
     "stress": {"stress": 3.3959, "junction_forward": 0.3308, "bot_release": 0.7829,
-               "hold_edge_order": 0.1452, "track_coupling": 0.0239},
+               "hold_edge_order": 0.1452, "track_coupling": 0.0239, "stress_held": 3.3959,
+               "junction_forward_held": 0.3308, "bot_release_held": 0.7829},
 }
 
 STAND_IN = Path(__file__).resolve().parent / "stand_in_signoff.py"
@@ -181,7 +182,8 @@ def test_smallest_margin_leaves_out_stretch_rows(setup, tmp_path):
 def test_expected_rows_have_a_bench_figure_and_no_samples(setup):
     expected = setup.expected(["tt", "ss_hot"])
     assert set(expected) == {"sfdr", "settling", "stress", "pedestal_every_corner", "junction_forward",
-                             "bot_release", "hold_edge_order", "track_coupling"}
+                             "bot_release", "hold_edge_order", "track_coupling", "stress_held",
+                             "junction_forward_held", "bot_release_held"}
     assert "pedestal" not in expected and "snr" not in expected
     assert all(at == ["tt", "ss_hot"] for at in expected.values())
     assert [row.name for row in setup.floorplan_rows()] == ["area", "area_small"]
@@ -203,17 +205,18 @@ def design_copy(tmp_path, extra="", drop=None):
     return folder
 
 
+SCALE = "scale = { bot_release = 0.5, hold_edge_order = 0.5, bot_release_held = 0.5 }\n"
+
+
 @pytest.mark.parametrize("drop, extra, message", [
-    ("scale = { bot_release = 0.5, hold_edge_order = 0.5 }\n", "", "row bot_release has a limit of 0"),
-    ("scale = { bot_release = 0.5, hold_edge_order = 0.5 }\n", "scale = { bot_release = 0.5, hold_edge_order = 0 }\n",
-     "scale of hold_edge_order is 0"),
+    (SCALE, "", "row bot_release has a limit of 0"),
+    (SCALE, SCALE.replace("hold_edge_order = 0.5", "hold_edge_order = 0"), "scale of hold_edge_order is 0"),
     ("seconds = { settling = 8.3, pedestal = 19.7, stress = 49.2, sfdr = 35.2 }\n",
      "seconds = { settling = 8.3, pedestal = 19.7, stress = 49.2 }\n", "seconds gives sfdr None"),
     ('benches = ["settling", "pedestal", "stress", "sfdr"]\n', 'benches = ["settling", "nokit"]\n',
      r"benches \['nokit'\] are not distinct benches"),
     ("", "speed = 1\n", "unknown keys"),
-    ("scale = { bot_release = 0.5, hold_edge_order = 0.5 }\n",
-     "scale = { bot_release = 0.5, hold_edge_order = 0.5, sfdr = 10 }\n", "sfdr, whose limit is not 0"),
+    (SCALE, SCALE.replace(" }", ", sfdr = 10 }"), "sfdr, whose limit is not 0"),
 ])
 def test_a_garbled_evaluate_section_is_refused(tmp_path, drop, extra, message):
     with pytest.raises(evaluate.EvaluateError, match=message):
