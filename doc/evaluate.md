@@ -27,7 +27,7 @@ Each `signoff sim` extracts the block again and compares it with the schematic b
 
 ## Rows and margins
 
-An evaluation expects every row whose figure comes from one of its benches and that has no samples: sfdr, settling, stress, pedestal_every_corner, junction_forward, bot_release, hold_edge_order and track_coupling. The locked pedestal row has ten mismatch samples and is judged at tt alone. With `--samples 0` it has no figure, so pedestal_every_corner (the same limit at every corner, without mismatch) stands for it, and the locked row runs with its samples in the final check of the search. The area rows take the floorplan area.
+An evaluation expects every row whose figure comes from one of its benches and that has no samples: sfdr, settling, stress, pedestal_every_corner, junction_forward, bot_release, hold_edge_order, track_coupling, and stress_held, junction_forward_held and bot_release_held (see Junctions of net mid). The locked pedestal row has ten mismatch samples and is judged at tt alone. With `--samples 0` it has no figure, so pedestal_every_corner (the same limit at every corner, without mismatch) stands for it, and the locked row runs with its samples in the final check of the search. The area rows take the floorplan area.
 
 Each row gets its worst figure over the corners and a normalised margin:
 
@@ -222,7 +222,7 @@ The sign-off extracts with wire resistance, so its netlist lacks the junction of
 | bot_release | sf_hot_3v465_high | 1.5934 ns | 1.5868 ns |
 | bot_release | fs_hot_3v465_low | 1.2261 ns | 1.2190 ns |
 
-hold_edge_order and track_coupling moved by less than their last printed digit. So the sign-off reads stress 7.3 mV pessimistic and junction_forward 1.6 mV optimistic at their worst corners. Both still hold with the junction put back. This is a fault of the sign-off's extraction, not of the layout, so the design is not changed for it. The rows stress, junction_forward and bot_release stand in signoff/pending with reasons that start with 'tool:', and tests/cases/test_junctions.py stands in. It compares every net's junction area and perimeter, with both extractions of the hand sizing, against the drawn diffusion, and keeps mid as a listed miss for each extraction.
+hold_edge_order and track_coupling moved by less than their last printed digit. So the sign-off reads stress 7.3 mV pessimistic and junction_forward 1.6 mV optimistic at their worst corners. Both still hold with the junction put back. This is a fault of the sign-off's extraction, not of the layout, so the design is not changed for it. The rows stress, junction_forward and bot_release stand in signoff/pending with reasons that start with 'tool:', and tests/cases/test_junctions.py stands in. A pending row no longer fails CI, so the project's own rows stress_held, junction_forward_held and bot_release_held hold the same limits on the same figures, and a regression of any of the three still fails CI. It compares every net's junction area and perimeter, with both extractions of the hand sizing, against the drawn diffusion, and keeps mid as a listed miss for each extraction.
 
 The search runs stress with wire resistance, as the sign-off does. Capacitance alone puts 3.5 fF on mid that is not drawn, and at sf_hot_3v465_high it read stress 47.5 mV lower than rc, on another device pair (design review, finding 93).
 
