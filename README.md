@@ -98,7 +98,11 @@ from the extracted netlists and to compare the floorplan area with signoff's,
 so `make test` needs signoff on the PATH.
 
 `bash .ci/run` does all of this from a fresh clone, as CI does, and prints the
-open items of signoff/pending at the end. A test case that fails on purpose,
+open items of signoff/pending at the end. It prints the wall and CPU time of
+each stage, `make test` prints those of each test file (also in
+build/pytest-cpu.txt), and doc/benchmarks.md gives CI's time on 8 cores and on
+2. `make test` runs on two pytest-xdist workers, with the tests that simulate
+on one of them in turn. A test case that fails on purpose,
 because it records a requirement that the design does not meet yet, is a
 listed miss: it is marked xfail with its reason, which `make test` prints, and
 it does not fail CI.
