@@ -442,23 +442,79 @@ def figures_of(values):
     return {key: float(f"{value:.4g}") for key, value in values.items()}
 
 
+# the spec folder of CI's sign-off, which .ci/run makes before the tests
+SIGNOFF_SPEC = ROOT / "build" / "signoff" / "track_hold" / "spec"
+
+
+def simulated(run):
+    """What a bench run simulated: its netlist, its header and its deck, without lines that name its folder."""
+    texts = []
+    for name in ("cells.spice", "header.spice", "run.sp", "stress.sp"):
+        path = run / name
+        if path.is_file():
+            lines = path.read_text().splitlines()
+            texts.append((name, [line for line in lines[1:] if not line.startswith(".include \"")]))
+    return texts
+
+
+def signoff_figures_of_the_same_runs(setup, evaluation):
+    """The sign-off's figures at tt when it simulated exactly what the evaluation did, else None."""
+    path = SIGNOFF_SPEC / "values.csv"
+    if not path.is_file():
+        return None
+    for bench in setup.benches:
+        ours = evaluation / "signoff" / "all" / "spec" / bench / "tt"
+        theirs = SIGNOFF_SPEC / bench / "tt"
+        if not simulated(ours) or simulated(ours) != simulated(theirs):
+            return None
+    return {key: value for key, value in config.read_values(path).items()
+            if key[1] == "tt" and key[0] in setup.rows and setup.rows[key[0]].bench in setup.benches}
+
+
 @pytest.mark.xdist_group("simulation")
 def test_the_hand_sizing_gives_the_figures_of_a_second_signoff_sim(setup, genes, built_copy, tmp_path):
-    """Evaluate at tt against signoff sim of the same benches on the views that make build writes."""
-    second = ["signoff", "sim", CONFIG, *setup.benches, "--corner", "tt", "--samples", "0", "-j", "4",
-              "--out", str(tmp_path / "second"), "-D", f"gds={built_copy / 'build' / 'gds'}",
-              "-D", f"netlists={built_copy / 'cells'}"]
-    with ThreadPoolExecutor(2) as pool:
-        other = pool.submit(subprocess.run, second, cwd=ROOT, capture_output=True, text=True)
-        result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
-        run = other.result()
-    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    """Evaluate at tt against signoff on the views that make build writes.
+
+    CI signs off before the tests, so where the sign-off's runs at tt simulated exactly the netlists,
+    headers and decks that the evaluation did, its figures are the second run; otherwise a second
+    signoff sim of the same benches makes them.
+    """
+    result = run_quietly(setup, genes, ["tt"], tmp_path / "evaluation")
     assert result.feasible, result.reason
-    values = config.read_values(tmp_path / "second" / "spec" / "values.csv")
+    values = signoff_figures_of_the_same_runs(setup, tmp_path / "evaluation")
+    if values is None:
+        second = ["signoff", "sim", CONFIG, *setup.benches, "--corner", "tt", "--samples", "0", "-j", "4",
+                  "--out", str(tmp_path / "second"), "-D", f"gds={built_copy / 'build' / 'gds'}",
+                  "-D", f"netlists={built_copy / 'cells'}"]
+        run = subprocess.run(second, cwd=ROOT, capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+        values = config.read_values(tmp_path / "second" / "spec" / "values.csv")
     ours = {(name, "tt"): row.worst for name, row in result.rows.items() if row.corner == "tt"}
     # the sizer's expected rows are the rows that signoff judged for these benches
     assert set(ours) == set(values)
     assert figures_of(ours) == figures_of(values)
+
+
+def test_the_sign_offs_figures_count_only_for_the_same_runs(setup, tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    monkeypatch.setattr(sys.modules[__name__], "SIGNOFF_SPEC", spec)
+    evaluation = tmp_path / "evaluation"
+    for bench in setup.benches:
+        for folder in (spec / bench / "tt", evaluation / "signoff" / "all" / "spec" / bench / "tt"):
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text("* cells\nM1 d g s b nfet w=2.5\n")
+            (folder / "run.sp").write_text(f"* {folder}\n.include \"{folder}/cells.spice\"\n.tran 1n 1u\n")
+    assert signoff_figures_of_the_same_runs(setup, evaluation) is None
+    (spec / "values.csv").write_text("row,where,value\nsfdr,tt,77.6\nsfdr,ss_hot,71.2\npedestal,tt sample 1,3.9\n")
+    assert signoff_figures_of_the_same_runs(setup, evaluation) == {("sfdr", "tt"): 77.6}
+    # another netlist, deck or missing run is no second run
+    (spec / "settling" / "tt" / "cells.spice").write_text("* cells\nM1 d g s b nfet w=2.45\n")
+    assert signoff_figures_of_the_same_runs(setup, evaluation) is None
+    (spec / "settling" / "tt" / "cells.spice").write_text("* cells\nM1 d g s b nfet w=2.5\n")
+    (evaluation / "signoff" / "all" / "spec" / "sfdr" / "tt" / "run.sp").write_text("* deck\n.tran 1n 2u\n")
+    assert signoff_figures_of_the_same_runs(setup, evaluation) is None
+    shutil.rmtree(evaluation / "signoff" / "all" / "spec" / "stress")
+    assert signoff_figures_of_the_same_runs(setup, evaluation) is None
 
 
 @pytest.mark.xdist_group("simulation")
