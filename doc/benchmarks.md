@@ -107,3 +107,50 @@ signoff sim signoff/track_hold.toml BENCH --corner tt --samples 0 -j 1 -D parasi
 | all four | 23.2 | 30.6 | 96.5 | 67.4 |
 
 Each figure on the extracted block includes the extraction that every `signoff sim` makes (about 2 CPU-s), and the evaluations add 4.5 CPU-s of views and their own extraction. Every row was met in every column. With the new step ceilings, wire resistance costs about 3.1 times capacitance alone, and the stress bench with wire resistance is 75 % of the search's mix. The same benches before the ceilings (the cost issue's figures, measured on ec06a66 outside the project) cost 40.2, 52.4 and 174.0 CPU-s on the schematic, with capacitance alone and with wire resistance.
+
+## CI on 8 cores and on 2
+
+CI must end within 60 minutes on a machine of 2 cores (design review, findings 91 and 97). Each run below is `bash .ci/run` on a fresh clone with a copy of the shared folder beside it, with an empty HOME and CI=true, under `/usr/bin/time -v`, and `taskset -c A,B` for the 2-core runs. A sampler outside the project read every process of the clone twice a second, which gives the CPU of each bench and fault (a process shorter than half a second is missed, so these add up to a little less than the totals). The 2-core runs were made four at a time, each pinned to its own pair of cores, so the other six cores always ran three other CI runs, like the loaded machine of finding 97.
+
+| run | commit | cores | packages and venv (s) | pytest (s) | build (s) | spec (s) | faults (s) | whole run | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|
+| before, alone | ec06a66 | 8 | 22 | 375 | 3 | 510 | 240 | 19 min 11 s (1,151 s) | 5,850 |
+| before, with other six cores loaded (finding 97) | ec06a66 | 2 | | 698 | | 2,892 | 1,259 | 81 min 25 s (4,885 s) | |
+| before, three other CI runs beside it | ec06a66 | 2 (2,3) | 23 | 501 | 3 | 2,010 | 929 | 57 min 46 s (3,467 s) | 6,226 |
+| before, three other CI runs beside it | ec06a66 | 2 (6,7) | 20 | 531 | 3 | 1,994 | 924 | 57 min 53 s (3,473 s) | 6,194 |
+| ceilings, raw stress file, pytest folds and workers | b5fa30f | 2 (0,1) | 23 | 288 | 3 | 1,458 | 838 | 43 min 30 s (2,610 s) | 4,585 |
+| the same | b5fa30f | 2 (4,5) | 26 | 297 | 3 | 1,467 | 851 | 44 min 3 s (2,644 s) | 4,620 |
+AFTER3_ROWS
+
+The 8-core run before the change had three short test runs of the evaluation (about 3 CPU-minutes on one core) beside it near its end. The spec and faults columns are the times that signoff prints for those checks, and lock, lvs, pex and drc took 8 to 20 s together in every run.
+
+CPU by bench and fault, two-core runs of ec06a66 (2,3) and b5fa30f (0,1), from the sampler (ngspice and the post script or command together):
+
+| item | before (CPU-s) | after (CPU-s) |
+|---|---|---|
+| spec: noise, 18 corners | 1,463 | 943 |
+| spec: stress, 18 corners | 1,000 | 922 |
+| spec: sfdr, 18 corners | 760 | 427 |
+| spec: pedestal, 18 corners and 10 samples | 547 | 440 |
+| spec: settling, 18 corners | 121 | 82 |
+| fault quarter_boost_cap_junction (stress at 18 corners) | 820 | 776 |
+| fault quarter_boost_cap (sfdr at 18 corners) | 636 | 360 |
+| pytest, the whole session | 610 to 644 (two runs of ec06a66 with the parasitics entry, on two cores, not in these CI runs) | 478 (the test stage) |
+
+On 2 cores signoff gives each of the two faults one core. The sfdr fault ended after 415 s of the faults stage of b5fa30f, and the stress fault's 18 runs then kept one core busy alone for another 420 s. So .ci/run now gives signoff twice as many jobs as the machine has cores (`-j $((2 * $(nproc)))`), two for each fault on 2 cores, which keeps both cores busy to the end of the stage. It also runs the tests after the sign-off, because the evaluate test that compared an evaluation at tt with a second `signoff sim` of the same four benches now takes the sign-off's own runs at tt as that second simulation, where they simulated the same netlists, headers and decks (about 100 CPU-s and 90 s of the pytest stage).
+
+Pytest's table of the b5fa30f run on cores 0 and 1 (`make test`, two workers; wall is each file's test time summed over both workers):
+
+| file | wall (s) | CPU-s |
+|---|---|---|
+| test_evaluate.py (one real evaluation at tt with its second `signoff sim`, eight real evaluations, 60 stand-in cases) | 229.6 | 312.0 |
+| test_stress_second_simulation.py | 40.9 | 40.9 |
+| test_settling_pedestal_second_simulation.py | 34.1 | 34.3 |
+| test_bands.py | 47.1 | 19.2 |
+| test_noise_simulation.py | 15.2 | 15.2 |
+| test_ranges.py | 15.8 | 15.1 |
+| test_tables.py | 9.4 | 10.8 |
+| test_area.py (`signoff run --only lvs`) | 8.6 | 5.0 |
+| test_junctions.py (`signoff extract`, c and rc) | 5.8 | 3.8 |
+| 16 other files | 19.8 | 14.6 |
+| the session | 287 (whole stage) | 478 (user and system) |
