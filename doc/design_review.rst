@@ -1605,7 +1605,13 @@ and 95 that belong to them are open, and the last column says so.
      - CI is measured on 8 cores and pinned to 2, with the CPU of every
        stage; .ci/run prints each stage's wall and CPU time. The cuts are
        those of finding 97.
-     - CI_RUNS
+     - ``bash .ci/run`` on clean clones, recorded in doc/benchmarks.md (CI on
+       8 cores and on 2): ec06a66 took 57 min 46 s and 57 min 53 s pinned to
+       2 cores with three other CI runs on the other six, and ec2e132 took
+       40 min 43 s to 41 min 18 s in four such runs, with every corner, row,
+       sample and fault of before (the 18 corners, the 11 items of the spec
+       check and the three held rows, the ten pedestal samples, both
+       faults). .ci/run prints each stage's time.
    * - 93
      - With capacitance alone, stress at sf_hot_3v465_high reads 3.5639 V
        against 3.6114 V with wire resistance, on another device pair, because
@@ -1681,4 +1687,8 @@ and 95 that belong to them are open, and the last column says so.
        writes a binary raw file (its ceiling stays 0.2 ns, because every
        larger one moved track_max_top by more than 1 mV); pytest folds and
        workers as doc/benchmarks.md says.
-     - CI_RUNS
+     - The same runs (doc/benchmarks.md, CI on 8 cores and on 2, and Bench
+       settings, with the comparison of every printed figure at tt, ss_hot,
+       ff_cold and each row's worst corner); test_waves_raw.py for the raw
+       reader; tests/cases/test_cpu_report.py for the table of each test
+       file's cost.

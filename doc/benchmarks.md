@@ -120,24 +120,28 @@ CI must end within 60 minutes on a machine of 2 cores (design review, findings 9
 | before, three other CI runs beside it | ec06a66 | 2 (6,7) | 20 | 531 | 3 | 1,994 | 924 | 57 min 53 s (3,473 s) | 6,194 |
 | ceilings, raw stress file, pytest folds and workers | b5fa30f | 2 (0,1) | 23 | 288 | 3 | 1,458 | 838 | 43 min 30 s (2,610 s) | 4,585 |
 | the same | b5fa30f | 2 (4,5) | 26 | 297 | 3 | 1,467 | 851 | 44 min 3 s (2,644 s) | 4,620 |
-AFTER3_ROWS
+| as above, `signoff run -j 4`, tests after the sign-off | ec2e132 | 2 (0,1) | 22 | 270 | 4 | 1,468 | 693 | 40 min 58 s (2,458 s) | 4,644 |
+| the same | ec2e132 | 2 (2,3) | 24 | 278 | 3 | 1,480 | 692 | 41 min 18 s (2,478 s) | 4,684 |
+| the same | ec2e132 | 2 (4,5) | 23 | 280 | 4 | 1,486 | 679 | 41 min 13 s (2,474 s) | 4,676 |
+| the same | ec2e132 | 2 (6,7) | 24 | 277 | 3 | 1,458 | 680 | 40 min 43 s (2,443 s) | 4,636 |
+| after, alone | 6b591f4 (the code of ec2e132) | 8 | 23 | 226 | 3 | 384 | 196 | 13 min 53 s (833 s) | 4,718 |
 
-The 8-core run before the change had three short test runs of the evaluation (about 3 CPU-minutes on one core) beside it near its end. The spec and faults columns are the times that signoff prints for those checks, and lock, lvs, pex and drc took 8 to 20 s together in every run.
+The 8-core run before the change had short test runs of the evaluation (about 3 CPU-minutes on one core) beside it near its end, and the 8-core run after it ran alone. On 8 cores the tests now run after a sign-off that uses 16 jobs. The spec and faults columns are the times that signoff prints for those checks, and lock, lvs, pex and drc took 8 to 20 s together in every run. Under the same load the two-core runs went from 57 min 50 s to 41 min 0 s, 71 % of the time, with 75 % of the CPU. The load of finding 97 was heavier, since the same commit took 81 min 25 s there, and it was not reproduced here. Scaled by the same 71 %, that run would take about 58 minutes, within the 60 but with little margin, so the next cut is the stress bench, whose 36 runs with wire resistance (18 in the spec, 18 in the junction fault) are now 38 % of CI's CPU.
 
-CPU by bench and fault, two-core runs of ec06a66 (2,3) and b5fa30f (0,1), from the sampler (ngspice and the post script or command together):
+CPU by bench and fault in the two-core runs on cores 2,3 (ec06a66) and 0,1 (b5fa30f and ec2e132), from the sampler (ngspice and the post script or command together):
 
-| item | before (CPU-s) | after (CPU-s) |
-|---|---|---|
-| spec: noise, 18 corners | 1,463 | 943 |
-| spec: stress, 18 corners | 1,000 | 922 |
-| spec: sfdr, 18 corners | 760 | 427 |
-| spec: pedestal, 18 corners and 10 samples | 547 | 440 |
-| spec: settling, 18 corners | 121 | 82 |
-| fault quarter_boost_cap_junction (stress at 18 corners) | 820 | 776 |
-| fault quarter_boost_cap (sfdr at 18 corners) | 636 | 360 |
-| pytest, the whole session | 610 to 644 (two runs of ec06a66 with the parasitics entry, on two cores, not in these CI runs) | 478 (the test stage) |
+| item | ec06a66 (CPU-s) | b5fa30f (CPU-s) | ec2e132 (CPU-s) |
+|---|---|---|---|
+| spec: noise, 18 corners | 1,463 | 943 | 949 |
+| spec: stress, 18 corners | 1,000 | 922 | 929 |
+| spec: sfdr, 18 corners | 760 | 427 | 431 |
+| spec: pedestal, 18 corners and 10 samples | 547 | 440 | 438 |
+| spec: settling, 18 corners | 121 | 82 | 91 |
+| fault quarter_boost_cap_junction (stress at 18 corners) | 820 | 776 | 841 |
+| fault quarter_boost_cap (sfdr at 18 corners) | 636 | 360 | 389 |
+| pytest, the whole session | 610 to 644 (two runs of ec06a66 with the parasitics entry, on two cores, outside these CI runs) | 478 (the test stage) | 423 (the test stage) |
 
-On 2 cores signoff gives each of the two faults one core. The sfdr fault ended after 415 s of the faults stage of b5fa30f, and the stress fault's 18 runs then kept one core busy alone for another 420 s. So .ci/run now gives signoff twice as many jobs as the machine has cores (`-j $((2 * $(nproc)))`), two for each fault on 2 cores, which keeps both cores busy to the end of the stage. It also runs the tests after the sign-off, because the evaluate test that compared an evaluation at tt with a second `signoff sim` of the same four benches now takes the sign-off's own runs at tt as that second simulation, where they simulated the same netlists, headers and decks (about 100 CPU-s and 90 s of the pytest stage).
+The faults cost a little more CPU at ec2e132, where four jobs share two cores, but the stage ends about 150 s sooner. On 2 cores signoff gives each of the two faults one core. The sfdr fault ended after 415 s of the faults stage of b5fa30f, and the stress fault's 18 runs then kept one core busy alone for another 420 s. So .ci/run now gives signoff twice as many jobs as the machine has cores (`-j $((2 * $(nproc)))`), two for each fault on 2 cores, which keeps both cores busy to the end of the stage. It also runs the tests after the sign-off, because the evaluate test that compared an evaluation at tt with a second `signoff sim` of the same four benches now takes the sign-off's own runs at tt as that second simulation, where they simulated the same netlists, headers and decks. On cores 0 and 1 the test stage went from 478 CPU-s and 288 s (b5fa30f) to 423 CPU-s and 270 s (ec2e132), since the simulations of that group run one after another on one worker while the other worker has little left to do.
 
 Pytest's table of the b5fa30f run on cores 0 and 1 (`make test`, two workers; wall is each file's test time summed over both workers):
 
