@@ -151,7 +151,7 @@ def block_text(design, found):
                   "sizings = [" + ", ".join(_string(name) for name in band.sizings) + "]",
                   "differences = [" + ", ".join(_value_text(value) for value in band.differences) + "]"]
     for name, genes in found.sizings.items():
-        lines += ["", f"[band_sizing.{name}]"]
+        lines += ["", f"[band_sizing.{_string(name)}]"]
         for device_name, device in design.devices.items():
             values = ", ".join(f"{gene} = {genes[device_name][gene]}" for gene in device.gene_names)
             lines.append(f"{device_name} = {{ {values} }}")

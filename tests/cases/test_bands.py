@@ -207,7 +207,7 @@ def test_a_row_with_both_limits_has_no_favourable_direction():
     (('sizings = ["hand"]', 'sizings = ["hand", "lost"]'), "as many differences as sizings"),
     (('row = "sfdr"', 'row = "nokit"'), "names no row"),
     (('value = 0.17', 'value = "wide"'), "not a number"),
-    (('[band_sizing.hand]\n', '[band_sizing.hand]\nnokit = { side = 40 }\n'), "names devices the design lacks"),
+    (('[band_sizing."hand"]\n', '[band_sizing."hand"]\nnokit = { side = 40 }\n'), "names devices the design lacks"),
 ])
 def test_a_garbled_band_is_refused(tmp_path, change, message):
     folder = design_with_bands(tmp_path, [("sfdr", "tt", [0.17])])
@@ -223,7 +223,7 @@ def test_a_band_given_twice_is_refused(tmp_path):
     folder = design_with_bands(tmp_path, [("sfdr", "tt", [0.17])])
     path = folder / "design.toml"
     text = path.read_text()
-    block = text[text.index("[[band]]"):text.index("[band_sizing.hand]")]
+    block = text[text.index("[[band]]"):text.index('[band_sizing."hand"]')]
     path.write_text(text.replace(block, block + block))
     with pytest.raises(evaluate.EvaluateError, match="sfdr at tt is given twice"):
         evaluate.load_setup(folder, CONFIG, ROOT)
@@ -236,16 +236,16 @@ def test_a_raised_band_and_its_candidate_are_written_back(tmp_path, genes):
     setup = evaluate.load_setup(folder, CONFIG, ROOT)
     candidate = copy.deepcopy(genes)
     candidate["msw"]["w"] = 44
-    band = bands.raise_band(setup.design, setup.rows, "sfdr", "ss_hot", "final1", candidate, 0.31,
+    band = bands.raise_band(setup.design, setup.rows, "sfdr", "ss_hot", "final 1", candidate, 0.31,
                             "final check 1", "lodegrid-sizer search designs/track_hold")
     assert band.value == 0.31
     again = evaluate.load_setup(folder, CONFIG, ROOT)
     assert again.bands.get("sfdr", "ss_hot").value == 0.31
-    assert again.bands.get("sfdr", "ss_hot").sizings == ["hand", "final1"]
+    assert again.bands.get("sfdr", "ss_hot").sizings == ["hand", "final 1"]
     assert again.bands.get("sfdr", "ss_hot").differences == [0.05, 0.31]
     assert again.bands.get("sfdr", "ss_hot").run == "final check 1"
     assert again.bands.get("sfdr", "tt").value == 0.17
-    assert again.bands.sizings["final1"]["msw"]["w"] == 44
+    assert again.bands.sizings["final 1"]["msw"]["w"] == 44
     assert again.bands.runs["final check 1"]["command"] == "lodegrid-sizer search designs/track_hold"
     # everything above the block stays as it was
     assert path.read_text().startswith(above)
