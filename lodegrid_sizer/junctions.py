@@ -9,10 +9,8 @@ every MOS terminal by net and by the device's bulk, which is the net of its well
 count a perimeter with its gate edges, as Magic does.
 """
 
-import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
-import sys
 
 from . import design as design_mod
 from . import extracted
@@ -484,18 +482,3 @@ def run(args):
         return 1
     print(f"all {len(by_net(rows))} nets agree")
     return 0
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lodegrid-sizer")
-    add_arguments(parser.add_subparsers(dest="command", required=True))
-    args = parser.parse_args(argv)
-    try:
-        return args.run(args)
-    except design_mod.DesignError as error:
-        print(f"lodegrid-sizer: error: {error}", file=sys.stderr)
-        return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main())

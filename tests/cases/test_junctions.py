@@ -7,7 +7,7 @@ import subprocess
 import klayout.db
 import pytest
 
-from lodegrid_sizer import design, junctions
+from lodegrid_sizer import cli, design, junctions
 from lodegrid_sizer.layout import layers
 
 CONFIG = "signoff/track_hold.toml"
@@ -202,10 +202,10 @@ def test_command_exit_status(tmp_path, capsys):
     good, bad = tmp_path / "good.spice", tmp_path / "bad.spice"
     good.write_text(FINGER)
     bad.write_text(FINGER.replace("as=0.57", "as=0"))
-    assert junctions.main(["junctions", str(gds), str(good)]) == 0
-    assert junctions.main(["junctions", str(gds), str(bad), "--net", "s"]) == 1
+    assert cli.main(["junctions", str(gds), str(good)]) == 0
+    assert cli.main(["junctions", str(gds), str(bad), "--net", "s"]) == 1
     assert "1 of 1 nets differ: s" in capsys.readouterr().out
-    assert junctions.main(["junctions", str(gds), str(good), "--net", "nothing"]) == 2
+    assert cli.main(["junctions", str(gds), str(good), "--net", "nothing"]) == 2
 
 
 # the hand sizing, extracted with capacitance alone and with wire resistance
