@@ -719,8 +719,10 @@ case is named, which was the reviewer's deck re-run on the v1 schematic.
      - high
      - Attempt 18 takes out the inner node: one long mbg_n (0.45 um by
        2.5 um) switches trk_bg, and cbg divides its coupling. No fix at
-       0.1 ns: trk itself then overshoots to 3.638 V on mtrk_n at ff_cold;
-       doc/track_hold.md states clock edges of 0.2 ns or slower.
+       0.1 ns: trk itself then overshoots to 3.638 V on mtrk_n at ff_cold.
+       doc/track_hold.md, Datasheet, states a free-running 10 MS/s clock
+       with 0.5 ns edges; faster edges fail the stress row on the extracted
+       block at 3.465 V.
      - The reviewer's deck with 0.2 ns edges at 125 C, 3.465 V and cap high,
        re-run on v1: 3.588 V to 3.614 V over tt, ff, fs, sf and ss; with
        0.1 ns edges at ff, -40 C, 3.465 V 3.637 V (cap high) and 3.638 V
@@ -746,9 +748,14 @@ case is named, which was the reviewer's deck re-run on the v1 schematic.
      - medium
      - None in the circuit: the specification's input is a 4.84 MHz sine
        (23 mV/ns at most) and steps applied in hold, and a faster bot or
-       body breaks the ratio rules of the track edge. doc/track_hold.md
-       states an input slew of at most about 0.5 V/ns while tracking.
-     - Not covered by any bench; the reviewer's decks are the only run.
+       body breaks the ratio rules of the track edge. doc/track_hold.md,
+       Datasheet, shows the rows for the specification's sine and for
+       full-scale steps that arrive in hold; full-scale ramps of 0.1 V/ns
+       and 0.2 V/ns that end at a hold edge fail the stress row at
+       sf_hot_3v465_high.
+     - No bench in CI. The slew bench (``make slew``, outside CI) runs
+       full-scale ramps that end at a hold edge (doc/track_hold.md, Input
+       slew); a step in track is run by the reviewer's decks alone.
    * - 4
      - mtop_gate is fully on while the gate pull-down acts, at every corner
        (source-gate 3.0 V to 3.35 V at the gate's half fall), so the issue's

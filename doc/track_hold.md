@@ -11,7 +11,7 @@ and the netlists of its two cells from them.
 |---|---|---|
 | vin | input | analog input, 0.9 V to 2.4 V |
 | vout | output | top plate of the hold capacitor |
-| clk | input | 3.3 V clock, high = track |
+| clk | input | 3.3 V clock, high = track, free-running at 10 MS/s with 0.5 ns edges (Datasheet) |
 | vdd | supply | 3.135 V to 3.465 V |
 | vss | ground | substrate and hold-capacitor bottom plate |
 
@@ -472,10 +472,11 @@ steps applied in hold, and a transient that starts from the operating point
 at full vdd. The fresh review of attempt 17 ran other conditions
 (doc/design_review.rst). On v1, 0.2 ns clock edges at 125 C and 3.465 V keep
 the stress row (3.614 V at most, over the five process corners), while
-0.1 ns edges at ff_cold reach 3.638 V on mtrk_n, because trk overshoots. So
-the clock must have edges of 0.2 ns or slower, and an input must move by no
-more than about 0.5 V/ns while the block tracks. Power-up, supply steps and
-steps in track are not covered by any bench.
+0.1 ns edges at ff_cold reach 3.638 V on mtrk_n, because trk overshoots.
+Clock edges of 0.2 ns, and an input that moves by up to about 0.5 V/ns while
+the block tracks, held on the v1 schematic only: on the extracted block both
+fail the stress row (Datasheet). Power-up, supply steps and steps in track
+are not covered by any bench.
 
 ## Figures of v0, the hand sizes before the edge order
 
@@ -866,14 +867,15 @@ stress limit.
 
 ### Input slew
 
-The rows hold for inputs that move no faster than a stated slew at the hold
-edge. The slew bench (benches/slew.sp) ramps the input over the full scale,
-0.9 V to 2.4 V and back, so that each ramp arrives at a hold edge (clk at
-vdd/2); the stress command judges it as it judges the stress bench, on the
-extracted block. `make slew` ran it on a clean worktree of commit 60fd770 at
-0.1, 0.3, 1 and 3 V/ns, and `make slew SLEWS=0.15,0.2` on the same worktree
-at two slews between, at ff_cold, ss_hot and fs_hot_3v465_low, the kept
-crossing nearest a limit (junction_forward 0.3950 V in the crossings run).
+At the three corners run below, the rows hold for inputs that move no faster
+than a stated slew at the hold edge. The slew bench (benches/slew.sp) ramps
+the input over the full scale, 0.9 V to 2.4 V and back, so that each ramp
+arrives at a hold edge (clk at vdd/2); the stress command judges it as it
+judges the stress bench, on the extracted block. `make slew` ran it on a clean
+worktree of commit 60fd770 at 0.1, 0.3, 1 and 3 V/ns, and `make slew
+SLEWS=0.15,0.2` on the same worktree at two slews between, at ff_cold, ss_hot
+and fs_hot_3v465_low, the kept crossing nearest a limit (junction_forward
+0.3950 V in the crossings run).
 
 | slew (V/ns) | ff_cold stress / junction (V) | ss_hot stress / junction (V) | fs_hot_3v465_low stress / junction (V) |
 |---|---|---|---|
@@ -885,7 +887,7 @@ crossing nearest a limit (junction_forward 0.3950 V in the crossings run).
 | 3 | **4.0668** / **0.8575** | **3.7304** / **0.6625** | **3.9796** / **0.6638** |
 
 Figures in bold miss the stress limit (3.63 V) or the junction_forward
-limit (0.4 V). Both rows hold at 0.2 V/ns and slower at all three corners,
+limit (0.4 V). Both rows hold at 0.2 V/ns and slower at these three corners,
 and junction_forward misses first, at 0.3 V/ns, at ss_hot and
 fs_hot_3v465_low. At fs_hot_3v465_low, the one corner whose run folders
 were kept, the worst pair from 0.3 V/ns up is mbody_on's drain (vin) to its
@@ -897,7 +899,12 @@ no run here printed that lag. At 0.2 V/ns and
 slower the worst junction there is mcharge's vdd source into the top n-well
 at a hold edge, as in the stress bench, so the slew adds nothing. The
 specification's sine moves at 23 mV/ns at most (0.75 V at 4.84 MHz), and its
-steps come in hold. No CI row gates the slew; the datasheet states it.
+steps come in hold. At sf_hot_3v465_high, which this study did not run, the
+same stimulus fails the stress row at 0.2 V/ns and at 0.1 V/ns (the slew
+bench's deck run outside CI on the extracted block): a rise of vin during
+track lifts the gate and with it mid, whose only path down in track is
+leakage, so a slower ramp does not help. No CI row gates the slew; the
+datasheet states it.
 
 ## Datasheet
 
@@ -957,9 +964,21 @@ the six sign-off corners alone would give sfdr 71.18 dB, stress 3.586 V and
 junction_forward 0.3701 V. On this extraction vout has 0.79 fF of wiring to
 the gate, 0.10 fF to the body and none to pg, top or bot.
 
-Input slew: stress and junction_forward hold for full-scale input ramps of
-0.2 V/ns or slower that arrive at a hold edge, and junction_forward misses
-from 0.3 V/ns (Input slew above). Clock edges: 0.5 ns, as in every bench.
+Clock: every figure is for a free-running 10 MS/s clock, 50 ns high, with
+0.5 ns edges. Faster clock edges fail the stress row at 3.465 V, and so does
+a clock held high for microseconds at sf_hot_3v465_high when an inverter
+drives clk (decks run outside CI on the extracted block).
+
+Input slew: full-scale input ramps that end at a hold edge fail the stress
+row at sf_hot_3v465_high at 0.1 V/ns and 0.2 V/ns (Input slew above). The
+rows are shown for the specification's sine and for full-scale steps that
+arrive in hold.
+
+snr: each figure is one fixed-seed record whose held noise is 0.90 of kT/C,
+with the bins of harmonics 2 to 5 left out of the noise, so the column reads
+about 2 dB above the SNR that kT/C sets. kT/C alone gives 78.9 dB at tt for
+the 0.530 V rms sine, from the noise bench's printed kT/C of 60.49 uV (the
+run of ec258e5 below, which also gives the 0.90).
 
 The full sfdr form (`make sfdr-full`) was not run on this commit.
 
